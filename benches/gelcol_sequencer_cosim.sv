@@ -1,0 +1,29 @@
+// Sequencer wrapper for ngspice co-simulation
+`timescale 1ns/1ps
+
+module gelcol_sequencer_cosim (
+    input  logic [4:0]  inputs,
+    output logic [23:0] outputs
+);
+
+    // Unpack the bridge vector, most significant bit first as ngspice lists it
+    wire       clk      = inputs[4];
+    wire       rst_n    = inputs[3];
+    wire       start    = inputs[2];
+    wire [1:0] decision = inputs[1:0];
+
+    logic       bias_en, grst, sample, comp_en, comp_clk, busy;
+    logic [1:0] row, rdrain, creset;
+    logic [7:0] last_reset;
+    logic [3:0] upper_half;
+
+    gelcol_sequencer #(.ROWS(2), .COLS(2)) sequencer (
+        .clk, .rst_n, .start, .decision,
+        .bias_en, .grst, .row, .rdrain, .creset, .sample, .comp_en, .comp_clk,
+        .last_reset, .upper_half, .busy
+    );
+
+    assign outputs = {bias_en, grst, row, rdrain, creset, sample, comp_en, comp_clk,
+                      last_reset, upper_half, busy};
+
+endmodule

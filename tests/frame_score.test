@@ -1,0 +1,91 @@
+# Frame score tests
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts frame_score.tcl]
+set ideal [frame::read_log [file join $root tests cases frame_ideal.log]]
+
+# Change one value of the ideal frame
+proc edited {values args} {
+    foreach {name value} $args {
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Drop one value of the ideal frame
+proc without {values name} {
+    dict unset values $name
+    return $values
+}
+
+test frame-ideal {an ideal frame has four correct pixels and no index error} -body {
+    set result [frame::score $ideal]
+    list [dict get $result pixels_correct] [dict get $result index_errors]
+} -result {4 0}
+
+test frame-expected {the four photocurrents give indices 0, 3, 2 and 3} -body {
+    lmap light {0.25 0.8 1.5 3} {lindex [frame::expected $light 200 41 22 0.4] 0}
+} -result {0 3 2 3}
+
+test frame-exact-window {the k = 3 final drop uses the exact windows, not 4/(4-k)} -body {
+    lassign [frame::expected 0.8 200 41 22 0.4] index final
+    set exact [expr {0.8 * 0.4 * 178.0 / 759.0}]
+    set plain [expr {0.8 * 0.4 / 4.0}]
+    list $index [expr {abs($final - $exact) < 1e-9}] [expr {abs($final - $plain) > 0.004}]
+} -result {3 1 1}
+
+test frame-wrong-index {a wrong index far from the threshold is an index error} -body {
+    set result [frame::score [edited $ideal index_01 2]]
+    list [dict get $result pixels_correct] [dict get $result index_errors]
+} -result {3 1}
+
+test frame-close-compare {a wrong index within 25 mV of the threshold is no index error} -body {
+    set result [frame::score [edited $ideal sample_01_3 1.29 index_01 2]]
+    list [dict get $result pixels_correct] [dict get $result index_errors]
+} -result {3 0}
+
+test frame-double-drop {a final drop twice the prediction fails the pixel} -body {
+    set result [frame::score [edited $ideal sample_10_4 [expr {1.5 - 2 * (1.5 - 1.201186)}]]]
+    dict get $result pixels_correct
+} -result 3
+
+test frame-sign {a final level above the reset level fails the pixel} -body {
+    set result [frame::score [edited $ideal sample_00_4 1.6]]
+    dict get $result pixels_correct
+} -result 3
+
+test frame-tolerance {a final level 15 mV off still counts, 25 mV off does not} -body {
+    set near [frame::score [edited $ideal sample_11_4 [expr {1.218577 - 0.015}]]]
+    set far [frame::score [edited $ideal sample_11_4 [expr {1.218577 - 0.025}]]]
+    list [dict get $near pixels_correct] [dict get $far pixels_correct]
+} -result {4 3}
+
+test frame-margin-order {the smallest margin is found in either order} -body {
+    list [frame::margin {1.35 1.31 1.40 1.0} 1.3] [frame::margin {1.31 1.35 1.40 1.0} 1.3]
+} -match glob -result {0.0100000000000* 0.0100000000000*}
+
+test frame-missing {a missing value fails} -body {
+    frame::score [without $ideal reset_11]
+} -returnCodes error -result {frame: reset_11 is missing from the run}
+
+test frame-garbled {a garbled value fails} -body {
+    frame::score [edited $ideal sample_00_2 1.4x]
+} -returnCodes error -result {frame: sample_00_2 is not a number: 1.4x}
+
+test frame-nan {a value that is not a number fails} -body {
+    frame::score [edited $ideal sample_00_2 nan]
+} -returnCodes error -result {frame: sample_00_2 is not a number: nan}
+
+test frame-unfinished {a frame that the sequencer had not finished fails} -body {
+    frame::score [edited $ideal busy_at_end 1]
+} -returnCodes error -result {frame: the sequencer had not finished the frame}
+
+test frame-no-log {a missing run log fails} -body {
+    frame::read_log [file join $root tests cases no_such.log]
+} -returnCodes error -match glob -result {frame: cannot read *}
+
+test frame-command {the command prints the two figures} -body {
+    exec tclsh [file join $root scripts frame_score.tcl] [file join $root tests cases frame_ideal.log]
+} -match glob -result {*pixels_correct = 4
+index_errors = 0
+index_margin_mv = *}
