@@ -6,7 +6,7 @@ BENCH ?= frame
 RTL := rtl/gelcol_sequencer.sv
 COSIM := benches/gelcol_sequencer_cosim.sv
 
-.PHONY: all rtl sim frame test signoff crossings clean
+.PHONY: all rtl sim frame test clean
 
 all: rtl
 
@@ -25,12 +25,9 @@ sim: rtl
 frame: rtl
 	signoff sim $(CONFIG) frame --corner typical
 
-# Run the project's own tests
+# Run the project's own tests, then the whole sign-off
 test: rtl
 	tclsh tests/run.tcl
-
-# Run the whole sign-off
-signoff: rtl
 	signoff run $(CONFIG)
 
 clean:

@@ -15,8 +15,10 @@ vvdda vdda 0 {vdd}
 vvddl vddl 0 {vddl}
 vvdda_rest vdda_rest 0 {vdd}
 
-* Host reference, threshold and the other columns' level
+* Host reference, bias enable, threshold and the other columns' level
 iiref vdda iref dc 1u
+vbias_en bias_enable 0 dc {vddl}
+xbuf_bias bias_en_in bias_enable vddl 0 sg13g2_buf_2
 vvref vref_source 0 dc {vref_cal}
 xrvref vref_source vref 0 rppd w=1u l=5.6u $ host source impedance, 1.5 kOhm
 vvrest vrest 0 dc {vrest_level}
@@ -32,8 +34,6 @@ ipd10 pd10 0 dc {ical}
 ipd11 pd11 0 dc {ical}
 
 * Sequencer clock, reset and the two frame starts
-* The first frame waits 100 us for vbp, which charges the preamp tails of the whole row
-* of columns from the 1 uA bias diode.
 * The 20 MHz clock stays digital because it only reaches the co-simulated logic,
 * and analog edges every 25 ns would set the time step of the whole frame.
 vclock clock_control 0 dc 1
@@ -41,24 +41,23 @@ aclock clock_control clk_d clock
 .model clock d_osc cntl_array=[0 2] freq_array=[20e6 20e6] duty_cycle=0.5 init_phase=0
 + rise_delay=100p fall_delay=100p
 vrst rst_n 0 pwl(0 0 200n 0 201n {vddl})
-vstart start 0 pwl(0 0 100u 0 100.001u {vddl} 100.1u {vddl} 100.101u 0 155u 0 155.001u {vddl} 155.1u {vddl} 155.101u 0)
+vstart start 0 pwl(0 0 1u 0 1.001u {vddl} 1.1u {vddl} 1.101u 0 56u 0 56.001u {vddl} 56.1u {vddl} 56.101u 0)
 
 * Sequencer
 aenter [rst_n start decision1_logic decision0_logic] [rst_d start_d decision1_d decision0_d] logic_in
 asequencer [clk_d rst_d start_d decision1_d decision0_d]
-+ [bias_en_d grst_d row1_d row0_d rdrain1_d rdrain0_d creset1_d creset0_d sample_d comp_en_d comp_clk_d
++ [grst_d row1_d row0_d rdrain1_d rdrain0_d creset1_d creset0_d sample_d comp_en_d comp_clk_d
 + index7_d index6_d index5_d index4_d index3_d index2_d index1_d index0_d upper3_d upper2_d upper1_d upper0_d busy_d]
 + sequencer
-aleave [bias_en_d grst_d row1_d row0_d rdrain1_d rdrain0_d creset1_d creset0_d sample_d comp_en_d comp_clk_d
+aleave [grst_d row1_d row0_d rdrain1_d rdrain0_d creset1_d creset0_d sample_d comp_en_d comp_clk_d
 + index7_d index6_d index5_d index4_d index3_d index2_d index1_d index0_d upper3_d upper2_d upper1_d upper0_d busy_d]
-+ [bias_en_q grst_q row1_q row0_q rdrain1_q rdrain0_q creset1_q creset0_q sample_q comp_en_q comp_clk_q
++ [grst_q row1_q row0_q rdrain1_q rdrain0_q creset1_q creset0_q sample_q comp_en_q comp_clk_q
 + index7 index6 index5 index4 index3 index2 index1 index0 upper3 upper2 upper1 upper0 busy] logic_out
 .model logic_in adc_bridge in_low=0.4 in_high=0.7 rise_delay=100p fall_delay=100p
 .model logic_out dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise=5n t_fall=5n
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gelcol_sequencer.vvp"]
 
 * Sequencer output buffers
-xbuf_bias bias_en_in bias_en_q vddl 0 sg13g2_buf_2
 xbuf_grst grst_in grst_q vddl 0 sg13g2_buf_2
 xbuf_row0 row0_in row0_q vddl 0 sg13g2_buf_2
 xbuf_row1 row1_in row1_q vddl 0 sg13g2_buf_2
@@ -97,15 +96,17 @@ let tick = 50n
 let ts_ticks = 200
 let conditional_ticks = 22
 let row_ticks = 41
+let reset_sample_ticks = 22
 let vswing = 0.4
 echo "ts_ticks = $&ts_ticks"
 echo "conditional_ticks = $&conditional_ticks"
 echo "row_ticks = $&row_ticks"
+echo "reset_sample_ticks = $&reset_sample_ticks"
 echo "vswing_v = $&vswing"
 
 * Run the calibration frame with no conditional reset
-stop when time = 154u
-tran 20n 210u
+stop when time = 55u
+tran 20n 111u
 
 * Measure reset level and saturation photocurrent
 meas tran capture_cal0 when v(comp_clk_in)=0.6 fall=7
@@ -203,7 +204,7 @@ let conversion_shift = max(max(shift_00, shift_01), max(shift_10, shift_11))
 echo "conversion_shift_mv = $&conversion_shift"
 
 * Read the recorded indices when the frame is over
-let done_at = 209u
+let done_at = 110u
 meas tran bit0 find v(index0) at=done_at
 meas tran bit1 find v(index1) at=done_at
 meas tran bit2 find v(index2) at=done_at

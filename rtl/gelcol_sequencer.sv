@@ -14,7 +14,6 @@ module gelcol_sequencer #(
     input  logic                 rst_n,
     input  logic                 start,
     input  logic [COLS-1:0]      decision,
-    output logic                 bias_en,
     output logic                 grst,
     output logic [ROWS-1:0]      row,
     output logic [ROWS-1:0]      rdrain,
@@ -157,7 +156,6 @@ module gelcol_sequencer #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            bias_en <= 1'b0;
             grst <= 1'b0;
             row <= '0;
             rdrain <= '0;
@@ -166,7 +164,6 @@ module gelcol_sequencer #(
             comp_en <= 1'b0;
             comp_clk <= 1'b0;
         end else begin
-            bias_en <= 1'b1;
             grst <= running && frame_tick < TICK_BITS'(FLUSH_TICKS - 1);
             for (int r = 0; r < ROWS; r++) begin
                 row[r] <= active && active_row == r

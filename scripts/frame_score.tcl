@@ -38,18 +38,19 @@ proc frame::number {values name} {
 # Walk an ideal pixel through the schedule
 # Time is counted in ticks from the sample instant of the row reset, so the
 # integration of a row reset starts row_ticks later and sample j is at j*ts.
-proc frame::expected {light ts row_ticks conditional_ticks vswing} {
-    set window [expr {4.0 * $ts - $row_ticks}]
+# The reset level is held reset_ticks after its reset ends, so every measured
+# drop, the calibration's too, spans reset_ticks less than its window.
+proc frame::expected {light ts row_ticks conditional_ticks reset_ticks vswing} {
+    set rate [expr {$light * $vswing / (4.0 * $ts - $row_ticks - $reset_ticks)}]
     set start $row_ticks
     set index 0
     foreach op {1 2 3} {
-        set drop [expr {$light * $vswing * ($op * $ts - $start) / $window}]
-        if {$drop > $vswing / 2.0} {
+        if {$rate * ($op * $ts - $start) > $vswing / 2.0} {
             set index $op
             set start [expr {$op * $ts + $conditional_ticks}]
         }
     }
-    set final [expr {$light * $vswing * (4.0 * $ts - $start) / $window}]
+    set final [expr {$rate * (4.0 * $ts - $start - $reset_ticks)}]
     return [list $index $final]
 }
 
@@ -84,6 +85,7 @@ proc frame::score {values} {
     set ts [number $values ts_ticks]
     set row_ticks [number $values row_ticks]
     set conditional_ticks [number $values conditional_ticks]
+    set reset_ticks [number $values reset_sample_ticks]
     set vswing [number $values vswing_v]
     set vref [number $values vref_v]
     if {$ts <= 0 || $vswing <= 0} {
@@ -110,7 +112,7 @@ proc frame::score {values} {
         }
         set index [expr {int($index)}]
 
-        lassign [expected $light $ts $row_ticks $conditional_ticks $vswing] want predicted
+        lassign [expected $light $ts $row_ticks $conditional_ticks $reset_ticks $vswing] want predicted
         set drop [expr {$reset - [lindex $samples 3]}]
         set good [expr {$index == $want && abs($drop - $predicted) <= $final_tolerance}]
         incr correct $good

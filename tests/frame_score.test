@@ -24,12 +24,12 @@ test frame-ideal {an ideal frame has four correct pixels and no index error} -bo
 } -result {4 0}
 
 test frame-expected {the four photocurrents give indices 0, 3, 2 and 3} -body {
-    lmap light {0.25 0.8 1.5 3} {lindex [frame::expected $light 200 41 22 0.4] 0}
+    lmap light {0.25 0.8 1.5 3} {lindex [frame::expected $light 200 41 22 22 0.4] 0}
 } -result {0 3 2 3}
 
 test frame-exact-window {the k = 3 final drop uses the exact windows, not 4/(4-k)} -body {
-    lassign [frame::expected 0.8 200 41 22 0.4] index final
-    set exact [expr {0.8 * 0.4 * 178.0 / 759.0}]
+    lassign [frame::expected 0.8 200 41 22 22 0.4] index final
+    set exact [expr {0.8 * 0.4 * 156.0 / 737.0}]
     set plain [expr {0.8 * 0.4 / 4.0}]
     list $index [expr {abs($final - $exact) < 1e-9}] [expr {abs($final - $plain) > 0.004}]
 } -result {3 1 1}
@@ -45,7 +45,7 @@ test frame-close-compare {a wrong index within 25 mV of the threshold is no inde
 } -result {3 0}
 
 test frame-double-drop {a final drop twice the prediction fails the pixel} -body {
-    set result [frame::score [edited $ideal sample_10_4 [expr {1.5 - 2 * (1.5 - 1.201186)}]]]
+    set result [frame::score [edited $ideal sample_10_4 [expr {1.5 - 2 * (1.5 - 1.210176)}]]]
     dict get $result pixels_correct
 } -result 3
 
@@ -55,14 +55,18 @@ test frame-sign {a final level above the reset level fails the pixel} -body {
 } -result 3
 
 test frame-tolerance {a final level 15 mV off still counts, 25 mV off does not} -body {
-    set near [frame::score [edited $ideal sample_11_4 [expr {1.218577 - 0.015}]]]
-    set far [frame::score [edited $ideal sample_11_4 [expr {1.218577 - 0.025}]]]
+    set near [frame::score [edited $ideal sample_11_4 [expr {1.245997 - 0.015}]]]
+    set far [frame::score [edited $ideal sample_11_4 [expr {1.245997 - 0.025}]]]
     list [dict get $near pixels_correct] [dict get $far pixels_correct]
 } -result {4 3}
 
 test frame-margin-order {the smallest margin is found in either order} -body {
     list [frame::margin {1.35 1.31 1.40 1.0} 1.3] [frame::margin {1.31 1.35 1.40 1.0} 1.3]
 } -match glob -result {0.0100000000000* 0.0100000000000*}
+
+test frame-late-reset-sample {a reset level held late shortens every measured window} -body {
+    list [lindex [frame::expected 3 200 41 22 0 0.4] 1] [lindex [frame::expected 3 200 41 22 22 0.4] 1]
+} -match glob -result {0.28142292490* 0.25400271370*}
 
 test frame-missing {a missing value fails} -body {
     frame::score [without $ideal reset_11]

@@ -18,4 +18,4 @@ The kit's `dantenna` model describes a soft reverse breakdown (breakdown current
 
 ## Fix
 
-None in the pixel. Shrinking the junction does not help, because the leakage does not depend on its size. Within one pixel the leakage is the same before and after a reset, so the reset benches are not affected. Every bench that integrates for microseconds sees it as dark signal, however, and at the fast corner it alone moves the column by more than twice the design swing in T0. The frame bench must therefore either include this dark current in its saturation calibration or model the photodiode capacitance with a part that does not leak. This is recorded here as an open point for the frame.
+The pixel cell has no photodiode of its own now. Shrinking the junction does not help, because the leakage does not depend on its size. Within one pixel the leakage is the same before and after a reset, so the reset benches are not affected. Every bench that integrates for microseconds sees it as dark signal, however, and at the fast corner it alone moves the column by more than twice the design swing in T0. The benches therefore use a bench photodiode (`gelcol_photodiode` in `benches/photodiode.sp`), a junction with the area and edge capacitance and the forward currents of the kit's model, without the breakdown branch. It is not part of the pixel cell, because it is a bench model of the light-sensitive junction.
