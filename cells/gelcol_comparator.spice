@@ -24,15 +24,8 @@ xm10 strobe_b comp_en vdda vdda sg13_hv_pmos w=1u l=0.5u $ nand pull-up
 xm11 strobe_b comp_clk nand_mid vss sg13_hv_nmos w=1u l=0.5u $ nand pull-down, small to keep the clock line light
 xm12 nand_mid comp_en vss vss sg13_hv_nmos w=1u l=0.5u $ nand pull-down
 
-* Delay the latch tail by two inverters behind the resets, so that the resets
-* are off before the tail turns on. Their mismatch otherwise sets the offset.
-xm38 strobe strobe_b vdda vdda sg13_hv_pmos w=2u l=0.5u $ delay inverter
-xm39 strobe strobe_b vss vss sg13_hv_nmos w=1u l=0.5u $ delay inverter
-xm40 tail_b strobe vdda vdda sg13_hv_pmos w=2u l=0.5u $ tail driver
-xm41 tail_b strobe vss vss sg13_hv_nmos w=1u l=0.5u $ tail driver
-
 * strongarm latch
-xm13 latch_tail tail_b vdda vdda sg13_hv_pmos w=0.5u l=6u $ starved tail, about 7 uA, keeps the latch inputs near threshold
+xm13 latch_tail comp_en_b vdda vdda sg13_hv_pmos w=0.5u l=6u $ starved tail, about 7 uA, keeps the latch inputs near threshold
 xm14 side_a pre_a latch_tail vdda sg13_hv_pmos w=8u l=0.5u $ latch input, 4 um2, its offset divides by the preamp gain
 xm15 side_b pre_b latch_tail vdda sg13_hv_pmos w=8u l=0.5u $ latch input, matched to xm14
 xm16 out_a out_b side_a vdda sg13_hv_pmos w=4u l=0.5u $ cross-coupled pmos
