@@ -123,8 +123,13 @@ meas tran reset_cal00 find v(hold0) at=reset_at0
 meas tran reset_cal01 find v(hold1) at=reset_at0
 meas tran reset_cal10 find v(hold0) at=reset_at1
 meas tran reset_cal11 find v(hold1) at=reset_at1
-let reset_level = (reset_cal00 + reset_cal01 + reset_cal10 + reset_cal11) / 4
+let reset_held = (reset_cal00 + reset_cal01 + reset_cal10 + reset_cal11) / 4
 let drop_cal = (reset_cal00 - final_cal00 + reset_cal01 - final_cal01 + reset_cal10 - final_cal10 + reset_cal11 - final_cal11) / 4
+
+* Take the reset level back to the end of the reset
+* The reset level is held reset_sample_ticks after the reset ends, so it has
+* already lost that much integration at the calibration light.
+let reset_level = reset_held + drop_cal * reset_sample_ticks / (4 * ts_ticks - row_ticks - reset_sample_ticks)
 let isat = @ipd00[dc] * vswing / drop_cal
 let vref_set = reset_level - vswing / 2
 let isat_pa = isat * 1e12
