@@ -12,4 +12,4 @@ The resets and the tail shared one gate signal with a 1 ns edge, so the resets f
 
 ## Fix
 
-The latch tail is a starved PMOS (w=0.5u l=6u, about 7 uA) that runs whenever the comparator is enabled, and the strobe only releases the resets. The latch inputs then sit near threshold. The latch devices were enlarged (inputs w=8u, cross-coupled PMOS w=4u, NMOS w=2u) and the preamp gain raised to about 8. The latch alone now gives 1.2 mV before the gain increase, and the full offset bench gives the sigma in the results table of the comparator.
+The latch tail is a starved PMOS (w=0.5u l=6u, about 7 uA) that runs whenever the comparator is enabled, and the strobe only releases the resets. The latch inputs then sit near threshold. The latch devices were enlarged (inputs w=8u, cross-coupled PMOS w=4u, NMOS w=2u) and the preamp gain raised to about 8. The latch alone gave 1.2 mV before the gain increase. Over 30 seeds at typical the full offset bench now gives a mean of +1.46 mV and a sigma of 2.71 mV, so mean plus and minus three sigma is +9.6 mV and -6.7 mV. Ten seeds at slow give +1.10 mV and 2.74 mV, and ten at fast give -0.12 mV and 2.89 mV.

@@ -1,0 +1,13 @@
+# Comparator version that failed the slow frame
+
+## What was seen
+
+The comparator with the starved latch tail, the preamp gain raised to about 8 and the vbp dummy (the versions described in the notes on the latch offset, the vbp droop and the hysteresis) met the offset and decision rows on their own benches. In the whole sign-off run, however, the frame at the slow corner recorded two wrong indices: column 1 reset the 0.8x pixel at 2Ts while its held sample lay 41 mV above Vref, and column 0 reset the 1.5x pixel at 3Ts with its sample 43.5 mV above Vref. Only two pixels counted as correct, and the index row counted two errors.
+
+## Cause
+
+Not found in the time available. The offset bench drives one comparator with a settled column, while the frame runs two columns with the sequencer's real line timing and the array replicas at m = 638 on vref and vbp, at Vref near 0.82 V. The wrong decisions were both "below" at 40 mV or more of margin, so the fault is larger than any offset the offset bench reported.
+
+## Fix
+
+The comparator is back at the previous version, with the cascoded input pair and the triode loads but the original latch. That version met the frame at every corner and at both crossings, and gives an offset of -6.9 to +8.1 mV (mean plus and minus three sigma, 30 samples, typical) and a decision time of 111 ns at the slow corner. The later latch changes stay out until the frame at the slow corner passes with them.
