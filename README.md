@@ -19,11 +19,31 @@ The drawn column (`gelcol_column`) holds two pixels, the sample-and-hold, the co
 
 ## Results
 
-Each figure below comes from the sign-off run named in its column, on the schematic (no part is drawn yet). The table is copied from `build/signoff/gelcol/spec/table.md` of that run.
+Every figure below comes from one run, `signoff run signoff/gelcol.toml` through `make test` in a clean clone of commit 1d5e15b on 2026-12-20 (verdict SIGNOFF OPEN), on the schematic: no part is drawn yet, so no row is extracted. The table is the run's `build/signoff/gelcol/spec/table.md`. Rows marked not measured have no bench or model yet and stand in `signoff/pending` with their reasons.
 
-RESULTS_TABLE
-
-Rows that are not met stand in `signoff/pending` with their reasons.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| two-row, two-column slice reads a frame with four photocurrents; pixels whose last-reset index and final level are as expected | at least 4 | 4 | pixels | typical | 4 | 4 | met on the schematic |
+| the same frame at every corner | at least 4 | 4 | pixels | typical | 4 | 4 | met on the schematic |
+| pixels whose every compared sample lies 25 mV or more from Vref and whose recorded last-reset index is wrong, extracted column | at most 0 | 0 | pixels | typical | 0 | 0 | met on the schematic |
+| comparator input offset, mean plus and minus three sigma, fixed-seed mismatch, extracted column, untrimmed | at least -12, at most 12 | 8.1177 | mV | typical, 3sigma of 30 samples | -6.8911 | 8.1177 | met on the schematic |
+| correct decision at 20 mV overdrive, either sign, counted from leaving power-down, extracted column | at most 150 | 111.43 | ns | slow | 109.84 | 111.43 | met on the schematic |
+| column output swing on transistors | at least 0.4 | 0.605 | V | slow | 0.605 | 0.605 | met on the schematic |
+| largest deviation of the column output from a straight-line fit over the swing | at most 1 | 0.17995 | % of swing | slow | 0.17995 | 0.17995 | met on the schematic |
+| column output noise excluding pixel reset kTC, estimated from .noise plus the hold capacitor's kT/C | at most 300 | 180.85 | uV rms | fast | 147.75 | 180.85 | met on the schematic |
+| average column supply current with the comparator enabled for 10% of the frame | at most 12 | 8.5483 | uA | typical | 8.5483 | 8.5483 | met on the schematic |
+| largest difference between the signal the model reconstructs and the transistor result over the four photocurrents | at most 2 |  | % |  |  |  | not measured |
+| column current with sink, bias and comparator powered down, at 85 C | at most 100 | 1.3898 | nA | fast temp=85.0 | 0.080774 | 1.3898 | met on the schematic (stretch) |
+| failed checks of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the routed sequencer at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed sequencer at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| routing violations of the sequencer from the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| column level after a row reset against a conditional reset of the same pixel | at most 2 | 0.011 | mV | typical | 0.008 | 0.011 | met on the schematic |
+| change of the reset level between a reset from the dark level and one from 0.5 V lower | at most 2 | 1.517 | mV | fast | 0.943 | 1.517 | met on the schematic |
+| follower current in the noise bench, so that a dead follower fails | at least 1.5, at most 2.5 | 2.0578 | uA | fast | 1.9857 | 2.0578 | met on the schematic |
+| level shifter pull-down current over the cross-coupled load it must overcome | at least 2 | 7.3279 | x | slow | 7.3279 | 15.382 | met on the schematic |
+| change of the held fourth sample between capture and the end of its conversion | at most 0.5 | 0.216 | mV | fast | 0.1299 | 0.216 | met on the schematic |
 
 ## Blocks
 
