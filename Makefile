@@ -6,7 +6,7 @@ BENCH ?= frame
 RTL := rtl/gelcol_sequencer.sv
 COSIM := benches/gelcol_sequencer_cosim.sv
 
-.PHONY: all rtl sim frame test clean
+.PHONY: all rtl sim frame crossings test clean
 
 all: rtl
 
@@ -24,6 +24,10 @@ sim: rtl
 # Run the frame at the typical corner
 frame: rtl
 	signoff sim $(CONFIG) frame --corner typical
+
+# Run the block benches at the crossings, outside CI
+crossings: rtl
+	signoff run crossings/gelcol_crossings.toml
 
 # Run the project's own tests, then the whole sign-off
 test: rtl

@@ -6,9 +6,7 @@ gelcol frame on the two-by-two slice
 
 * Frame parameters
 .param vswing=0.4
-.param ical=0.25n
-.param vref_cal=0
-.param vrest_level=1.4
+.param ical=0.35n
 
 * Supplies
 vvdda vdda 0 {vdd}
@@ -19,9 +17,9 @@ vvdda_rest vdda_rest 0 {vdd}
 iiref vdda iref dc 1u
 vbias_en bias_enable 0 dc {vddl}
 xbuf_bias bias_en_in bias_enable vddl 0 sg13g2_buf_2
-vvref vref_source 0 dc {vref_cal}
+vvref vref_source 0 dc 0
 xrvref vref_source vref 0 rppd w=1u l=5.6u $ host source impedance, 1.5 kOhm
-vvrest vrest 0 dc {vrest_level}
+vvrest vrest 0 dc 1.4
 
 * Photodiodes and photocurrents
 xpd00 pd00 0 gelcol_photodiode
@@ -33,16 +31,26 @@ ipd01 pd01 0 dc {ical}
 ipd10 pd10 0 dc {ical}
 ipd11 pd11 0 dc {ical}
 
-* Sequencer clock, reset and the two frame starts
+* Return the operating-point shunt's current to each photodiode
+* rshunt puts 1 TOhm on every node, which would take about 2 pA from a
+* photodiode, several percent of a dim pixel's photocurrent.
+bshunt00 0 pd00 i=v(pd00)*1e-12
+bshunt01 0 pd01 i=v(pd01)*1e-12
+bshunt10 0 pd10 i=v(pd10)*1e-12
+bshunt11 0 pd11 i=v(pd11)*1e-12
+
+* Sequencer clock, reset and the three starts
 * The 20 MHz clock stays digital because it only reaches the co-simulated logic,
 * and analog edges every 25 ns would set the time step of the whole frame.
+* The first start runs the calibration up to row 0's second compare, a reset
+* pulse stops it, and two measured frames follow.
 vclock clock_control 0 dc 1
 aclock clock_control clk_d clock
 .model clock d_osc cntl_array=[0 2] freq_array=[20e6 20e6] duty_cycle=0.5 init_phase=0
 + rise_delay=100p fall_delay=100p
-vrst rst_n 0 pwl(0 0 200n 0 201n {vddl})
-vstart start 0 pwl(0 0 1u 0 1.001u {vddl} 1.1u {vddl} 1.101u 0 56u 0 56.001u {vddl} 56.1u {vddl} 56.101u 0)
-
+vrst rst_n 0 pwl(0 0 200n 0 201n {vddl} 23.85u {vddl} 23.851u 0 23.95u 0 23.951u {vddl})
+vstart start 0 pwl(0 0 1u 0 1.001u {vddl} 1.1u {vddl} 1.101u 0
++ 24.2u 0 24.201u {vddl} 24.3u {vddl} 24.301u 0 76.6u 0 76.601u {vddl} 76.7u {vddl} 76.701u 0)
 * Sequencer
 aenter [rst_n start decision1_logic decision0_logic] [rst_d start_d decision1_d decision0_d] logic_in
 asequencer [clk_d rst_d start_d decision1_d decision0_d]
@@ -81,13 +89,14 @@ xslice pd00 pd01 pd10 pd11 col0 col1 hold0 hold1 decision0 decision1
 xarray col0 col1 row0 row1 rdrain0 rdrain1 grst sample sample_b comp_en comp_en_b comp_clk
 + creset0 creset1 vref vbp vrest vdda_rest vddl 0 gelcol_array
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-15
 * The shunt is there because the PSP devices add no gmin, so nodes between two
-* off transistors leave the operating point singular. 1 TOhm takes at most
-* 1.5 pA from a photodiode, under 1% of the saturation photocurrent.
+* off transistors leave the operating point singular. gmin is lowered because
+* every diode junction carries it, and at 1e-12 the two junctions of a bench
+* photodiode would leak about 3.6 pA.
 
 .control
-save v(hold0) v(hold1) v(vref) v(col0) v(col1) v(comp_clk_in) v(sample_in) v(comp_en_in)
+save v(hold0) v(hold1) v(vref) v(col0) v(col1) v(comp_clk_in) v(sample_in) v(comp_en_in) v(row0_in)
 + v(index0) v(index1) v(index2) v(index3) v(index4) v(index5) v(index6) v(index7)
 + v(upper0) v(upper1) v(upper2) v(upper3) v(busy)
 
@@ -104,41 +113,49 @@ echo "row_ticks = $&row_ticks"
 echo "reset_sample_ticks = $&reset_sample_ticks"
 echo "vswing_v = $&vswing"
 
-* Run the calibration frame with no conditional reset
-stop when time = 55u
-tran 20n 111u
+* Keep the default truncation tolerance
+* ngspice cuts trtol from 7 to 1 for the whole circuit once it holds an XSPICE
+* device, which made the frame 1.7 times slower and moved the held samples by
+* 0.3 mV, the same on every sample, in a 25 us comparison at typical.
+set xtrtol=7
 
-* Measure reset level and saturation photocurrent
-meas tran capture_cal0 when v(comp_clk_in)=0.6 fall=7
-meas tran capture_cal1 when v(comp_clk_in)=0.6 fall=8
-meas tran track_cal0 when v(sample_in)=0.6 fall=8
-meas tran track_cal1 when v(sample_in)=0.6 fall=10
-let reset_at0 = track_cal0 + 300n
-let reset_at1 = track_cal1 + 300n
-meas tran final_cal00 find v(hold0) at=capture_cal0
-meas tran final_cal01 find v(hold1) at=capture_cal0
-meas tran final_cal10 find v(hold0) at=capture_cal1
-meas tran final_cal11 find v(hold1) at=capture_cal1
-meas tran reset_cal00 find v(hold0) at=reset_at0
-meas tran reset_cal01 find v(hold1) at=reset_at0
-meas tran reset_cal10 find v(hold0) at=reset_at1
-meas tran reset_cal11 find v(hold1) at=reset_at1
-let reset_held = (reset_cal00 + reset_cal01 + reset_cal10 + reset_cal11) / 4
-let drop_cal = (reset_cal00 - final_cal00 + reset_cal01 - final_cal01 + reset_cal10 - final_cal10 + reset_cal11 - final_cal11) / 4
+* Run the calibration
+* Row 0 is reset and sampled twice, Ts apart, at one light. Vref stays at 0
+* so that no compare resets it in between.
+stop when time = 23.8u
+tran 20n 129.5u
 
-* Take the reset level back to the end of the reset
-* The reset level is held reset_sample_ticks after the reset ends, so it has
-* already lost that much integration at the calibration light.
-let reset_level = reset_held + drop_cal * reset_sample_ticks / (4 * ts_ticks - row_ticks - reset_sample_ticks)
-let isat = @ipd00[dc] * vswing / drop_cal
+* Take the rate from the two held samples
+* The reset ends one tick before the row falls, when creset falls, and the
+* reset level is taken back to it along the same rate.
+meas tran calibration_row_fall when v(row0_in)=0.6 fall=1
+meas tran calibration_hold1 when v(sample_in)=0.6 fall=1
+meas tran calibration_capture1 when v(comp_clk_in)=0.6 fall=1
+meas tran calibration_hold2 when v(sample_in)=0.6 fall=3
+meas tran calibration_capture2 when v(comp_clk_in)=0.6 fall=3
+meas tran calibration_first0 find v(hold0) at=calibration_capture1
+meas tran calibration_first1 find v(hold1) at=calibration_capture1
+meas tran calibration_second0 find v(hold0) at=calibration_capture2
+meas tran calibration_second1 find v(hold1) at=calibration_capture2
+let first = (calibration_first0 + calibration_first1) / 2
+let second = (calibration_second0 + calibration_second1) / 2
+let rate = (first - second) / (calibration_hold2 - calibration_hold1)
+let reset_level = first + rate * (calibration_hold1 - (calibration_row_fall - tick))
+let full_span = (4 * ts_ticks - row_ticks - reset_sample_ticks) * tick
+let isat = @ipd00[dc] * vswing / (rate * full_span)
 let vref_set = reset_level - vswing / 2
 let isat_pa = isat * 1e12
+let calibration_drop_mv = (reset_level - second) * 1000
 echo "reset_level_v = $&reset_level"
-echo "calibration_drop_v = $&drop_cal"
+echo "calibration_drop_mv = $&calibration_drop_mv"
 echo "isat_pa = $&isat_pa"
 echo "vref_v = $&vref_set"
 
-* Set the threshold and the four photocurrents
+* Set the threshold and the other columns at the reset level
+alter vvref dc = $&vref_set
+alter vvrest dc = $&reset_level
+
+* Set the four photocurrents of the first measured frame
 let current00 = 0.25 * isat
 let current01 = 0.8 * isat
 let current10 = 1.5 * isat
@@ -147,121 +164,129 @@ alter ipd00 dc = $&current00
 alter ipd01 dc = $&current01
 alter ipd10 dc = $&current10
 alter ipd11 dc = $&current11
-alter vvref dc = $&vref_set
 echo "light_00 = 0.25"
 echo "light_01 = 0.8"
 echo "light_10 = 1.5"
 echo "light_11 = 3"
+
+* Change every light for the second frame when the first is over
+* Dark pixels turn bright and bright ones dark, each in its own column.
+stop when time = 76.4u
+resume
+alter ipd00 dc = $&current11
+alter ipd01 dc = $&current10
+alter ipd10 dc = $&current01
+alter ipd11 dc = $&current00
+echo "changed_light_00 = 3"
+echo "changed_light_01 = 1.5"
+echo "changed_light_10 = 0.8"
+echo "changed_light_11 = 0.25"
 resume
 
-* Find the captures of the measured frame
-meas tran capture_0_1 when v(comp_clk_in)=0.6 fall=9
-meas tran capture_1_1 when v(comp_clk_in)=0.6 fall=10
-meas tran capture_0_2 when v(comp_clk_in)=0.6 fall=11
-meas tran capture_1_2 when v(comp_clk_in)=0.6 fall=12
-meas tran capture_0_3 when v(comp_clk_in)=0.6 fall=13
-meas tran capture_1_3 when v(comp_clk_in)=0.6 fall=14
-meas tran capture_0_4 when v(comp_clk_in)=0.6 fall=15
-meas tran capture_1_4 when v(comp_clk_in)=0.6 fall=16
+* Read both frames
+* Edges are counted after the calibration's three compares, so the first
+* frame's compares are falls 4 to 11 of comp_clk and the second's 12 to 19.
+let conversion_shift = 0
+foreach frame 0 1
+  if $frame eq 0
+    set prefix = ""
+    let first_clock = 4
+    let first_track = 11
+    let first_enable = 10
+    let busy_fall = 2
+  else
+    set prefix = "changed_"
+    let first_clock = 12
+    let first_track = 21
+    let first_enable = 18
+    let busy_fall = 3
+  end
 
-* Read the held samples at each capture
-meas tran sample_00_1 find v(hold0) at=capture_0_1
-meas tran sample_01_1 find v(hold1) at=capture_0_1
-meas tran sample_00_2 find v(hold0) at=capture_0_2
-meas tran sample_01_2 find v(hold1) at=capture_0_2
-meas tran sample_00_3 find v(hold0) at=capture_0_3
-meas tran sample_01_3 find v(hold1) at=capture_0_3
-meas tran sample_00_4 find v(hold0) at=capture_0_4
-meas tran sample_01_4 find v(hold1) at=capture_0_4
-meas tran sample_10_1 find v(hold0) at=capture_1_1
-meas tran sample_11_1 find v(hold1) at=capture_1_1
-meas tran sample_10_2 find v(hold0) at=capture_1_2
-meas tran sample_11_2 find v(hold1) at=capture_1_2
-meas tran sample_10_3 find v(hold0) at=capture_1_3
-meas tran sample_11_3 find v(hold1) at=capture_1_3
-meas tran sample_10_4 find v(hold0) at=capture_1_4
-meas tran sample_11_4 find v(hold1) at=capture_1_4
+  * Read the held samples at each capture
+  let operation = 1
+  while operation le 4
+    let fall0 = first_clock + 2 * (operation - 1)
+    let fall1 = fall0 + 1
+    meas tran capture0 when v(comp_clk_in)=0.6 fall=$&fall0
+    meas tran capture1 when v(comp_clk_in)=0.6 fall=$&fall1
+    meas tran level00 find v(hold0) at=capture0
+    meas tran level01 find v(hold1) at=capture0
+    meas tran level10 find v(hold0) at=capture1
+    meas tran level11 find v(hold1) at=capture1
+    echo "{$prefix}sample_00_$&operation = $&level00"
+    echo "{$prefix}sample_01_$&operation = $&level01"
+    echo "{$prefix}sample_10_$&operation = $&level10"
+    echo "{$prefix}sample_11_$&operation = $&level11"
+    if operation eq 4
+      let enable_fall = first_enable
+      meas tran convert0 when v(comp_en_in)=0.6 fall=$&enable_fall
+      let enable_fall = first_enable + 1
+      meas tran convert1 when v(comp_en_in)=0.6 fall=$&enable_fall
+      let convert_at0 = convert0 - 5n
+      let convert_at1 = convert1 - 5n
+      meas tran converted00 find v(hold0) at=convert_at0
+      meas tran converted01 find v(hold1) at=convert_at0
+      meas tran converted10 find v(hold0) at=convert_at1
+      meas tran converted11 find v(hold1) at=convert_at1
+      let shift = 1000 * max(max(abs(converted00 - level00), abs(converted01 - level01)), max(abs(converted10 - level10), abs(converted11 - level11)))
+      let conversion_shift = max(conversion_shift, shift)
+    end
+    let operation = operation + 1
+  end
 
-* Read the reset levels of the next frame
-meas tran track_0 when v(sample_in)=0.6 fall=18
-meas tran track_1 when v(sample_in)=0.6 fall=20
-let reset_at0 = track_0 + 300n
-let reset_at1 = track_1 + 300n
-meas tran reset_00 find v(hold0) at=reset_at0
-meas tran reset_01 find v(hold1) at=reset_at0
-meas tran reset_10 find v(hold0) at=reset_at1
-meas tran reset_11 find v(hold1) at=reset_at1
+  * Read the reset levels sampled in each row's fourth operation
+  let track_fall0 = first_track
+  let track_fall1 = first_track + 2
+  meas tran track0 when v(sample_in)=0.6 fall=$&track_fall0
+  meas tran track1 when v(sample_in)=0.6 fall=$&track_fall1
+  let reset_at0 = track0 + 300n
+  let reset_at1 = track1 + 300n
+  meas tran reset00 find v(hold0) at=reset_at0
+  meas tran reset01 find v(hold1) at=reset_at0
+  meas tran reset10 find v(hold0) at=reset_at1
+  meas tran reset11 find v(hold1) at=reset_at1
+  echo "{$prefix}reset_00 = $&reset00"
+  echo "{$prefix}reset_01 = $&reset01"
+  echo "{$prefix}reset_10 = $&reset10"
+  echo "{$prefix}reset_11 = $&reset11"
 
-* Check that the held level survives its conversion
-meas tran convert_0 when v(comp_en_in)=0.6 fall=15
-meas tran convert_1 when v(comp_en_in)=0.6 fall=16
-let convert_at0 = convert_0 - 5n
-let convert_at1 = convert_1 - 5n
-meas tran converted_00 find v(hold0) at=convert_at0
-let shift_00 = 1000 * abs(converted_00 - sample_00_4)
-meas tran converted_01 find v(hold1) at=convert_at0
-let shift_01 = 1000 * abs(converted_01 - sample_01_4)
-meas tran converted_10 find v(hold0) at=convert_at1
-let shift_10 = 1000 * abs(converted_10 - sample_10_4)
-meas tran converted_11 find v(hold1) at=convert_at1
-let shift_11 = 1000 * abs(converted_11 - sample_11_4)
-let conversion_shift = max(max(shift_00, shift_01), max(shift_10, shift_11))
+  * Read the recorded indices when the frame is over
+  meas tran done when v(busy)=0.6 fall=$&busy_fall
+  let done_at = done + 100n
+  meas tran bit0 find v(index0) at=done_at
+  meas tran bit1 find v(index1) at=done_at
+  meas tran bit2 find v(index2) at=done_at
+  meas tran bit3 find v(index3) at=done_at
+  meas tran bit4 find v(index4) at=done_at
+  meas tran bit5 find v(index5) at=done_at
+  meas tran bit6 find v(index6) at=done_at
+  meas tran bit7 find v(index7) at=done_at
+  meas tran upper_bit0 find v(upper0) at=done_at
+  meas tran upper_bit1 find v(upper1) at=done_at
+  meas tran upper_bit2 find v(upper2) at=done_at
+  meas tran upper_bit3 find v(upper3) at=done_at
+  meas tran busy_end find v(busy) at=done_at
+  let index00 = (bit1 gt 0.6) * 2 + (bit0 gt 0.6)
+  let index01 = (bit3 gt 0.6) * 2 + (bit2 gt 0.6)
+  let index10 = (bit5 gt 0.6) * 2 + (bit4 gt 0.6)
+  let index11 = (bit7 gt 0.6) * 2 + (bit6 gt 0.6)
+  let upper00 = upper_bit0 gt 0.6
+  let upper01 = upper_bit1 gt 0.6
+  let upper10 = upper_bit2 gt 0.6
+  let upper11 = upper_bit3 gt 0.6
+  let running = busy_end gt 0.6
+  echo "{$prefix}index_00 = $&index00"
+  echo "{$prefix}index_01 = $&index01"
+  echo "{$prefix}index_10 = $&index10"
+  echo "{$prefix}index_11 = $&index11"
+  echo "{$prefix}upper_00 = $&upper00"
+  echo "{$prefix}upper_01 = $&upper01"
+  echo "{$prefix}upper_10 = $&upper10"
+  echo "{$prefix}upper_11 = $&upper11"
+  echo "{$prefix}busy_at_end = $&running"
+end
+
+* Check that each held fourth sample survives its conversion
 echo "conversion_shift_mv = $&conversion_shift"
-
-* Read the recorded indices when the frame is over
-let done_at = 110u
-meas tran bit0 find v(index0) at=done_at
-meas tran bit1 find v(index1) at=done_at
-meas tran bit2 find v(index2) at=done_at
-meas tran bit3 find v(index3) at=done_at
-meas tran bit4 find v(index4) at=done_at
-meas tran bit5 find v(index5) at=done_at
-meas tran bit6 find v(index6) at=done_at
-meas tran bit7 find v(index7) at=done_at
-meas tran upper_bit0 find v(upper0) at=done_at
-meas tran upper_bit1 find v(upper1) at=done_at
-meas tran upper_bit2 find v(upper2) at=done_at
-meas tran upper_bit3 find v(upper3) at=done_at
-meas tran busy_end find v(busy) at=done_at
-let index_00 = (bit1 gt 0.6) * 2 + (bit0 gt 0.6)
-let upper_00 = upper_bit0 gt 0.6
-let index_01 = (bit3 gt 0.6) * 2 + (bit2 gt 0.6)
-let upper_01 = upper_bit1 gt 0.6
-let index_10 = (bit5 gt 0.6) * 2 + (bit4 gt 0.6)
-let upper_10 = upper_bit2 gt 0.6
-let index_11 = (bit7 gt 0.6) * 2 + (bit6 gt 0.6)
-let upper_11 = upper_bit3 gt 0.6
-let running = busy_end gt 0.6
-echo "busy_at_end = $&running"
-
-* Report each pixel
-echo "sample_00_1 = $&sample_00_1"
-echo "sample_00_2 = $&sample_00_2"
-echo "sample_00_3 = $&sample_00_3"
-echo "sample_00_4 = $&sample_00_4"
-echo "reset_00 = $&reset_00"
-echo "index_00 = $&index_00"
-echo "upper_00 = $&upper_00"
-echo "sample_01_1 = $&sample_01_1"
-echo "sample_01_2 = $&sample_01_2"
-echo "sample_01_3 = $&sample_01_3"
-echo "sample_01_4 = $&sample_01_4"
-echo "reset_01 = $&reset_01"
-echo "index_01 = $&index_01"
-echo "upper_01 = $&upper_01"
-echo "sample_10_1 = $&sample_10_1"
-echo "sample_10_2 = $&sample_10_2"
-echo "sample_10_3 = $&sample_10_3"
-echo "sample_10_4 = $&sample_10_4"
-echo "reset_10 = $&reset_10"
-echo "index_10 = $&index_10"
-echo "upper_10 = $&upper_10"
-echo "sample_11_1 = $&sample_11_1"
-echo "sample_11_2 = $&sample_11_2"
-echo "sample_11_3 = $&sample_11_3"
-echo "sample_11_4 = $&sample_11_4"
-echo "reset_11 = $&reset_11"
-echo "index_11 = $&index_11"
-echo "upper_11 = $&upper_11"
 .endc
 .end

@@ -3,7 +3,9 @@
 
 namespace eval frame {
     variable pixels {00 01 10 11}
-    variable final_tolerance 0.020
+    variable frames {{} changed_}
+    variable final_fraction 0.02
+    variable final_floor 0.001
     variable index_margin 0.025
 }
 
@@ -54,6 +56,21 @@ proc frame::expected {light ts row_ticks conditional_ticks reset_ticks vswing} {
     return [list $index $final]
 }
 
+# Scale a final drop by the exact window ratio
+# The spans are the measured ones, each reset_ticks shorter than its window.
+proc frame::reconstruct {drop index ts row_ticks conditional_ticks reset_ticks} {
+    set full [expr {4.0 * $ts - $row_ticks - $reset_ticks}]
+    if {$index == 0} {
+        set span $full
+    } else {
+        set span [expr {(4.0 - $index) * $ts - $conditional_ticks - $reset_ticks}]
+    }
+    if {$span <= 0} {
+        error "frame: window of index $index is not positive"
+    }
+    return [expr {$drop * $full / $span}]
+}
+
 # Index that an ideal comparator gives on the held samples
 proc frame::ideal_index {samples vref} {
     set index 0
@@ -77,10 +94,14 @@ proc frame::margin {samples vref} {
     return $smallest
 }
 
-# Score a frame
-proc frame::score {values} {
+# Score one frame of a run
+# A pixel is correct when its index is the expected one and its reconstructed
+# signal lies within final_fraction of the prediction, or within final_floor
+# at the column where that is larger.
+proc frame::score {values {frame {}}} {
     variable pixels
-    variable final_tolerance
+    variable final_fraction
+    variable final_floor
     variable index_margin
     set ts [number $values ts_ticks]
     set row_ticks [number $values row_ticks]
@@ -91,7 +112,7 @@ proc frame::score {values} {
     if {$ts <= 0 || $vswing <= 0} {
         error "frame: schedule or swing is not positive"
     }
-    if {[dict exists $values busy_at_end] && [number $values busy_at_end] != 0} {
+    if {[number $values ${frame}busy_at_end] != 0} {
         error "frame: the sequencer had not finished the frame"
     }
 
@@ -100,21 +121,26 @@ proc frame::score {values} {
     set worst_margin Inf
     set report {}
     foreach pixel $pixels {
-        set light [number $values light_$pixel]
+        set light [number $values ${frame}light_$pixel]
         set samples {}
         foreach op {1 2 3 4} {
-            lappend samples [number $values sample_${pixel}_$op]
+            lappend samples [number $values ${frame}sample_${pixel}_$op]
         }
-        set reset [number $values reset_$pixel]
-        set index [number $values index_$pixel]
+        set reset [number $values ${frame}reset_$pixel]
+        set index [number $values ${frame}index_$pixel]
         if {$index ni {0 1 2 3 0.0 1.0 2.0 3.0}} {
-            error "frame: index_$pixel is not an index: $index"
+            error "frame: ${frame}index_$pixel is not an index: $index"
         }
         set index [expr {int($index)}]
 
         lassign [expected $light $ts $row_ticks $conditional_ticks $reset_ticks $vswing] want predicted
         set drop [expr {$reset - [lindex $samples 3]}]
-        set good [expr {$index == $want && abs($drop - $predicted) <= $final_tolerance}]
+        set signal [reconstruct $drop $want $ts $row_ticks $conditional_ticks $reset_ticks]
+        set ideal_signal [reconstruct $predicted $want $ts $row_ticks $conditional_ticks $reset_ticks]
+        set floor [reconstruct $final_floor $want $ts $row_ticks $conditional_ticks $reset_ticks]
+        set tolerance [expr {max($final_fraction * $ideal_signal, $floor)}]
+        set error_pct [expr {100.0 * ($signal - $ideal_signal) / $ideal_signal}]
+        set good [expr {$index == $want && abs($signal - $ideal_signal) <= $tolerance}]
         incr correct $good
 
         set margin [margin $samples $vref]
@@ -124,11 +150,25 @@ proc frame::score {values} {
         if {$margin < $worst_margin} {
             set worst_margin $margin
         }
-        lappend report [format "pixel %s light %.2f index %d expected %d ideal %d drop %.4f V predicted %.4f V margin %.1f mV %s" \
-            $pixel $light $index $want $ideal $drop $predicted [expr {1000.0 * $margin}] [expr {$good ? "correct" : "WRONG"}]]
+        lappend report [format "%spixel %s light %.2f index %d expected %d ideal %d drop %.4f V signal %.4f V predicted %.4f V error %+.2f%% margin %.1f mV %s" \
+            $frame $pixel $light $index $want $ideal $drop $signal $ideal_signal $error_pct [expr {1000.0 * $margin}] [expr {$good ? "correct" : "WRONG"}]]
     }
     return [dict create pixels_correct $correct index_errors $errors \
         index_margin_mv [expr {1000.0 * $worst_margin}] report $report]
+}
+
+# Score both frames of a run
+# The second frame has every pixel's light changed, so it is reported as its
+# own figure. Index errors and the closest compare cover both frames.
+proc frame::score_run {values} {
+    variable frames
+    lassign [lmap frame $frames {score $values $frame}] first second
+    return [dict create \
+        pixels_correct [dict get $first pixels_correct] \
+        light_change_correct [dict get $second pixels_correct] \
+        index_errors [expr {[dict get $first index_errors] + [dict get $second index_errors]}] \
+        index_margin_mv [expr {min([dict get $first index_margin_mv], [dict get $second index_margin_mv])}] \
+        report [concat [dict get $first report] [dict get $second report]]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -140,7 +180,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: frame_score.tcl RUN_LOG"
         exit 2
     }
-    if {[catch {frame::score [frame::read_log $path]} result]} {
+    if {[catch {frame::score_run [frame::read_log $path]} result]} {
         puts stderr $result
         exit 1
     }
@@ -148,6 +188,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts $line
     }
     puts "pixels_correct = [dict get $result pixels_correct]"
+    puts "light_change_correct = [dict get $result light_change_correct]"
     puts "index_errors = [dict get $result index_errors]"
     puts [format "index_margin_mv = %.2f" [dict get $result index_margin_mv]]
 }

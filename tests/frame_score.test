@@ -54,11 +54,44 @@ test frame-sign {a final level above the reset level fails the pixel} -body {
     dict get $result pixels_correct
 } -result 3
 
-test frame-tolerance {a final level 15 mV off still counts, 25 mV off does not} -body {
-    set near [frame::score [edited $ideal sample_11_4 [expr {1.245997 - 0.015}]]]
-    set far [frame::score [edited $ideal sample_11_4 [expr {1.245997 - 0.025}]]]
+test frame-tolerance {a reconstructed signal 1% off counts and 3% off does not} -body {
+    set drop [expr {1.5 - 1.432266}]
+    set near [frame::score [edited $ideal sample_01_4 [expr {1.5 - 1.01 * $drop}]]]
+    set far [frame::score [edited $ideal sample_01_4 [expr {1.5 - 1.03 * $drop}]]]
+    set low [frame::score [edited $ideal sample_01_4 [expr {1.5 - 0.97 * $drop}]]]
+    lmap result [list $near $far $low] {dict get $result pixels_correct}
+} -result {4 3 3}
+
+test frame-tolerance-floor {a dim pixel is judged within 1 mV at the column} -body {
+    set dim [edited $ideal light_00 0.04 sample_00_1 1.497 sample_00_2 1.494 sample_00_3 1.491]
+    set drop [expr {0.04 * 0.4 * 737.0 / 737.0}]
+    set near [frame::score [edited $dim sample_00_4 [expr {1.5 - $drop - 0.0008}]]]
+    set far [frame::score [edited $dim sample_00_4 [expr {1.5 - $drop - 0.0012}]]]
     list [dict get $near pixels_correct] [dict get $far pixels_correct]
 } -result {4 3}
+
+test frame-reconstruct {a final drop is scaled by the exact window ratio} -body {
+    list [frame::reconstruct 0.1 0 200 41 22 22] [frame::reconstruct 0.1 3 200 41 22 22] \
+        [frame::reconstruct 0.1 2 200 41 22 22]
+} -match glob -result {0.1 0.4724358974* 0.2070224719*}
+
+test frame-light-change {the second frame is its own figure} -body {
+    set both [frame::score_run $ideal]
+    set changed [frame::score_run [edited $ideal changed_index_10 2]]
+    list [dict get $both pixels_correct] [dict get $both light_change_correct] \
+        [dict get $both index_errors] [dict get $changed pixels_correct] \
+        [dict get $changed light_change_correct] [dict get $changed index_errors]
+} -result {4 4 0 4 3 1}
+
+test frame-run-margin {the closest compare is taken over both frames in either order} -body {
+    set first [frame::score_run [edited $ideal sample_00_1 1.31]]
+    set second [frame::score_run [edited $ideal changed_sample_11_1 1.31]]
+    list [dict get $first index_margin_mv] [dict get $second index_margin_mv]
+} -match glob -result {10.0000000000* 10.0000000000*}
+
+test frame-second-missing {a missing value of the second frame fails} -body {
+    frame::score_run [without $ideal changed_sample_10_3]
+} -returnCodes error -result {frame: changed_sample_10_3 is missing from the run}
 
 test frame-margin-order {the smallest margin is found in either order} -body {
     list [frame::margin {1.35 1.31 1.40 1.0} 1.3] [frame::margin {1.31 1.35 1.40 1.0} 1.3]
@@ -91,5 +124,6 @@ test frame-no-log {a missing run log fails} -body {
 test frame-command {the command prints the two figures} -body {
     exec tclsh [file join $root scripts frame_score.tcl] [file join $root tests cases frame_ideal.log]
 } -match glob -result {*pixels_correct = 4
+light_change_correct = 4
 index_errors = 0
 index_margin_mv = *}
