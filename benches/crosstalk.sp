@@ -11,6 +11,14 @@ gelcol crosstalk through creset
 .param tick=50n edge=5n start=1u
 .func at(n) {start + n * tick}
 
+* Middle node preset
+* Every operation opens with creset high in every column for three ticks and
+* the drain line of its row low for the first two. Set preset=0 to leave both
+* lines idle and run the schedule without it.
+.param preset=1
+.param pulse={preset * vddl}
+.param flush={(1 - preset) * vddl}
+
 * Lights
 * isat moves the column by 0.4 V between the reset level and the fourth sample.
 .param isat=0.24n
@@ -88,52 +96,89 @@ vgrst grst_in 0 pwl(0 {vddl} {at(19)} {vddl} {at(19)+edge} 0)
 
 * Row lines
 * Row 0 operations start at ticks 20 (row reset), 220, 420, 620 (compares) and
-* 820 (fourth sample and row reset), row 1 operations 110 ticks later. The
-* fourth sample of row 0 ends the run.
+* 820 (fourth sample and row reset), row 1 operations 110 ticks later. Each
+* row rises 4 ticks into its operation, after the middle node preset. The
+* reset level after the fourth sample of row 0 ends the run.
 vrow0 row0_in 0 pwl(0 0
-+ {at(60)} 0 {at(60)+edge} {vddl} {at(83)} {vddl} {at(83)+edge} 0
-+ {at(220)} 0 {at(220)+edge} {vddl} {at(264)} {vddl} {at(264)+edge} 0
-+ {at(420)} 0 {at(420)+edge} {vddl} {at(464)} {vddl} {at(464)+edge} 0
-+ {at(620)} 0 {at(620)+edge} {vddl} {at(664)} {vddl} {at(664)+edge} 0
-+ {at(820)} 0 {at(820)+edge} {vddl} {at(924)} {vddl} {at(924)+edge} 0)
++ {at(64)} 0 {at(64)+edge} {vddl} {at(87)} {vddl} {at(87)+edge} 0
++ {at(224)} 0 {at(224)+edge} {vddl} {at(268)} {vddl} {at(268)+edge} 0
++ {at(424)} 0 {at(424)+edge} {vddl} {at(468)} {vddl} {at(468)+edge} 0
++ {at(624)} 0 {at(624)+edge} {vddl} {at(668)} {vddl} {at(668)+edge} 0
++ {at(824)} 0 {at(824)+edge} {vddl} {at(928)} {vddl} {at(928)+edge} 0)
 vrow1 row1_in 0 pwl(0 0
-+ {at(170)} 0 {at(170)+edge} {vddl} {at(193)} {vddl} {at(193)+edge} 0
-+ {at(330)} 0 {at(330)+edge} {vddl} {at(374)} {vddl} {at(374)+edge} 0
-+ {at(530)} 0 {at(530)+edge} {vddl} {at(574)} {vddl} {at(574)+edge} 0
-+ {at(730)} 0 {at(730)+edge} {vddl} {at(774)} {vddl} {at(774)+edge} 0)
++ {at(174)} 0 {at(174)+edge} {vddl} {at(197)} {vddl} {at(197)+edge} 0
++ {at(334)} 0 {at(334)+edge} {vddl} {at(378)} {vddl} {at(378)+edge} 0
++ {at(534)} 0 {at(534)+edge} {vddl} {at(578)} {vddl} {at(578)+edge} 0
++ {at(734)} 0 {at(734)+edge} {vddl} {at(778)} {vddl} {at(778)+edge} 0)
 
-* Drain lines, low for the first two ticks of every reset of their row
+* Drain lines, low for the first two ticks of every preset and reset of their row
 vrdrain0 rdrain0_in 0 pwl(0 {vddl}
-+ {at(64)} {vddl} {at(64)+edge} 0 {at(66)} 0 {at(66)+edge} {vddl}
-+ {at(245)} {vddl} {at(245)+edge} 0 {at(247)} 0 {at(247)+edge} {vddl}
-+ {at(445)} {vddl} {at(445)+edge} 0 {at(447)} 0 {at(447)+edge} {vddl}
-+ {at(645)} {vddl} {at(645)+edge} 0 {at(647)} 0 {at(647)+edge} {vddl}
-+ {at(864)} {vddl} {at(864)+edge} 0 {at(866)} 0 {at(866)+edge} {vddl})
++ {at(20)} {vddl} {at(20)+edge} {flush} {at(22)} {flush} {at(22)+edge} {vddl}
++ {at(68)} {vddl} {at(68)+edge} 0 {at(70)} 0 {at(70)+edge} {vddl}
++ {at(220)} {vddl} {at(220)+edge} {flush} {at(222)} {flush} {at(222)+edge} {vddl}
++ {at(249)} {vddl} {at(249)+edge} 0 {at(251)} 0 {at(251)+edge} {vddl}
++ {at(420)} {vddl} {at(420)+edge} {flush} {at(422)} {flush} {at(422)+edge} {vddl}
++ {at(449)} {vddl} {at(449)+edge} 0 {at(451)} 0 {at(451)+edge} {vddl}
++ {at(620)} {vddl} {at(620)+edge} {flush} {at(622)} {flush} {at(622)+edge} {vddl}
++ {at(649)} {vddl} {at(649)+edge} 0 {at(651)} 0 {at(651)+edge} {vddl}
++ {at(820)} {vddl} {at(820)+edge} {flush} {at(822)} {flush} {at(822)+edge} {vddl}
++ {at(868)} {vddl} {at(868)+edge} 0 {at(870)} 0 {at(870)+edge} {vddl})
 vrdrain1 rdrain1_in 0 pwl(0 {vddl}
-+ {at(174)} {vddl} {at(174)+edge} 0 {at(176)} 0 {at(176)+edge} {vddl}
-+ {at(355)} {vddl} {at(355)+edge} 0 {at(357)} 0 {at(357)+edge} {vddl}
-+ {at(555)} {vddl} {at(555)+edge} 0 {at(557)} 0 {at(557)+edge} {vddl}
-+ {at(755)} {vddl} {at(755)+edge} 0 {at(757)} 0 {at(757)+edge} {vddl})
++ {at(130)} {vddl} {at(130)+edge} {flush} {at(132)} {flush} {at(132)+edge} {vddl}
++ {at(178)} {vddl} {at(178)+edge} 0 {at(180)} 0 {at(180)+edge} {vddl}
++ {at(330)} {vddl} {at(330)+edge} {flush} {at(332)} {flush} {at(332)+edge} {vddl}
++ {at(359)} {vddl} {at(359)+edge} 0 {at(361)} 0 {at(361)+edge} {vddl}
++ {at(530)} {vddl} {at(530)+edge} {flush} {at(532)} {flush} {at(532)+edge} {vddl}
++ {at(559)} {vddl} {at(559)+edge} 0 {at(561)} 0 {at(561)+edge} {vddl}
++ {at(730)} {vddl} {at(730)+edge} {flush} {at(732)} {flush} {at(732)+edge} {vddl}
++ {at(759)} {vddl} {at(759)+edge} 0 {at(761)} 0 {at(761)+edge} {vddl})
 
 * Column reset lines
 * creset is high until the frame starts so that the M4-M5 middle nodes have a
 * level in the operating point.
 vcreset_never creset_never_in 0 pwl(0 {vddl} {at(0)} {vddl} {at(0)+edge} 0
-+ {at(64)} 0 {at(64)+edge} {vddl} {at(82)} {vddl} {at(82)+edge} 0
-+ {at(174)} 0 {at(174)+edge} {vddl} {at(192)} {vddl} {at(192)+edge} 0
-+ {at(864)} 0 {at(864)+edge} {vddl} {at(882)} {vddl} {at(882)+edge} 0)
++ {at(20)} 0 {at(20)+edge} {pulse} {at(23)} {pulse} {at(23)+edge} 0
++ {at(68)} 0 {at(68)+edge} {vddl} {at(86)} {vddl} {at(86)+edge} 0
++ {at(130)} 0 {at(130)+edge} {pulse} {at(133)} {pulse} {at(133)+edge} 0
++ {at(178)} 0 {at(178)+edge} {vddl} {at(196)} {vddl} {at(196)+edge} 0
++ {at(220)} 0 {at(220)+edge} {pulse} {at(223)} {pulse} {at(223)+edge} 0
++ {at(330)} 0 {at(330)+edge} {pulse} {at(333)} {pulse} {at(333)+edge} 0
++ {at(420)} 0 {at(420)+edge} {pulse} {at(423)} {pulse} {at(423)+edge} 0
++ {at(530)} 0 {at(530)+edge} {pulse} {at(533)} {pulse} {at(533)+edge} 0
++ {at(620)} 0 {at(620)+edge} {pulse} {at(623)} {pulse} {at(623)+edge} 0
++ {at(730)} 0 {at(730)+edge} {pulse} {at(733)} {pulse} {at(733)+edge} 0
++ {at(820)} 0 {at(820)+edge} {pulse} {at(823)} {pulse} {at(823)+edge} 0
++ {at(868)} 0 {at(868)+edge} {vddl} {at(886)} {vddl} {at(886)+edge} 0)
 vcreset_once creset_once_in 0 pwl(0 {vddl} {at(0)} {vddl} {at(0)+edge} 0
-+ {at(64)} 0 {at(64)+edge} {vddl} {at(82)} {vddl} {at(82)+edge} 0
-+ {at(174)} 0 {at(174)+edge} {vddl} {at(192)} {vddl} {at(192)+edge} 0
-+ {at(555)} 0 {at(555)+edge} {vddl} {at(573)} {vddl} {at(573)+edge} 0
-+ {at(864)} 0 {at(864)+edge} {vddl} {at(882)} {vddl} {at(882)+edge} 0)
++ {at(20)} 0 {at(20)+edge} {pulse} {at(23)} {pulse} {at(23)+edge} 0
++ {at(68)} 0 {at(68)+edge} {vddl} {at(86)} {vddl} {at(86)+edge} 0
++ {at(130)} 0 {at(130)+edge} {pulse} {at(133)} {pulse} {at(133)+edge} 0
++ {at(178)} 0 {at(178)+edge} {vddl} {at(196)} {vddl} {at(196)+edge} 0
++ {at(220)} 0 {at(220)+edge} {pulse} {at(223)} {pulse} {at(223)+edge} 0
++ {at(330)} 0 {at(330)+edge} {pulse} {at(333)} {pulse} {at(333)+edge} 0
++ {at(420)} 0 {at(420)+edge} {pulse} {at(423)} {pulse} {at(423)+edge} 0
++ {at(530)} 0 {at(530)+edge} {pulse} {at(533)} {pulse} {at(533)+edge} 0
++ {at(559)} 0 {at(559)+edge} {vddl} {at(577)} {vddl} {at(577)+edge} 0
++ {at(620)} 0 {at(620)+edge} {pulse} {at(623)} {pulse} {at(623)+edge} 0
++ {at(730)} 0 {at(730)+edge} {pulse} {at(733)} {pulse} {at(733)+edge} 0
++ {at(820)} 0 {at(820)+edge} {pulse} {at(823)} {pulse} {at(823)+edge} 0
++ {at(868)} 0 {at(868)+edge} {vddl} {at(886)} {vddl} {at(886)+edge} 0)
 vcreset_every creset_every_in 0 pwl(0 {vddl} {at(0)} {vddl} {at(0)+edge} 0
-+ {at(64)} 0 {at(64)+edge} {vddl} {at(82)} {vddl} {at(82)+edge} 0
-+ {at(174)} 0 {at(174)+edge} {vddl} {at(192)} {vddl} {at(192)+edge} 0
-+ {at(355)} 0 {at(355)+edge} {vddl} {at(373)} {vddl} {at(373)+edge} 0
-+ {at(555)} 0 {at(555)+edge} {vddl} {at(573)} {vddl} {at(573)+edge} 0
-+ {at(755)} 0 {at(755)+edge} {vddl} {at(773)} {vddl} {at(773)+edge} 0
-+ {at(864)} 0 {at(864)+edge} {vddl} {at(882)} {vddl} {at(882)+edge} 0)
++ {at(20)} 0 {at(20)+edge} {pulse} {at(23)} {pulse} {at(23)+edge} 0
++ {at(68)} 0 {at(68)+edge} {vddl} {at(86)} {vddl} {at(86)+edge} 0
++ {at(130)} 0 {at(130)+edge} {pulse} {at(133)} {pulse} {at(133)+edge} 0
++ {at(178)} 0 {at(178)+edge} {vddl} {at(196)} {vddl} {at(196)+edge} 0
++ {at(220)} 0 {at(220)+edge} {pulse} {at(223)} {pulse} {at(223)+edge} 0
++ {at(330)} 0 {at(330)+edge} {pulse} {at(333)} {pulse} {at(333)+edge} 0
++ {at(359)} 0 {at(359)+edge} {vddl} {at(377)} {vddl} {at(377)+edge} 0
++ {at(420)} 0 {at(420)+edge} {pulse} {at(423)} {pulse} {at(423)+edge} 0
++ {at(530)} 0 {at(530)+edge} {pulse} {at(533)} {pulse} {at(533)+edge} 0
++ {at(559)} 0 {at(559)+edge} {vddl} {at(577)} {vddl} {at(577)+edge} 0
++ {at(620)} 0 {at(620)+edge} {pulse} {at(623)} {pulse} {at(623)+edge} 0
++ {at(730)} 0 {at(730)+edge} {pulse} {at(733)} {pulse} {at(733)+edge} 0
++ {at(759)} 0 {at(759)+edge} {vddl} {at(777)} {vddl} {at(777)+edge} 0
++ {at(820)} 0 {at(820)+edge} {pulse} {at(823)} {pulse} {at(823)+edge} 0
++ {at(868)} 0 {at(868)+edge} {vddl} {at(886)} {vddl} {at(886)+edge} 0)
 
 .control
 save v(col_never) v(col_once) v(col_every) v(pd_never0) v(pd_once0) v(pd_every0)
@@ -143,11 +188,11 @@ tran 2n 47u
 * Hold instants of row 0 and its reset level after the fourth sample
 let tick = 50n
 let start = 1u
-let hold1 = start + 241 * tick
-let hold2 = start + 441 * tick
-let hold3 = start + 641 * tick
-let hold4 = start + 841 * tick
-let reset_hold = start + 904 * tick
+let hold1 = start + 245 * tick
+let hold2 = start + 445 * tick
+let hold3 = start + 645 * tick
+let hold4 = start + 845 * tick
+let reset_hold = start + 908 * tick
 
 * Read the dim pixel of each column
 meas tran never_1 find v(col_never) at=hold1
@@ -198,8 +243,8 @@ let dim_light_measured = never_drop[3] / 400
 let reset_level_v = never_reset
 
 * Show the middle node and photodiode around the third select
-let before_select = start + 619 * tick
-let after_select = start + 622 * tick
+let before_select = start + 623.5 * tick
+let after_select = start + 626 * tick
 meas tran mid_never find v(xpixel_never0.mid) at=before_select
 meas tran mid_once find v(xpixel_once0.mid) at=before_select
 meas tran mid_every find v(xpixel_every0.mid) at=before_select

@@ -10,7 +10,10 @@ xm2 vdda pd src vss sg13_hv_nmos w=1u l=0.5u $ follower, small gate area so its 
 xm3 src row col vss sg13_hv_nmos w=1u l=0.5u $ row select, wide enough that its drop stays flat over the swing
 
 * conditional reset path
-xm4 mid row pd vss sg13_hv_nmos w=0.5u l=0.5u $ row-gated reset device at the photodiode
-xm5 rdrain creset mid vss sg13_hv_nmos w=0.5u l=0.5u $ column-gated reset device, small to keep the shared mid diffusion small
+* M4 and M5 are drawn as one stack, so mid is a single uncontacted diffusion
+* 0.25 um long between the gates (Gat.b1), half of it given to each device.
+* The kit would otherwise count two contacted drains on mid.
+xm4 mid row pd vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ps=1.68u ad=0.0625p pd=0.75u $ row-gated reset device at the photodiode, pd side contacted
+xm5 rdrain creset mid vss sg13_hv_nmos w=0.5u l=0.5u ad=0.17p pd=1.68u as=0.0625p ps=0.75u $ column-gated reset device, small to keep the shared mid diffusion small
 
 .ends gelcol_pixel

@@ -27,10 +27,17 @@ module gelcol_sequencer #(
 );
 
     // Operation pattern, in ticks of the operation
-    localparam int ENABLE = 20;
-    localparam int HOLD = 21;
-    localparam int STROBE = 22;
-    localparam int CAPTURE = 24;
+    // Every operation opens with a preset of the M4-M5 middle nodes of its row:
+    // creset high in every column for PRESET_TICKS, rdrain low for the first
+    // DRAIN_TICKS of them, and the row rises one tick after creset falls.
+    // Without it a middle node keeps whatever the conditional resets of other
+    // rows left on it, and shares that charge with its photodiode at select.
+    localparam int PRESET_TICKS = 3;
+    localparam int SELECT = PRESET_TICKS + 1;
+    localparam int ENABLE = SELECT + 20;
+    localparam int HOLD = SELECT + 21;
+    localparam int STROBE = SELECT + 22;
+    localparam int CAPTURE = SELECT + 24;
     localparam int RESET_TICKS = 18;
     localparam int DRAIN_TICKS = 2;
     localparam int COMPARE_RESET = CAPTURE + 1;
@@ -145,8 +152,9 @@ module gelcol_sequencer #(
     end
 
     // Control lines, registered so that every output leaves a flip-flop
-    logic in_compare, compare_reset, final_reset;
+    logic preset, in_compare, compare_reset, final_reset;
     always_comb begin
+        preset = active && op_tick < PRESET_TICKS;
         in_compare = active && kind != OP_START;
         compare_reset = in_compare && kind != OP_FINAL
                       && op_tick >= COMPARE_RESET && op_tick < COMPARE_RESET + RESET_TICKS;
@@ -167,13 +175,14 @@ module gelcol_sequencer #(
             grst <= running && frame_tick < TICK_BITS'(FLUSH_TICKS - 1);
             for (int r = 0; r < ROWS; r++) begin
                 row[r] <= active && active_row == r
-                          && (kind != OP_START || op_tick >= START_ROW) && !op_last;
+                          && op_tick >= (kind == OP_START ? START_ROW : SELECT) && !op_last;
                 rdrain[r] <= !(active && active_row == r
-                          && ((compare_reset && op_tick < COMPARE_RESET + DRAIN_TICKS)
+                          && ((preset && op_tick < DRAIN_TICKS)
+                              || (compare_reset && op_tick < COMPARE_RESET + DRAIN_TICKS)
                               || (final_reset && op_tick < FINAL_RESET + DRAIN_TICKS)));
             end
-            creset <= final_reset ? {COLS{1'b1}} : compare_reset ? below : '0;
-            sample <= in_compare && (op_tick < HOLD
+            creset <= (preset || final_reset) ? {COLS{1'b1}} : compare_reset ? below : '0;
+            sample <= in_compare && ((op_tick >= SELECT && op_tick < HOLD)
                       || (kind == OP_FINAL && op_tick >= FINAL_TRACK && op_tick < FINAL_HOLD));
             comp_en <= in_compare && op_tick >= ENABLE
                        && op_tick < (kind == OP_FINAL ? FINAL_RESET : CAPTURE);
