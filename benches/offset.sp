@@ -1,23 +1,28 @@
 gelcol comparator input offset through the sample and hold
+.include $ROOT/cells/gelcol_pixel.spice
+.include $ROOT/cells/gelcol_sink.spice
+.include $ROOT/cells/gelcol_bias.spice
 .include $ROOT/cells/gelcol_sample.spice
 .include $ROOT/cells/gelcol_comparator.spice
-.include $ROOT/cells/gelcol_bias.spice
+.include $ROOT/cells/gelcol_level_shifter.spice
+.include $ROOT/cells/gelcol_line_driver.spice
+.include $ROOT/benches/photodiode.sp
 .include $ROOT/benches/array.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param mc_mm_switch=1
-
-* Put vref half a swing below the column reset level of each corner, from
-* 0.6 V at 2.97 V to 1.8 V at 3.63 V. The other columns sit at vref.
-.param vref_level={0.6+(vdd-2.97)*1.2/0.66}
+.param reset_level=1.4
+.param vref_level={reset_level-0.2}
+.param rest_level={reset_level}
 .param input=0
+.param decoupling=1500
 .param tick=50n
-.param start=200n
 .param edge=2n
 
-* Allow more operating-point iterations, because the first Newton solve of
-* the 638-column replica is slow to converge.
-.option method=gear reltol=1e-4 itl1=1000
+* Start tick 0 before time zero, so the compare comes 20 ns into the run,
+* on the settled operating point.
+.param op0={20n-20*tick}
+
+.option method=gear reltol=1e-3 itl1=1000 rshunt=1e12
 
 * supplies
 vvdda vdda 0 {vdd}
@@ -30,84 +35,106 @@ vbias_en bias_en 0 {vdd}
 vbias_en_b bias_en_b 0 0
 xbias iref bias_en bias_en_b vbn vbc vbp vdda 0 gelcol_bias
 
-* column at vref plus the trial input
+* Soft-reset a dark pixel once to find the column reset level of this corner
+* and sample. The first two ticks pull rdrain low, as in the frame. The flush
+* only gives the photodiode a start level for the operating point.
+xpixel pd pixel_col pixel_row pixel_creset pixel_flush pixel_rdrain vdda 0 gelcol_pixel
+xphotodiode pd 0 gelcol_photodiode
+xsink pixel_col vbn vbc 0 gelcol_sink
+xpixel_load pixel_col 0 cap_cmim w=38.3u l=38.3u $ 2.2 pF, 478 pixels and wire
+vpixel_flush pixel_flush 0 pwl(0 {vdd} {tick} {vdd} {tick+edge} 0)
+vpixel_row pixel_row 0 {vdd}
+vpixel_creset pixel_creset 0 pwl(0 0 {2*tick} 0 {2*tick+edge} {vdd} {20*tick} {vdd} {20*tick+edge} 0)
+vpixel_rdrain pixel_rdrain 0 pwl(0 {vdd} {2*tick} {vdd} {2*tick+edge} 0 {4*tick} 0 {4*tick+edge} {vdd})
+
+* host reference at one end of the vref line
+vvref vref_source 0 {vref_level}
+xrvref vref_source vref_host 0 rppd w=1u l=5.6u $ host source impedance, 1.5 kOhm
+xdecoupling vref_host 0 cap_cmim w=36.5u l=36.5u m={decoupling} $ host decoupling, 2 pF a unit
+
+* column at vref plus the trial input, other columns all at one level
 vcolumn column_source 0 {vref_level+input}
 xrcolumn column_source col 0 rppd w=0.5u l=39u $ follower output impedance, 20 kOhm
+vvrest vrest 0 {rest_level}
 
-* host reference and the other columns
-vvref vref_source 0 {vref_level}
-xrvref vref_source vref 0 rppd w=1u l=5.6u $ host source impedance, 1.5 kOhm
-vvrest vrest 0 {vref_level}
+* sequencer outputs for one compare at ticks 20, 21, 22 and 24
+vsample sample_q 0 pwl(0 {vddl} {op0+21*tick} {vddl} {op0+21*tick+edge} 0)
+venable enable_q 0 pwl(0 0 {op0+20*tick} 0 {op0+20*tick+edge} {vddl})
+vclock clock_q 0 pwl(0 0 {op0+22*tick} 0 {op0+22*tick+edge} {vddl})
 
-* one compare at ticks 20, 21, 22 and 24 after the start
-vsample sample 0 pwl(0 {vdd} {start+21*tick} {vdd} {start+21*tick+edge} 0)
-vsample_b sample_b 0 pwl(0 0 {start+21*tick} 0 {start+21*tick+edge} {vdd})
-venable comp_en 0 pwl(0 0 {start+20*tick} 0 {start+20*tick+edge} {vdd})
-venable_b comp_en_b 0 pwl(0 {vdd} {start+20*tick} {vdd} {start+20*tick+edge} 0)
-vclock comp_clk 0 pwl(0 0 {start+22*tick} 0 {start+22*tick+edge} {vdd})
+* global line drivers
+xbuf_sample sample_in sample_q vddl 0 sg13g2_buf_2
+xshift_sample sample_in sample_shifted sample_shifted_b vddl vdda 0 gelcol_level_shifter
+xdrive_sample sample_shifted sample vdda 0 gelcol_line_driver
+xdrive_sample_b sample_shifted_b sample_b vdda 0 gelcol_line_driver
+xbuf_enable enable_in enable_q vddl 0 sg13g2_buf_2
+xshift_enable enable_in enable_shifted enable_shifted_b vddl vdda 0 gelcol_level_shifter
+xdrive_enable enable_shifted comp_en vdda 0 gelcol_line_driver
+xdrive_enable_b enable_shifted_b comp_en_b vdda 0 gelcol_line_driver
+xbuf_clock clock_in clock_q vddl 0 sg13g2_buf_2
+xshift_clock clock_in clock_shifted clock_shifted_b vddl vdda 0 gelcol_level_shifter
+xdrive_clock clock_shifted comp_clk vdda 0 gelcol_line_driver
 
-* column under test and one standard-cell load
+* column under test at the far end of the vref line, one standard-cell load
 xsample col hold sample sample_b vdda 0 gelcol_sample
 xcomparator hold vref vbp comp_en comp_en_b comp_clk decision vdda vddl 0 gelcol_comparator
 xload decision_load decision vddl 0 sg13g2_inv_1
 
-* rest of the array, unused lines grounded
-xarray col 0 0 0 0 0 0 sample sample_b comp_en comp_en_b comp_clk 0 0 vref vbp vrest vdda_rest vddl 0
-+ gelcol_array
+* rest of the array
+xloads col 0 0 0 0 0 0 sample sample_b comp_en comp_en_b comp_clk 0 0 0 gelcol_array_loads
+xline vref_host vref vbp sample sample_b comp_en comp_en_b comp_clk vrest vrest vdda_rest vddl 0
++ gelcol_vref_line
 
 .control
-save v(decision)
+save v(decision) v(pixel_col)
 let half = @vvddl[dc]/2
-let capture = 200n+24*50n
-let low = -0.03
-let high = 0.03
+let capture = 220n
 
-* Each trial is a fresh run from the operating point, so the mismatch sample
-* stays while the previous decision is forgotten. Results are carried over
-* in shell variables because every run opens a new plot.
-
-* check that both ends of the search decide as expected
-alterparam input = $&low
-reset
-tran 0.5n $&capture
-meas tran result find v(decision) at=$&capture
-set low_result = $&result
+* measure the reset level
+tran 1n 1.35u 0 10n
+meas tran reset_level find v(pixel_col) at=1.3u
+set reset_level = "$&reset_level"
+echo "reset_level_v = $&reset_level"
 setplot const
 destroy all
-alterparam input = $&high
-reset
-tran 0.5n $&capture
-meas tran result find v(decision) at=$&capture
-set high_result = $&result
-setplot const
-destroy all
-echo "search ends: decision $low_result V at -30 mV, $high_result V at +30 mV"
+let reset_level = $reset_level
+let vref_set = reset_level - 0.2
+echo "vref_v = $&vref_set"
+alterparam reset_level = $&reset_level
 
-* bisect the column level at which the decision flips
-let offset_mv = 1000
-if ($low_result gt half) and ($high_result lt half)
-  let step = 0
-  while step lt 11
-    let middle = (low+high)/2
-    alterparam input = $&middle
-    reset
-    tran 0.5n $&capture
-    meas tran result find v(decision) at=$&capture
-    set middle_result = $&result
-    setplot const
-    destroy all
-    if $middle_result gt half
-      let low = middle
-    else
-      let high = middle
-    end
-    let step = step+1
-    echo "step $&step: flip between $&low and $&high V"
+* Bisect the column level at which the decision flips. The other columns sit
+* dark while the column is below vref and at the bottom of the swing while
+* it is above, on the far side of vref each time. Each trial is a fresh run
+* from the operating point, so the mismatch sample stays while the previous
+* decision is forgotten, and results are carried over in shell variables
+* because every run opens a new plot. A comparator that never flips within
+* the bracket ends the search at one end, outside the limit.
+let low = -0.016
+let high = 0.016
+let step = 0
+while step lt 9
+  let middle = (low+high)/2
+  let rest = reset_level
+  if middle gt 0
+    let rest = reset_level - 0.4
   end
-  let offset_mv = (low+high)/2*1000
-else
-  echo "search ends do not bracket the flip, offset left at 1000 mV"
+  alterparam input = $&middle
+  alterparam rest_level = $&rest
+  reset
+  tran 1n $&capture 0 5n
+  meas tran result find v(decision) at=$&capture
+  set middle_result = "$&result"
+  setplot const
+  destroy all
+  if $middle_result gt half
+    let low = middle
+  else
+    let high = middle
+  end
+  let step = step+1
+  echo "offset: step $&step, flip between $&low and $&high V"
 end
+let offset_mv = (low+high)/2*1000
 echo "offset_mv = $&offset_mv"
 .endc
 .end

@@ -1,12 +1,14 @@
 gelcol column supply current
 .include $ROOT/cells/gelcol_column.spice
 .include $ROOT/benches/photodiode.sp
+.include $ROOT/benches/array.sp
 
 * Supplies, the column's own and the shared line drivers'
 vvdda vdda 0 {vdd}
 vvddl vddl 0 {vddl}
 vvdda_lines vdda_lines 0 {vdd}
 vvddl_lines vddl_lines 0 {vddl}
+vvdda_rest vdda_rest 0 {vdd}
 
 * Bias and threshold
 iiref vdda iref dc 1u
@@ -48,6 +50,11 @@ xpd0 pd0 0 gelcol_photodiode
 xpd1 pd1 0 gelcol_photodiode
 ipd0 pd0 0 dc 100p
 
+* Other columns on vbp and the global lines, dark, on supplies that are not counted
+vvrest vrest 0 dc 1.4
+xarray 0 0 0 0 0 0 0 sample sample_b comp_en comp_en_b comp_clk 0 0 vref vbp vrest vdda_rest vddl_lines 0
++ gelcol_array
+
 * Loads
 xcol col 0 cap_cmim w=38.3u l=38.3u $ 2.2 pF, 478 pixels and wire
 xcreset creset 0 cap_cmim w=25.8u l=25.8u $ 1 pF, 478 M5 gates and wire
@@ -56,8 +63,16 @@ xdecision decision_logic decision vddl_lines 0 sg13g2_buf_1
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control
-save i(vvdda) i(vvddl)
+save i(vvdda) i(vvddl) v(vbp)
 tran 5n 15u
+
+* vbp before the fifth enable and at its strobe
+meas tran vbp_idle find v(vbp) at=10.99u
+meas tran vbp_strobe find v(vbp) at=11.1u
+let vbp_droop = 1000 * (vbp_idle - vbp_strobe)
+echo "vbp_idle_v = $&vbp_idle"
+echo "vbp_strobe_v = $&vbp_strobe"
+echo "vbp_droop_mv = $&vbp_droop"
 
 * Average over four operations once the bias has settled
 meas tran analog_avg avg i(vvdda) from=5u to=15u

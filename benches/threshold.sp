@@ -1,0 +1,207 @@
+gelcol comparator threshold under the whole array
+.include $ROOT/cells/gelcol_pixel.spice
+.include $ROOT/cells/gelcol_sink.spice
+.include $ROOT/cells/gelcol_bias.spice
+.include $ROOT/cells/gelcol_sample.spice
+.include $ROOT/cells/gelcol_comparator.spice
+.include $ROOT/cells/gelcol_level_shifter.spice
+.include $ROOT/cells/gelcol_line_driver.spice
+.include $ROOT/benches/photodiode.sp
+.include $ROOT/benches/array.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param reset_level=1.4
+.param vref_level={reset_level-0.2}
+.param rest_a={reset_level}
+.param rest_b={reset_level}
+.param margin=0.025
+.param decoupling=1500
+.param tick=50n
+.param edge=2n
+
+* Start the first operation's tick 0 before time zero, so its compare comes
+* 20 ns into the run, on the settled operating point. The second operation
+* follows at the shortest spacing the sequencer allows.
+.param op0={20n-20*tick}
+.param op1={op0+45*tick}
+
+.option method=gear reltol=1e-3 itl1=1000 rshunt=1e12
+
+* supplies
+vvdda vdda 0 {vdd}
+vvddl vddl 0 {vddl}
+vvdda_rest vdda_rest 0 {vdd}
+
+* bias, enabled throughout
+iiref vdda iref dc 1u
+vbias_en bias_en 0 {vdd}
+vbias_en_b bias_en_b 0 0
+xbias iref bias_en bias_en_b vbn vbc vbp vdda 0 gelcol_bias
+
+* Soft-reset a dark pixel once to find the column reset level of this corner
+* and sample. The first two ticks pull rdrain low, as in the frame. The flush
+* only gives the photodiode a start level for the operating point.
+xpixel pd pixel_col pixel_row pixel_creset pixel_flush pixel_rdrain vdda 0 gelcol_pixel
+xphotodiode pd 0 gelcol_photodiode
+xsink pixel_col vbn vbc 0 gelcol_sink
+xpixel_load pixel_col 0 cap_cmim w=38.3u l=38.3u $ 2.2 pF, 478 pixels and wire
+vpixel_flush pixel_flush 0 pwl(0 {vdd} {tick} {vdd} {tick+edge} 0)
+vpixel_row pixel_row 0 {vdd}
+vpixel_creset pixel_creset 0 pwl(0 0 {2*tick} 0 {2*tick+edge} {vdd} {20*tick} {vdd} {20*tick+edge} 0)
+vpixel_rdrain pixel_rdrain 0 pwl(0 {vdd} {2*tick} {vdd} {2*tick+edge} 0 {4*tick} 0 {4*tick+edge} {vdd})
+
+* host reference at one end of the vref line
+vvref vref_source 0 {vref_level}
+xrvref vref_source vref_host 0 rppd w=1u l=5.6u $ host source impedance, 1.5 kOhm
+xdecoupling vref_host 0 cap_cmim w=36.5u l=36.5u m={decoupling} $ host decoupling, 2 pF a unit
+
+* other columns in two halves
+vvrest_a vrest_a 0 {rest_a}
+vvrest_b vrest_b 0 {rest_b}
+
+* column above vref, then below it after the first capture
+vcolumn column_source 0 pwl(0 {vref_level+margin}
++ {op0+30*tick} {vref_level+margin} {op0+30*tick+edge} {vref_level-margin})
+xrcolumn column_source col 0 rppd w=0.5u l=39u $ follower output impedance, 20 kOhm
+
+* sequencer outputs at ticks 0, 20, 21, 22 and 24 of each operation
+vsample sample_q 0 pwl(0 {vddl}
++ {op0+21*tick} {vddl} {op0+21*tick+edge} 0
++ {op1} 0 {op1+edge} {vddl} {op1+21*tick} {vddl} {op1+21*tick+edge} 0)
+venable enable_q 0 pwl(0 0
++ {op0+20*tick} 0 {op0+20*tick+edge} {vddl} {op0+24*tick} {vddl} {op0+24*tick+edge} 0
++ {op1+20*tick} 0 {op1+20*tick+edge} {vddl} {op1+24*tick} {vddl} {op1+24*tick+edge} 0)
+vclock clock_q 0 pwl(0 0
++ {op0+22*tick} 0 {op0+22*tick+edge} {vddl} {op0+24*tick} {vddl} {op0+24*tick+edge} 0
++ {op1+22*tick} 0 {op1+22*tick+edge} {vddl} {op1+24*tick} {vddl} {op1+24*tick+edge} 0)
+
+* global line drivers
+xbuf_sample sample_in sample_q vddl 0 sg13g2_buf_2
+xshift_sample sample_in sample_shifted sample_shifted_b vddl vdda 0 gelcol_level_shifter
+xdrive_sample sample_shifted sample vdda 0 gelcol_line_driver
+xdrive_sample_b sample_shifted_b sample_b vdda 0 gelcol_line_driver
+xbuf_enable enable_in enable_q vddl 0 sg13g2_buf_2
+xshift_enable enable_in enable_shifted enable_shifted_b vddl vdda 0 gelcol_level_shifter
+xdrive_enable enable_shifted comp_en vdda 0 gelcol_line_driver
+xdrive_enable_b enable_shifted_b comp_en_b vdda 0 gelcol_line_driver
+xbuf_clock clock_in clock_q vddl 0 sg13g2_buf_2
+xshift_clock clock_in clock_shifted clock_shifted_b vddl vdda 0 gelcol_level_shifter
+xdrive_clock clock_shifted comp_clk vdda 0 gelcol_line_driver
+
+* column under test at the far end of the vref line, one standard-cell load
+xsample col hold sample sample_b vdda 0 gelcol_sample
+xcomparator hold vref vbp comp_en comp_en_b comp_clk decision vdda vddl 0 gelcol_comparator
+xload decision_load decision vddl 0 sg13g2_inv_1
+
+* rest of the array
+xloads col 0 0 0 0 0 0 sample sample_b comp_en comp_en_b comp_clk 0 0 0 gelcol_array_loads
+xline vref_host vref vbp sample sample_b comp_en comp_en_b comp_clk vrest_a vrest_b vdda_rest vddl 0
++ gelcol_vref_line
+
+.control
+save v(decision) v(pixel_col) v(vref) v(vref_host) v(hold) v(vbp)
+let half = @vvddl[dc]/2
+
+* measure the reset level
+tran 1n 1.35u 0 10n
+meas tran reset_level find v(pixel_col) at=1.3u
+set reset_level = "$&reset_level"
+echo "reset_level_v = $&reset_level"
+setplot const
+destroy all
+let reset_level = $reset_level
+let vref_set = reset_level - 0.2
+let bottom = reset_level - 0.4
+echo "vref_v = $&vref_set"
+alterparam reset_level = $&reset_level
+
+* Run each scene from the operating point, because the first compare after
+* a long idle moves vref the most. Counts and times are carried over in
+* shell variables because every run opens a new plot.
+set wrong_total = 0
+set worst_ns = 0
+set worst_shift = 0
+set worst_droop = 0
+let scene = 0
+while scene lt 3
+  let level_a = reset_level
+  let level_b = reset_level
+  set scene_name = dark
+  if scene eq 1
+    let level_a = bottom
+    let level_b = bottom
+    set scene_name = bottom
+  end
+  if scene eq 2
+    let level_b = bottom
+    set scene_name = half
+  end
+  alterparam rest_a = $&level_a
+  alterparam rest_b = $&level_b
+  reset
+  tran 1n 2.52u 0 10n
+  let wrong_total = $wrong_total
+  let worst_ns = $worst_ns
+  let worst_shift = $worst_shift
+  let worst_droop = $worst_droop
+  meas tran vbp_idle find v(vbp) at=10n
+
+  * check and time both compares
+  let compare = 0
+  while compare lt 2
+    let enable_at = 20n + compare*45*50n + 1n
+    let strobe_at = enable_at + 100n
+    let capture_at = enable_at + 200n
+    meas tran after find v(decision) at=$&capture_at
+    meas tran lowest min v(decision) from=$&enable_at to=$&capture_at
+    meas tran highest max v(decision) from=$&enable_at to=$&capture_at
+    meas tran vref_strobe find v(vref) at=$&strobe_at
+    meas tran host_strobe find v(vref_host) at=$&strobe_at
+    meas tran hold_strobe find v(hold) at=$&strobe_at
+    meas tran vbp_strobe find v(vbp) at=$&strobe_at
+    let right = 0
+    if (compare eq 0) and (after lt half)
+      let right = 1
+    end
+    if (compare eq 1) and (after gt half)
+      let right = 1
+    end
+    let time_ns = 0
+    if (lowest lt half) and (highest gt half)
+      meas tran crossing when v(decision)=$&half cross=last from=$&enable_at to=$&capture_at
+      let time_ns = (crossing-enable_at)*1e9
+    end
+    let hold_mv = (hold_strobe-vref_set)*1000
+    let far_mv = (vref_strobe-vref_set)*1000
+    let host_mv = (host_strobe-vref_set)*1000
+    if right eq 0
+      let wrong_total = wrong_total + 1
+      let time_ns = 1000
+    end
+    if time_ns gt worst_ns
+      let worst_ns = time_ns
+    end
+    if abs(far_mv) gt worst_shift
+      let worst_shift = abs(far_mv)
+    end
+    let droop_mv = (vbp_idle-vbp_strobe)*1000
+    if droop_mv gt worst_droop
+      let worst_droop = droop_mv
+    end
+    echo "threshold: $scene_name compare $&compare, vref $&far_mv mV off at the strobe ($&host_mv mV at the host), hold $&hold_mv mV, vbp $&droop_mv mV down, decision $&after V after $&time_ns ns"
+    let compare = compare + 1
+  end
+  set wrong_total = "$&wrong_total"
+  set worst_ns = "$&worst_ns"
+  set worst_shift = "$&worst_shift"
+  set worst_droop = "$&worst_droop"
+  setplot const
+  destroy all
+  let scene = scene + 1
+end
+echo "wrong_decisions = $wrong_total"
+echo "decision_ns = $worst_ns"
+echo "vref_shift_mv = $worst_shift"
+echo "vbp_droop_mv = $worst_droop"
+.endc
+.end
