@@ -6,7 +6,8 @@ gelcol frame on the two-by-two slice
 
 * Frame parameters
 .param vswing=0.4
-.param ical=0.35n
+.param ical=0.22n
+.param vref_guess={0.6+(vdd-2.97)*1.2/0.66}
 
 * Supplies
 vvdda vdda 0 {vdd}
@@ -17,9 +18,12 @@ vvdda_rest vdda_rest 0 {vdd}
 iiref vdda iref dc 1u
 vbias_en bias_enable 0 dc {vddl}
 xbuf_bias bias_en_in bias_enable vddl 0 sg13g2_buf_2
-vvref vref_source 0 dc 0
-xrvref vref_source vref 0 rppd w=1u l=5.6u $ host source impedance, 1.5 kOhm
-vvrest vrest 0 dc 1.4
+vvref vref_source 0 dc {vref_guess}
+xrvref vref_source vref_host 0 rppd w=1u l=5.6u $ host source impedance, 1.5 kOhm
+* The host's 3 nF is a bench capacitor. As 1500 kit MIM units in parallel it
+* puts 37 uOhm in series, and the operating point then fails at reltol 1e-4.
+cdecoupling vref_host 0 3n
+vvrest vrest 0 dc {vref_guess+vswing/2}
 
 * Photodiodes and photocurrents
 xpd00 pd00 0 gelcol_photodiode
@@ -87,7 +91,9 @@ xslice pd00 pd01 pd10 pd11 col0 col1 hold0 hold1 decision0 decision1
 + creset0_in creset1_in row0 row1 rdrain0 rdrain1 grst sample sample_b comp_en comp_en_b comp_clk
 + creset0 creset1 iref vref vbp vdda vddl 0 gelcol_slice
 xarray col0 col1 row0 row1 rdrain0 rdrain1 grst sample sample_b comp_en comp_en_b comp_clk
-+ creset0 creset1 vref vbp vrest vdda_rest vddl 0 gelcol_array
++ creset0 creset1 0 gelcol_array_loads
+xvref_line vref_host vref vbp sample sample_b comp_en comp_en_b comp_clk vrest vrest vdda_rest vddl 0
++ gelcol_vref_line
 
 .option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-15
 * The shunt is there because the PSP devices add no gmin, so nodes between two
@@ -120,15 +126,29 @@ echo "vswing_v = $&vswing"
 set xtrtol=7
 
 * Run the calibration
-* Row 0 is reset and sampled twice, Ts apart, at one light. Vref stays at 0
-* so that no compare resets it in between.
+* Row 0 is reset and sampled twice, Ts apart, at one light that keeps both
+* samples above Vref. Vref is first set from the column level read at the end
+* of the reset, and later from the held samples. The host's 3 nF settle with a
+* 4.5 us time constant, so Vref must be near its final value long before the
+* first measured compare.
+stop when time = 5.6u
 stop when time = 23.8u
 tran 20n 129.5u
+
+* Read the reset level at the column just before the row falls
+meas tran calibration_row_fall when v(row0_in)=0.6 fall=1
+let calibration_reset_at = calibration_row_fall - 5n
+meas tran calibration_column0 find v(col0) at=calibration_reset_at
+meas tran calibration_column1 find v(col1) at=calibration_reset_at
+let column_level = (calibration_column0 + calibration_column1) / 2
+let vref_first = column_level - vswing / 2
+alter vvref dc = $&vref_first
+alter vvrest dc = $&column_level
+resume
 
 * Take the rate from the two held samples
 * The reset ends one tick before the row falls, when creset falls, and the
 * reset level is taken back to it along the same rate.
-meas tran calibration_row_fall when v(row0_in)=0.6 fall=1
 meas tran calibration_hold1 when v(sample_in)=0.6 fall=1
 meas tran calibration_capture1 when v(comp_clk_in)=0.6 fall=1
 meas tran calibration_hold2 when v(sample_in)=0.6 fall=3
