@@ -90,10 +90,12 @@ xslice pd00 pd01 pd10 pd11 col0 col1 hold0 hold1 decision0 decision1
 + row0_in row1_in rdrain0_in rdrain1_in grst_in sample_in comp_en_in comp_clk_in bias_en_in
 + creset0_in creset1_in row0 row1 rdrain0 rdrain1 grst sample sample_b comp_en comp_en_b comp_clk
 + creset0 creset1 iref vref vbp vdda vddl 0 gelcol_slice
+* The other columns are one replica at the slice's end of the vref line. The
+* line in four sections of replicas made the frame four times slower, and the
+* threshold bench already runs that case.
+xvref_wire vref_host vref 0 rppd w=2u l=8.6u $ 1.2 kOhm, 12.8 mm of 1 um Metal2
 xarray col0 col1 row0 row1 rdrain0 rdrain1 grst sample sample_b comp_en comp_en_b comp_clk
-+ creset0 creset1 0 gelcol_array_loads
-xvref_line vref_host vref vbp sample sample_b comp_en comp_en_b comp_clk vrest vrest vdda_rest vddl 0
-+ gelcol_vref_line
++ creset0 creset1 vref vbp vrest vdda_rest vddl 0 gelcol_array
 
 .option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-15
 * The shunt is there because the PSP devices add no gmin, so nodes between two

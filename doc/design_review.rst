@@ -120,3 +120,122 @@ covers it. A test named here that does not exist yet is listed in
      - Both conversion windows are sequencer parameters
        (``CONVERT_TICKS``, ``RESET_CONVERT_TICKS``), and D0 follows from them.
      - The sequencer's own bench is not built yet.
+
+Review of the first circuit
+---------------------------
+
+The first circuit, the whole slice on the schematic, was reviewed again by
+reading its cells, benches and logic and by short runs of single benches. The
+faults below were found. The sequencer's faults (R15 to R17 and R19 to R21)
+belong to its rework with the index store and are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R10
+     - The rest of the array moves the threshold through ``vref``. At the
+       slow corner with the other columns dark the offset read +17 mV,
+       because 640 preamps switching on together lifted ``vref`` by about
+       300 mV and the host's 1.5 kOhm left 18 mV of it at the strobe.
+     - serious
+     - The host decouples ``vref`` with 3 nF at the array end behind
+       1.5 kOhm or less, which the datasheet states. The kick then lifts
+       ``vref`` by 1 to 2 mV, almost the same at every strobe.
+     - ``threshold`` bench, rows ``threshold_shift`` (3 mV),
+       ``threshold_errors`` and ``threshold_decision``, 30 samples at every
+       corner, with the other columns dark, at the bottom of the swing and
+       half at each.
+   * - R11
+     - The offset and decision benches set Vref by a formula, 0.6 V at slow
+       and 1.8 V at fast, where the column sits near 0.83 V and 1.65 V, and
+       ran mismatch only at typical.
+     - serious
+     - Every comparator bench measures the column's reset level in the same
+       run and sets Vref half a swing below it.
+     - Own rows ``comparator_offset_slow`` and ``comparator_offset_fast``
+       (30 samples each), and ``threshold_decision`` for the decision time
+       under mismatch.
+   * - R12
+     - The frame let comparator and gain errors through: its closest
+       compare was 34 mV from Vref, the final-level tolerance of 20 mV
+       became 8% of a reconstructed signal, and the operating-point shunt
+       took 2% of the dim photocurrent.
+     - moderate
+     - The reconstructed signal is judged within 2%, or 1 mV at the column
+       where that is larger. The shunt's current is returned to each
+       photodiode and gmin is lowered, because the junctions' gmin leaked
+       as much again. The 25 mV compares are on the threshold bench.
+     - Frame score tests ``frame-tolerance`` (1% passes, 3% fails) and
+       ``frame-tolerance-floor``, the ``frame`` bench.
+   * - R13
+     - The ``vbp`` droop came back with the comparator revert, 92 mV at the
+       strobe at typical.
+     - moderate
+     - The dummy that returns the tail's channel charge is restored, and the
+       supply bench loads ``vbp`` with the array.
+     - ``supply`` bench with the array replica on ``vbp``, which prints
+       ``vbp`` at the strobe.
+   * - R14
+     - The frame bench did not finish in 25 minutes on a busy machine.
+     - serious
+     - The calibration frame is replaced by two samples of one row, and the
+       frame keeps ngspice's default truncation tolerance.
+     - The whole CI run, with its time in the README.
+   * - R15
+     - The sequencer hangs for some schedule parameters.
+     - serious
+     - Open, with the sequencer's rework.
+     - Listed in ``signoff/pending`` (``sequencer_bench``).
+   * - R16
+     - The index store does not scale to 480 x 640.
+     - serious
+     - Open, with the sequencer's rework.
+     - Listed in ``signoff/pending`` (``sequencer_bench``).
+   * - R17
+     - A frame lasts 5 Ts.
+     - moderate
+     - Open, with the sequencer's rework.
+     - Listed in ``signoff/pending`` (``sequencer_bench``).
+   * - R18
+     - A conditional reset moved the other pixel of its column: the 0.25x
+       pixel whose neighbour was reset once dropped 9% more.
+     - serious
+     - Every operation opens with a preset of its row's M4-M5 middle nodes,
+       so every select shares the same charge with the photodiode.
+     - ``crosstalk`` bench and row (1 mV) at every corner, and the
+       ``light_change`` frame.
+   * - R19
+     - Back-to-back frames clash at the bench's schedule across the frame
+       wrap.
+     - serious
+     - Open, with the sequencer's rework.
+     - Listed in ``signoff/pending`` (``sequencer_bench``).
+   * - R20
+     - The index store loses indices without a write mask.
+     - serious
+     - Open, with the sequencer's rework.
+     - Listed in ``signoff/pending`` (``sequencer_bench``).
+   * - R21
+     - The product's store is one row short.
+     - serious
+     - Open, with the sequencer's rework.
+     - Listed in ``signoff/pending`` (``sequencer_bench``).
+   * - R22
+     - Decoupling at the array edge leaves the far columns 5 to 7 mV off
+       when current still flows in the ``vref`` line at the strobe.
+     - serious
+     - With the comparator as it is, no current is left in the line at the
+       strobe, and the far column and the host end agree within 0.01 mV.
+     - ``threshold`` bench with the line's 1.2 kOhm and the other columns
+       in four sections along it, the column under test at the far end.
+   * - R23
+     - The frame's time budget was not credible.
+     - moderate
+     - The calibration frame is gone, and the frame's time is measured.
+     - The CI run's recorded time in the README.
