@@ -216,9 +216,9 @@ if (never_reset < 0.3) or (once_reset < 0.3) or (every_reset < 0.3)
 end
 
 * Drops from the reset level
-let never_drop = 1000 * (never_reset - vector(4))
-let once_drop = 1000 * (once_reset - vector(4))
-let every_drop = 1000 * (every_reset - vector(4))
+let never_drop = vector(4)
+let once_drop = vector(4)
+let every_drop = vector(4)
 let never_drop[0] = 1000 * (never_reset - never_1)
 let never_drop[1] = 1000 * (never_reset - never_2)
 let never_drop[2] = 1000 * (never_reset - never_3)
