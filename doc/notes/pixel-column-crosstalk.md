@@ -2,9 +2,9 @@
 
 ## What was seen
 
-A conditional reset moves the other pixel of its column. In the frame at the typical corner the 0.25x pixel, whose column neighbour is reset once at 2 Ts, drops 109.3 mV against 100.0 mV predicted (gelcol plan review, Review of the first circuit, R18).
+In the frame at the typical corner the 0.25x pixel, whose column neighbour is reset once at 2 Ts, drops 109.3 mV against 100.0 mV predicted, and each photodiode steps up further when its row rises after a `creset` pulse for the other row of its column (gelcol plan review, Review of the first circuit, R18).
 
-`benches/crosstalk.sp` shows the same effect without the frame. It holds three columns that share their row and drain lines, each with two pixels, the bench photodiode, its sink and the array loads, and every line is driven through `gelcol_level_shifter` and `gelcol_line_driver` at the frame's tick timing (Ts = 200 ticks). In row 0 of each column sits a dim pixel at a quarter of the saturation current, which the bench takes as 0.24 nA. Its row 1 neighbour (1.5x) is reset never, once at 2 Ts, or at every compare. The bench reads the dim pixel at the column at its four hold instants and prints the largest change of its drop between the three columns as `drop_change_mv`.
+`benches/crosstalk.sp` isolates the effect of the neighbour's resets. It holds three columns that share their row and drain lines, each with two pixels, the bench photodiode, its sink and the array loads, and every line is driven through `gelcol_level_shifter` and `gelcol_line_driver` at the frame's tick timing (Ts = 200 ticks). In row 0 of each column sits a dim pixel at a quarter of the saturation current, which the bench takes as 0.24 nA. Its row 1 neighbour (1.5x) is reset never, once at 2 Ts, or at every compare. The bench reads the dim pixel at the column at its four hold instants and prints the largest change of its drop between the three columns as `drop_change_mv`.
 
 Before the fix (commit a3dc9ce, `signoff sim signoff/gelcol.toml crosstalk --corner typical`, one run, no mismatch), the dim pixel dropped as follows.
 
@@ -14,7 +14,7 @@ Before the fix (commit a3dc9ce, `signoff sim signoff/gelcol.toml crosstalk --cor
 | once, at 2 Ts | 15.3 | 42.8 | 64.5 | 91.5 |
 | at every compare | 15.3 | 38.1 | 59.9 | 80.9 |
 
-Each reset of the neighbour raises every later sample of the dim pixel by about 5.5 mV at the column. `drop_change_mv` was 16.2 mV at typical, 14.6 mV at slow and 18.1 mV at fast, against the specification's 1 mV.
+Each reset of the neighbour raises every later sample of the dim pixel by about 5.5 mV at the column, so its drop reads smaller. The frame's 9.3 mV excess has the opposite sign and stays after the fix (see below). `drop_change_mv` was 16.2 mV at typical, 14.6 mV at slow and 18.1 mV at fast, against the specification's 1 mV.
 
 ## Cause
 
@@ -22,7 +22,7 @@ The conditional reset of row 1 raises `creset` for the whole column while the dr
 
 The bench shows it at the third select of the dim pixel at typical. The middle node sat at 1.338 V without a neighbour reset and at 1.550 V after one, and the photodiode stepped up by 15.5 mV and 22.0 mV when its row rose. The step grows as the photodiode falls further below the level of the middle node, as the 23.7 to 32 mV steps seen in the frame did.
 
-The schematic made the effect larger than a drawn pixel would. With as and ad left at zero, the kit counts a contacted drain on each side of mid (0.34 um2 and 3.4 um of perimeter in all). A drawn M4-M5 stack has one uncontacted diffusion 0.25 um long between the gates. Giving mid that diffusion alone brought the figure from 16.2 to 12.6 mV at typical (`--at preset=0` on the fixed commit). No practical size takes it under 1 mV, because every reset in the column moves the middle node by some 200 mV.
+The schematic made the effect larger than a drawn pixel would. With as and ad left at zero, the kit counts a contacted drain on each side of mid (0.34 um2 and 3.4 um of perimeter in all). A drawn M4-M5 stack has one uncontacted diffusion 0.25 um long between the gates. Giving mid that diffusion alone brought the figure from 16.2 to 12.6 mV at typical (`--at preset=0` at commit a20176b). No practical size takes it under 1 mV, because every reset in the column moves the middle node by some 200 mV.
 
 ## Fix
 
