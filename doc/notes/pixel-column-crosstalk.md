@@ -70,17 +70,18 @@ The other pixel rows still hold on the fixed pixel.
 
 The swing at slow fell from 0.605 to 0.58 V. The linearity bench has no photodiode on pd, so the smaller mid takes a larger share of the charge that M5 injects at the end of the reset, and the dark column starts 25 mV lower there. With the photodiode in place (reset bench) the reset level moved by 0.3 mV.
 
-The frame reads every pixel correctly on the new schedule (`signoff sim signoff/gelcol.toml frame --corner typical`, then `--corner slow`, after `make rtl`).
+The frame reads every pixel correctly on the new schedule (`signoff sim signoff/gelcol.toml frame --corner CORNER` after `make rtl`).
 
 | Corner | Pixels correct | Index errors | 0.25x drop (mV) | Predicted (mV) | Closest compare (mV) |
 |---|---|---|---|---|---|
 | typical | 4 | 0 | 109.3 | 100.0 | 37.2 |
 | slow | 4 | 0 | 108.0 | 100.0 | 37.6 |
+| fast | 4 | 0 | 110.9 | 100.0 | 36.8 |
 
 ## What remains
 
 The 0.25x pixel of the frame still reads 9.3 mV high at typical, exactly as before the fix, so that excess is not crosstalk. The crosstalk bench does not show it. With the dim pixel at 0.929 times the saturation current (`--at dim_light=0.929`, the frame's calibration light over its saturation current) it dropped 325.2 mV against 89.3 mV at 0.25. The frame's calibration applied to those two points puts the 0.25x drop about 2 mV above its prediction. The rest lies in parts of the frame that the bench leaves out, such as the sample-and-hold, the comparator and the 1 TOhm operating-point shunt on the photodiode, and is not yet traced.
 
-The held fourth sample now moves by 0.012 mV (typical) and 0.009 mV (slow) during its conversion, against 0.13 to 0.22 mV before. signoff takes a value that small as printed without its unit prefix and reports the `frame_conversion` row as not measured, so that row is unmet until the frame bench entry lists `conversion_shift_mv` under `as_printed`. The cause of the smaller shift has not been looked at.
+The held fourth sample now moves by 0.012 mV (typical), 0.009 mV (slow) and 0.016 mV (fast) during its conversion, against 0.13 to 0.22 mV before. signoff takes the typical and slow values as printed without their unit prefix and reports the `frame_conversion` row as not measured at those corners, so that row is unmet until the frame bench entry lists `conversion_shift_mv` under `as_printed`. The cause of the smaller shift has not been looked at.
 
 The preset fixes the charge that each select adds, but not its size. A dark pixel now gains about 2.5 mV at the column at every select at slow, so its drop at the fourth sample reads -9.3 mV (`--corner slow --at dim_light=0`). Without the preset the same figure lay between +3.7 mV (no reset in the column) and -4.3 mV (a reset at every compare). Because the step depends on the number of selects since the last reset, it must be covered in the column model together with the pull of each select towards the preset level. The extra `creset` edges cost about 0.2 uA per column at 480 rows and 30 frames/s, from 1 pF per line.
