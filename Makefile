@@ -6,7 +6,7 @@ BENCH ?= frame
 RTL := rtl/gelcol_sequencer.sv
 COSIM := benches/gelcol_sequencer_cosim.sv
 
-.PHONY: all rtl sim frame test clean
+.PHONY: all rtl sim frame test clean layout
 
 all: rtl
 
@@ -29,6 +29,15 @@ frame: rtl
 test: rtl
 	tclsh tests/run.tcl
 	signoff run $(CONFIG)
+
+# Draw the column and its leaves into build/gds
+layout:
+	rm -rf build/layout build/gds
+	mkdir -p build/layout build/gds
+	cd build/layout && magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		../../layout/gelcol_column.tcl
+	test -s build/gds/gelcol_column.gds
 
 clean:
 	rm -rf build
