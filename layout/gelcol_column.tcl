@@ -284,11 +284,35 @@ proc wire {height ports} {
         if {![info exists spans($net)] || $spans($net) ne "none"} {
             rect metal5 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
         }
-        if {[info exists spans($net)]} {
+        if {[info exists spans($net)] && $spans($net) ne "none"} {
             label_at $net $x [expr {($y0 + $y1) / 2.0}] metal5
         }
     }
     puts "$leaf_name: [llength $tracks] tracks, [array size lanes] lanes"
+}
+
+# Carry a lane across the capacitor on a TopMetal1 strap, from a TopVia1
+# below the capacitor to one above it
+proc strap {index bottom top low high} {
+    set x [lane_x $index]
+    foreach y [list $low $high] {
+        rect metal5 [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}]
+        rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    }
+    rect metal6 [expr {$x - 0.82}] [expr {$low - 0.82}] [expr {$x + 0.82}] [expr {$high + 0.82}]
+    rect metal5 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $low
+    rect metal5 [expr {$x - 0.15}] $high [expr {$x + 0.15}] $top
+}
+
+# Drop a lane to Metal4 under the capacitor, whose bottom plate fills the
+# column width on Metal5
+proc bypass {index bottom top low high} {
+    set x [lane_x $index]
+    rect metal5 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $low
+    rect metal5 [expr {$x - 0.15}] $high [expr {$x + 0.15}] $top
+    rect metal4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+    via via4 metal4 metal5 $x $low
+    via via4 metal4 metal5 $x $high
 }
 
 proc finish {} {
@@ -307,6 +331,19 @@ device xm3 nmos 1.0 0.5 1 0 6.5 3.5 {D src G row S col B vss}
 device xm4 nmos 0.5 0.5 1 0 9.0 3.5 {D mid G row S pd B vss}
 device xm5 nmos 0.5 0.5 1 0 11.5 3.5 {D rdrain G creset S mid B vss}
 wire 9.5 {vss 0 col 1 grst 3 creset 35 vdda 37 pd 5 row 9 rdrain 12}
+finish
+
+# Sample and hold
+leaf gelcol_sample
+device xm1 nmos 0.3 0.45 1 0 4.5 26.5 {D col G sample S hold B vss}
+device xm2 pmos 0.7 0.45 1 0 10.0 26.5 {D col G sample_b S hold B vdda}
+wire 30.0 {vss 0 col {1 up} hold {2 none} sample {5 up} sample_b {6 up} vdda {37 none}}
+box position 0.3 2.5
+magic::gencell sg13g2::cap_cmim xc1 w 18.2 l 18.2
+strap 2 0 30.0 1.2 23.1
+bypass 37 0 30.0 1.3 23.1
+label_at hold [lane_x 2] 0.6 metal5
+label_at vdda [lane_x 37] 0.6 metal5
 finish
 
 # Level shifter
