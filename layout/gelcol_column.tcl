@@ -1,16 +1,15 @@
 # gelcol column layout
 
-set out [expr {[info exists env(GDS_DIR)] ? $env(GDS_DIR) : "../gds"}]
-set pitch 20.0
-set lane_pitch 0.52
-set track_pitch 0.52
+set out ../gds
+set width 20.0
+set pitch 0.52
 
-# Lanes held free in every leaf for the nets that run through the column
-set reserved {vss 0 col 1 hold 2 grst 3 creset_shifted 34 creset 35 vddl 36 vdda 37}
+# Lanes of the nets that run from leaf to leaf, kept free in every leaf
+set shared {vss 0 hold 2 grst 3 col 10 creset_shifted 34 creset 35 vddl 36 vdda 37}
 
 proc lane_x {index} {
-    global lane_pitch
-    return [expr {0.5 + $index * $lane_pitch}]
+    global pitch
+    return [expr {0.5 + $index * $pitch}]
 }
 
 proc rect {layer x0 y0 x1 y1} {
@@ -18,13 +17,11 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Draw a via with 0.05 um of metal beyond it on both sides
-proc via {cut lower upper x y {width 0.2}} {
-    set half [expr {$width / 2.0}]
-    set pad [expr {$half + 0.05}]
-    rect $lower [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    rect $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+# Draw a via with 0.05 um of metal beyond it on every side
+proc via {cut lower upper x y} {
+    rect $lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 proc label_at {name x y layer} {
@@ -40,20 +37,19 @@ proc terminal {instance name} {
 
 # Start a leaf cell
 proc leaf {name} {
-    global leaf_name devices rows stubs trunk_lanes
+    global leaf_name rows stubs row_count
     load $name
     box values 0 0 0 0
     set leaf_name $name
-    set devices {}
+    set row_count 0
     array unset rows
     array unset stubs
-    array unset trunk_lanes
 }
 
-# Place one device with its lower-left corner at x y. Strip nets run from
-# the leftmost source/drain strip, gates are tied across fingers.
+# Place one device with its lower-left corner at x y, its size being the
+# schematic's, with w the total over nf fingers
 proc device {name type w l nf row x y nets} {
-    global devices rows stubs
+    global rows stubs
     box position $x $y
     set finger_w [expr {$w / double($nf)}]
     set options [list w $finger_w l $l nf $nf m 1 guard 1]
@@ -143,17 +139,49 @@ proc device {name type w l nf row x y nets} {
     }
 }
 
-# Draw the stubs and tracks of every net, then join each net's tracks with
-# a Metal5 trunk. Ports get a trunk over the whole leaf height.
+# Place a row of devices above the last one, leaving room for the tracks
+# of the channel between them
+proc row {specs {lowest 0}} {
+    global rows row_count pitch
+    set index $row_count
+    set down {}
+    set up {}
+    foreach spec $specs {
+        set nets [lindex $spec 6]
+        lappend down [dict get $nets G] [dict get $nets B]
+        lappend up [dict get $nets D] [dict get $nets S]
+    }
+    set down [llength [lsort -unique $down]]
+    set up [llength [lsort -unique $up]]
+    if {$index == 0} {
+        set y [expr {0.4 + 0.95 + ($down - 1) * $pitch}]
+    } else {
+        set below [expr {$index - 1}]
+        set y [expr {$rows(top,$below) + 0.45 + ($rows(up,$below) - 1) * $pitch + 0.6 + 0.95 + ($down - 1) * $pitch}]
+    }
+    set y [expr {max($y, $lowest)}]
+    foreach spec $specs {
+        lassign $spec name type w l nf x nets
+        device $name $type $w $l $nf $index $x $y $nets
+    }
+    set rows(up,$index) $up
+    incr row_count
+    return [expr {ceil(($rows(top,$index) + 0.45 + ($up - 1) * $pitch + 0.45) * 10) / 10.0}]
+}
+
+# Draw the stubs and tracks of every net, then join the tracks of each net
+# with a Metal5 trunk on its lane. A port is labelled on its trunk, which
+# runs over the whole leaf (full), up to its top edge (up), over its own
+# tracks only (local), or is drawn apart (none). A port may name its lane.
 proc wire {height ports} {
-    global stubs rows reserved track_pitch leaf_name
+    global stubs rows shared pitch leaf_name port_at
     set tracks {}
 
     # Stubs from source and drain strips, up to Metal4 tracks
     foreach key [lsort [array names stubs up,*]] {
         lassign [split $key ,] direction row net
         set count [llength [lsearch -all -glob $tracks "up $row *"]]
-        set y [expr {$rows(top,$row) + 0.45 + $count * $track_pitch}]
+        set y [expr {$rows(top,$row) + 0.45 + $count * $pitch}]
         set xs {}
         foreach stub $stubs($key) {
             lassign $stub x y0
@@ -171,12 +199,12 @@ proc wire {height ports} {
     foreach key [lsort [array names stubs down,*]] {
         lassign [split $key ,] direction row net
         set count [llength [lsearch -all -glob $tracks "down $row *"]]
-        set y [expr {$rows(bottom,$row) - 0.95 - $count * $track_pitch}]
+        set y [expr {$rows(bottom,$row) - 0.95 - $count * $pitch}]
         set xs {}
         foreach stub $stubs($key) {
             lassign $stub x y0 kind
             if {$kind eq "body"} {
-                # Body tap: Metal1 tab below the guard ring corner
+                # Tap the guard ring through a Metal1 tab below its corner
                 rect metal1 [expr {$x - 0.15}] [expr {$y0 - 0.5}] [expr {$x + 0.15}] [expr {$y0 + 0.08}]
                 set y0 [expr {$y0 - 0.3}]
                 via via1 metal1 metal2 $x $y0
@@ -188,36 +216,19 @@ proc wire {height ports} {
         lappend tracks [list down $row $net $y metal3 $xs]
     }
 
-    # Check that the two bands of every channel stay apart
-    foreach track $tracks {
-        lassign $track direction row net y
-        if {$direction eq "up"} {
-            set key [expr {$row + 1}]
-            if {![info exists band_low($key)] || $y > $band_low($key)} {
-                set band_low($key) $y
-            }
-        } else {
-            if {![info exists band_high($row)] || $y < $band_high($row)} {
-                set band_high($row) $y
-            }
-        }
-    }
-    foreach key [array names band_low] {
-        if {[info exists band_high($key)] && $band_high($key) - $band_low($key) < 0.52} {
-            puts "ERROR: $leaf_name channel below row $key is [format %.2f [expr {$band_high($key) - $band_low($key)}]] um between bands"
-        }
-    }
-
     # Choose a lane for every port and for every net on more than one track
     set used {}
-    foreach {net index} $reserved {
+    foreach {net index} $shared {
         lappend used $index
     }
     foreach {net spec} $ports {
-        lassign $spec index span
-        lappend used $index
-        set lanes($net) $index
-        set spans($net) [expr {$span eq "" ? "full" : $span}]
+        lassign $spec span index
+        set spans($net) $span
+        if {$index ne ""} {
+            set lanes($net) $index
+        } elseif {[dict exists $shared $net]} {
+            set lanes($net) [dict get $shared $net]
+        }
     }
     set nets {}
     foreach track $tracks {
@@ -225,18 +236,18 @@ proc wire {height ports} {
     }
     foreach net [lsort -unique $nets] {
         if {[info exists lanes($net)]} continue
-        if {[llength [lsearch -all -exact $nets $net]] < 2} continue
+        if {![info exists spans($net)] && [llength [lsearch -all -exact $nets $net]] < 2} continue
         set xs {}
         foreach track $tracks {
             if {[lindex $track 2] eq $net} {
                 lappend xs {*}[lindex $track 5]
             }
         }
-        set mean [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
         set best -1
         for {set index 0} {$index < 38} {incr index} {
             if {$index in $used} continue
-            if {$best < 0 || abs([lane_x $index] - $mean) < abs([lane_x $best] - $mean)} {
+            if {$best < 0 || abs([lane_x $index] - $middle) < abs([lane_x $best] - $middle)} {
                 set best $index
             }
         }
@@ -248,47 +259,39 @@ proc wire {height ports} {
     foreach track $tracks {
         lassign $track direction row net y layer xs
         if {[info exists lanes($net)]} {
-            set lane [lane_x $lanes($net)]
-            lappend xs $lane
-            if {$layer eq "metal4"} {
-                via via4 metal4 metal5 $lane $y
-            } else {
-                via via3 metal3 metal4 $lane $y
-                rect metal4 [expr {$lane - 0.15}] [expr {$y - 0.25}] [expr {$lane + 0.15}] [expr {$y + 0.25}]
-                via via4 metal4 metal5 $lane $y
+            set x [lane_x $lanes($net)]
+            lappend xs $x
+            if {$layer eq "metal3"} {
+                via via3 metal3 metal4 $x $y
+                rect metal4 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
             }
+            via via4 metal4 metal5 $x $y
             lappend ends($net) $y
         }
         set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
-        set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+        set x1 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x0 + 0.6)}]
         rect $layer $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
     }
 
-    # Trunks, with ports carried to the leaf edges
-    foreach net [array names lanes] {
+    # Trunks
+    foreach net [lsort [array names lanes]] {
         set x [lane_x $lanes($net)]
-        set y0 0
-        set y1 $height
-        if {[info exists ends($net)]} {
-            set low [expr {[tcl::mathfunc::min {*}$ends($net)] - 0.15}]
-            set high [expr {[tcl::mathfunc::max {*}$ends($net)] + 0.15}]
+        set span [expr {[info exists spans($net)] ? $spans($net) : "local"}]
+        if {$span eq "none"} continue
+        set low [expr {[tcl::mathfunc::min {*}$ends($net)] - 0.5}]
+        set high [expr {[tcl::mathfunc::max {*}$ends($net)] + 0.5}]
+        switch $span {
+            full {set low 0; set high $height}
+            up {set high $height}
         }
-        if {![info exists spans($net)]} {
-            set y0 $low
-            set y1 $high
-        } elseif {$spans($net) eq "up"} {
-            set y0 $low
-        } elseif {$spans($net) eq "down"} {
-            set y1 $high
-        }
-        if {![info exists spans($net)] || $spans($net) ne "none"} {
-            rect metal5 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1
-        }
-        if {[info exists spans($net)] && $spans($net) ne "none"} {
-            label_at $net $x [expr {($y0 + $y1) / 2.0}] metal5
+        rect metal5 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+        if {[info exists spans($net)]} {
+            set y [expr {$span eq "local" ? $low + 0.2 : ($low + $high) / 2.0}]
+            label_at $net $x $y metal5
+            set port_at($leaf_name,$net) [list $x $y]
         }
     }
-    puts "$leaf_name: [llength $tracks] tracks, [array size lanes] lanes"
+    puts "$leaf_name: [llength $tracks] tracks, [array size lanes] lanes, height $height um"
 }
 
 # Carry a lane across the capacitor on a TopMetal1 strap, from a TopVia1
@@ -315,59 +318,71 @@ proc bypass {index bottom top low high} {
     via via4 metal4 metal5 $x $high
 }
 
-proc finish {} {
-    global leaf_name out
-    select top cell
-    set bbox [box values]
-    puts "$leaf_name: bounding box $bbox"
+proc finish {height} {
+    global leaf_name out width heights
+    set heights($leaf_name) $height
     gds write $out/$leaf_name.gds
 }
 
 # Pixel
 leaf gelcol_pixel
-device xm1 nmos 0.5 0.5 1 0 1.5 3.5 {D vdda G grst S pd B vss}
-device xm2 nmos 1.0 0.5 1 0 4.0 3.5 {D vdda G pd S src B vss}
-device xm3 nmos 1.0 0.5 1 0 6.5 3.5 {D src G row S col B vss}
-device xm4 nmos 0.5 0.5 1 0 9.0 3.5 {D mid G row S pd B vss}
-device xm5 nmos 0.5 0.5 1 0 11.5 3.5 {D rdrain G creset S mid B vss}
-wire 9.5 {vss 0 col 1 grst 3 creset 35 vdda 37 pd 5 row 9 rdrain 12}
-finish
+set height [row {
+    {xm1 nmos 0.5 0.5 1 1.5 {D vdda G grst S pd B vss}}
+    {xm2 nmos 1 0.5 1 4.0 {D vdda G pd S src B vss}}
+    {xm3 nmos 1 0.5 1 6.5 {D src G row S col B vss}}
+    {xm4 nmos 0.5 0.5 1 9.0 {D mid G row S pd B vss}}
+    {xm5 nmos 0.5 0.5 1 11.5 {D rdrain G creset S mid B vss}}
+}]
+wire $height {vss full vdda full col full grst full creset full pd local row local rdrain local}
+finish $height
 
 # Sample and hold
 leaf gelcol_sample
-device xm1 nmos 0.3 0.45 1 0 4.5 26.5 {D col G sample S hold B vss}
-device xm2 pmos 0.7 0.45 1 0 10.0 26.5 {D col G sample_b S hold B vdda}
-wire 30.0 {vss 0 col {1 up} hold {2 none} sample {5 up} sample_b {6 up} vdda {37 none}}
 box position 0.3 2.5
 magic::gencell sg13g2::cap_cmim xc1 w 18.2 l 18.2
-strap 2 0 30.0 1.2 23.1
-bypass 37 0 30.0 1.3 23.1
+set height [row {
+    {xm1 nmos 0.3 0.45 1 4.5 {D col G sample S hold B vss}}
+    {xm2 pmos 0.7 0.45 1 10.0 {D col G sample_b S hold B vdda}}
+} 26.5]
+wire $height {vss full col up hold none sample local sample_b local vdda none}
+strap 2 0 $height 1.2 23.1
+bypass 37 0 $height 1.3 23.1
 label_at hold [lane_x 2] 0.6 metal5
 label_at vdda [lane_x 37] 0.6 metal5
-finish
+set port_at(gelcol_sample,hold) [list [lane_x 2] 0.6]
+set port_at(gelcol_sample,vdda) [list [lane_x 37] 0.6]
+finish $height
 
 # Level shifter
 leaf gelcol_level_shifter
-device xmn0 nmos 1 0.45 1 0 1.5 3.5 {D in_b G in S vss B vss}
-device xmn1 nmos 2 0.45 1 0 4.0 3.5 {D out_b G in S vss B vss}
-device xmn2 nmos 2 0.45 1 0 6.5 3.5 {D out G in_b S vss B vss}
-device xmp0 pmos 2 0.4 1 1 1.5 12.5 {D in_b G in S vddl B vddl}
-device xmp1 pmos 0.3 3 1 1 6.0 12.5 {D out_b G out S vdda B vdda}
-device xmp2 pmos 0.3 3 1 1 11.0 12.5 {D out G out_b S vdda B vdda}
-wire 19.0 {vss 0 vdda 37 vddl 36 out 34 in 5 out_b 6}
-finish
+row {
+    {xmn0 nmos 1 0.45 1 1.5 {D in_b G in S vss B vss}}
+    {xmn1 nmos 2 0.45 1 4.0 {D out_b G in S vss B vss}}
+    {xmn2 nmos 2 0.45 1 6.5 {D out G in_b S vss B vss}}
+}
+set height [row {
+    {xmp0 pmos 2 0.4 1 1.5 {D in_b G in S vddl B vddl}}
+    {xmp1 pmos 0.3 3 1 6.0 {D out_b G out S vdda B vdda}}
+    {xmp2 pmos 0.3 3 1 11.0 {D out G out_b S vdda B vdda}}
+}]
+wire $height {vss full vdda full vddl full out {full 34} in local out_b local}
+finish $height
 
 # Line driver
 leaf gelcol_line_driver
-device xmn1 nmos 0.4 0.45 1 0 1.0 3.5 {D n1 G in S vss B vss}
-device xmn2 nmos 1 0.45 1 0 3.5 3.5 {D n2 G n1 S vss B vss}
-device xmn3 nmos 3 0.45 2 0 6.0 3.5 {D n3 G n2 S vss B vss}
-device xmn4 nmos 10 0.45 4 0 9.5 3.5 {D out G n3 S vss B vss}
-device xmp1 pmos 1 0.4 1 1 1.0 13.5 {D n1 G in S vdda B vdda}
-device xmp2 pmos 2.6 0.4 1 1 3.5 13.5 {D n2 G n1 S vdda B vdda}
-device xmp3 pmos 8 0.4 2 1 6.0 13.5 {D n3 G n2 S vdda B vdda}
-device xmp4 pmos 26 0.4 8 1 9.5 13.5 {D out G n3 S vdda B vdda}
-wire 22.0 {vss 0 vdda 37 in 34 out 35}
-finish
+row {
+    {xmn1 nmos 0.4 0.45 1 1.0 {D n1 G in S vss B vss}}
+    {xmn2 nmos 1 0.45 1 3.5 {D n2 G n1 S vss B vss}}
+    {xmn3 nmos 3 0.45 2 6.0 {D n3 G n2 S vss B vss}}
+    {xmn4 nmos 10 0.45 4 9.5 {D out G n3 S vss B vss}}
+}
+set height [row {
+    {xmp1 pmos 1 0.4 1 1.0 {D n1 G in S vdda B vdda}}
+    {xmp2 pmos 2.6 0.4 1 3.5 {D n2 G n1 S vdda B vdda}}
+    {xmp3 pmos 8 0.4 2 6.0 {D n3 G n2 S vdda B vdda}}
+    {xmp4 pmos 26 0.4 8 9.5 {D out G n3 S vdda B vdda}}
+}]
+wire $height {vss full vdda full in {full 34} out {full 35}}
+finish $height
 
 quit -noprompt
