@@ -340,10 +340,12 @@ finish $height
 leaf gelcol_sample
 box position 0.3 2.5
 magic::gencell sg13g2::cap_cmim xc1 w 18.2 l 18.2
+row {
+    {xm1 nmos 0.3 0.45 1 2.0 {D hold G sample S col B vss}}
+} 26.5
 set height [row {
-    {xm1 nmos 0.3 0.45 1 4.5 {D col G sample S hold B vss}}
-    {xm2 pmos 0.7 0.45 1 10.0 {D col G sample_b S hold B vdda}}
-} 26.5]
+    {xm2 pmos 0.7 0.45 1 2.0 {D hold G sample_b S col B vdda}}
+}]
 wire $height {vss full col up hold none sample local sample_b local vdda none}
 strap 2 0 $height 1.2 23.1
 bypass 37 0 $height 1.3 23.1
