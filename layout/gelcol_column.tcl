@@ -460,4 +460,52 @@ set height [row {
 wire $height {vss full vdda full in {full 34} out {full 35}}
 finish $height
 
+# Column, from the bottom up
+load gelcol_column
+box values 0 0 0 0
+set y 0
+foreach {instance cell} {
+    xcomparator gelcol_comparator
+    xsample gelcol_sample
+    xshift gelcol_level_shifter
+    xdrive gelcol_line_driver
+    xpixel0 gelcol_pixel
+    xpixel1 gelcol_pixel
+} {
+    box position 0 $y
+    getcell $cell child 0 0 parent 0 $y
+    identify $instance
+    set base($instance) $y
+    set y [expr {$y + $heights($cell)}]
+}
+set height $y
+
+# Run the column line past the shifter and driver, and the low supply
+# under the hold capacitor
+set x [lane_x [dict get $shared col]]
+rect metal5 [expr {$x - 0.15}] $base(xshift) [expr {$x + 0.15}] $base(xpixel0)
+bypass [dict get $shared vddl] $base(xsample) $base(xshift) [expr {$base(xsample) + 1.3}] [expr {$base(xsample) + 23.1}]
+
+# Label the column ports on their leaf trunks
+foreach {port instance net} {
+    pd0 xpixel0 pd  pd1 xpixel1 pd  row0 xpixel0 row  row1 xpixel1 row
+    rdrain0 xpixel0 rdrain  rdrain1 xpixel1 rdrain  grst xpixel0 grst
+    col xpixel0 col  creset xpixel0 creset  sample xsample sample
+    sample_b xsample sample_b  creset_in xshift in  hold xcomparator hold
+    vref xcomparator vref  vbp xcomparator vbp  comp_en xcomparator comp_en
+    comp_en_b xcomparator comp_en_b  comp_clk xcomparator comp_clk
+    decision xcomparator decision  vdda xcomparator vdda
+    vddl xcomparator vddl  vss xcomparator vss
+} {
+    set cell [instance list celldef $instance]
+    lassign $port_at($cell,$net) x y
+    set y [expr {$y + $base($instance)}]
+    rect metal5 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+    label_at $port $x $y metal5
+}
+
+select top cell
+puts "gelcol_column: [box values]"
+gds write $out/gelcol_column.gds
+
 quit -noprompt
