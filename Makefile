@@ -37,7 +37,8 @@ layout:
 	cd build/layout && magic -dnull -noconsole \
 		-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		../../layout/gelcol_column.tcl
-	test -s build/gds/gelcol_column.gds
+	for cell in gelcol_pixel gelcol_sample gelcol_comparator gelcol_level_shifter \
+		gelcol_line_driver gelcol_column; do test -s build/gds/$$cell.gds || exit 1; done
 
 clean:
 	rm -rf build
