@@ -9,7 +9,7 @@ set shared {vss 0 hold 2 grst 3 col 10 creset_shifted 34 creset 35 vddl 36 vdda 
 
 proc lane_x {index} {
     global pitch
-    return [expr {0.5 + $index * $pitch}]
+    return [expr {0.38 + $index * $pitch}]
 }
 
 proc rect {layer x0 y0 x1 y1} {
@@ -172,8 +172,12 @@ proc row {specs {lowest 0}} {
 # Draw the stubs and tracks of every net, then join the tracks of each net
 # with a Metal5 trunk on its lane. A port is labelled on its trunk, which
 # runs over the whole leaf (full), up to its top edge (up), over its own
-# tracks only (local), or is drawn apart (none). A port may name its lane.
-proc wire {height ports} {
+# tracks only (local), or is drawn apart (none). A port may name its lane,
+# and so may an inner net, which gets no label.
+# Each net of a differential pair takes the lane given, and both trunks
+# get the same length so that the two nets carry equal wiring. A leaf that
+# no shared net crosses may open their lanes, and may keep lanes empty.
+proc wire {height ports {pairs {}} {open {}} {empty {}}} {
     global stubs rows shared pitch leaf_name port_at
     set tracks {}
 
@@ -217,9 +221,11 @@ proc wire {height ports} {
     }
 
     # Choose a lane for every port and for every net on more than one track
-    set used {}
+    set used $empty
     foreach {net index} $shared {
-        lappend used $index
+        if {$index ni $open} {
+            lappend used $index
+        }
     }
     foreach {net spec} $ports {
         lassign $spec span index
@@ -229,6 +235,15 @@ proc wire {height ports} {
         } elseif {[dict exists $shared $net]} {
             set lanes($net) [dict get $shared $net]
         }
+    }
+    foreach {first first_lane second second_lane} $pairs {
+        set lanes($first) $first_lane
+        set lanes($second) $second_lane
+        set partner($first) $second
+        set partner($second) $first
+    }
+    foreach net [array names lanes] {
+        lappend used $lanes($net)
     }
     set nets {}
     foreach track $tracks {
@@ -250,6 +265,9 @@ proc wire {height ports} {
             if {$best < 0 || abs([lane_x $index] - $middle) < abs([lane_x $best] - $middle)} {
                 set best $index
             }
+        }
+        if {$best < 0} {
+            puts "ERROR: $leaf_name has no lane left for $net"
         }
         lappend used $best
         set lanes($net) $best
@@ -278,14 +296,18 @@ proc wire {height ports} {
         set x [lane_x $lanes($net)]
         set span [expr {[info exists spans($net)] ? $spans($net) : "local"}]
         if {$span eq "none"} continue
-        set low [expr {[tcl::mathfunc::min {*}$ends($net)] - 0.5}]
-        set high [expr {[tcl::mathfunc::max {*}$ends($net)] + 0.5}]
+        set reach $ends($net)
+        if {[info exists partner($net)]} {
+            lappend reach {*}$ends($partner($net))
+        }
+        set low [expr {[tcl::mathfunc::min {*}$reach] - 0.5}]
+        set high [expr {[tcl::mathfunc::max {*}$reach] + 0.5}]
         switch $span {
             full {set low 0; set high $height}
             up {set high $height}
         }
         rect metal5 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
-        if {[info exists spans($net)]} {
+        if {[info exists spans($net)] && $span ne "inner"} {
             set y [expr {$span eq "local" ? $low + 0.2 : ($low + $high) / 2.0}]
             label_at $net $x $y metal5
             set port_at($leaf_name,$net) [list $x $y]
@@ -361,18 +383,18 @@ row {
     {xm12 nmos 1 16 1 1.3 {D pre_a G vdda S vss B vss}}
 }
 row {
-    {xm13 nmos 1 16 1 1.3 {D pre_b G vdda S vss B vss}}
+    {xm13 nmos 1 16 1 1.3 {D vss G vdda S pre_b B vss}}
 }
 row {
     {xm10 pmos 2 1 1 5.5 {D pre_a G vss S drain_a B drain_a}}
-    {xm11 pmos 2 1 1 12.1 {D pre_b G vss S drain_b B drain_b}}
+    {xm11 pmos 2 1 1 12.1 {D drain_b G vss S pre_b B drain_b}}
 }
 row {
     {xdummy_left pmos 7 0.5 1 2.8 {D vdda G vdda S vdda B vdda}}
     {xm6 pmos 7 0.5 1 5.3 {D drain_a G hold S common B vdda}}
     {xm8 pmos 7 0.5 1 7.8 {D drain_b G vref S common B vdda}}
-    {xm9 pmos 7 0.5 1 10.3 {D drain_b G vref S common B vdda}}
-    {xm7 pmos 7 0.5 1 12.8 {D drain_a G hold S common B vdda}}
+    {xm9 pmos 7 0.5 1 10.3 {D common G vref S drain_b B vdda}}
+    {xm7 pmos 7 0.5 1 12.8 {D common G hold S drain_a B vdda}}
     {xdummy_right pmos 7 0.5 1 15.3 {D vdda G vdda S vdda B vdda}}
 }
 row {
@@ -384,14 +406,14 @@ row {
     {xm27 nmos 1 0.5 1 2.8 {D side_a G strobe_b S vss B vss}}
     {xm25 nmos 1 0.5 1 5.3 {D out_a G strobe_b S vss B vss}}
     {xm23 nmos 2 0.5 1 7.8 {D out_a G out_b S vss B vss}}
-    {xm24 nmos 2 0.5 1 10.3 {D out_b G out_a S vss B vss}}
-    {xm26 nmos 1 0.5 1 12.8 {D out_b G strobe_b S vss B vss}}
-    {xm28 nmos 1 0.5 1 15.3 {D side_b G strobe_b S vss B vss}}
+    {xm24 nmos 2 0.5 1 10.3 {D vss G out_a S out_b B vss}}
+    {xm26 nmos 1 0.5 1 12.8 {D vss G strobe_b S out_b B vss}}
+    {xm28 nmos 1 0.5 1 15.3 {D vss G strobe_b S side_b B vss}}
 }
 row {
     {xm19 pmos 8 0.5 2 3.0 {D side_a G pre_a S latch_tail B vdda}}
     {xm21 pmos 4 0.5 1 6.9 {D out_a G out_b S side_a B vdda}}
-    {xm22 pmos 4 0.5 1 11.2 {D out_b G out_a S side_b B vdda}}
+    {xm22 pmos 4 0.5 1 11.2 {D side_b G out_a S out_b B vdda}}
     {xm20 pmos 8 0.5 2 13.7 {D side_b G pre_b S latch_tail B vdda}}
 }
 row {
@@ -400,7 +422,7 @@ row {
     {xm17 nmos 1 0.5 1 7.8 {D nand_mid G comp_en S vss B vss}}
     {xm5 nmos 0.5 0.5 1 10.3 {D dummy G comp_en_b S vss B vss}}
     {xm42 nmos 1 0.5 1 12.8 {D decision G below_b S vss B vss}}
-    {xm32 nmos 1 0.5 1 15.3 {D set_b G out_b S vss B vss}}
+    {xm32 nmos 1 0.5 1 15.3 {D vss G out_b S set_b B vss}}
 }
 row {
     {xm35 nmos 1 0.5 1 2.8 {D below G set_b S set_mid B vss}}
@@ -414,7 +436,7 @@ row {
     {xm15 pmos 1 0.5 1 7.8 {D strobe_b G comp_en S vdda B vdda}}
     {xm4 pmos 1 0.5 1 10.3 {D dummy G comp_en_b S vdda B vdda}}
     {xm33 pmos 1 0.5 1 12.8 {D below G set_b S vdda B vdda}}
-    {xm31 pmos 1 0.5 1 15.3 {D set_b G out_b S vdda B vdda}}
+    {xm31 pmos 1 0.5 1 15.3 {D vdda G out_b S set_b B vdda}}
 }
 row {
     {xm34 pmos 1 0.5 1 2.8 {D below G below_b S vdda B vdda}}
@@ -425,7 +447,13 @@ row {
 set height [row {
     {xm41 pmos 4 0.5 1 9.0 {D decision G below_b S vddl B vddl}}
 }]
-wire $height {vss full vdda full vddl full hold full vref local vbp local comp_en local comp_en_b local comp_clk local decision local}
+wire $height {
+    vss full vdda full vddl full hold full vref local vbp local comp_en local
+    comp_en_b {local 34} comp_clk local decision local dummy {inner 35}
+    tail {inner 17} strobe_b {inner 18} latch_tail {inner 19} common {inner 20}
+} {
+    drain_a 8 drain_b 29 pre_a 7 pre_b 30 side_a 6 side_b 31 out_a 12 out_b 25 clear_b 5 set_b 32
+} {3 10 34 35} {9 10 11 13 14 23 24 26 27 28}
 finish $height
 
 # Level shifter
