@@ -380,6 +380,51 @@ finish $height
 # Comparator
 leaf gelcol_comparator
 row {
+    {xm41 pmos 4 0.5 1 9.0 {D decision G below_b S vddl B vddl}}
+}
+row {
+    {xm34 pmos 1 0.5 1 2.8 {D below G below_b S vdda B vdda}}
+    {xm37 pmos 1 0.5 1 5.3 {D below_b G clear_b S vdda B vdda}}
+    {xm38 pmos 1 0.5 1 7.8 {D below_b G below S vdda B vdda}}
+    {xm18 pmos 0.5 6 1 10.3 {D latch_tail G comp_en_b S vdda B vdda}}
+}
+row {
+    {xm29 pmos 1 0.5 1 2.8 {D clear_b G out_a S vdda B vdda}}
+    {xm14 pmos 1 0.5 1 5.3 {D strobe_b G comp_clk S vdda B vdda}}
+    {xm15 pmos 1 0.5 1 7.8 {D strobe_b G comp_en S vdda B vdda}}
+    {xm4 pmos 1 0.5 1 10.3 {D dummy G comp_en_b S vdda B vdda}}
+    {xm33 pmos 1 0.5 1 12.8 {D below G set_b S vdda B vdda}}
+    {xm31 pmos 1 0.5 1 15.3 {D vdda G out_b S set_b B vdda}}
+}
+row {
+    {xm35 nmos 1 0.5 1 2.8 {D below G set_b S set_mid B vss}}
+    {xm36 nmos 1 0.5 1 5.3 {D set_mid G below_b S vss B vss}}
+    {xm39 nmos 1 0.5 1 12.8 {D below_b G clear_b S clear_mid B vss}}
+    {xm40 nmos 1 0.5 1 15.3 {D clear_mid G below S vss B vss}}
+}
+row {
+    {xm30 nmos 1 0.5 1 2.8 {D clear_b G out_a S vss B vss}}
+    {xm16 nmos 1 0.5 1 5.3 {D strobe_b G comp_clk S nand_mid B vss}}
+    {xm17 nmos 1 0.5 1 7.8 {D nand_mid G comp_en S vss B vss}}
+    {xm5 nmos 0.5 0.5 1 10.3 {D dummy G comp_en_b S vss B vss}}
+    {xm42 nmos 1 0.5 1 12.8 {D decision G below_b S vss B vss}}
+    {xm32 nmos 1 0.5 1 15.3 {D vss G out_b S set_b B vss}}
+}
+row {
+    {xm19 pmos 8 0.5 2 3.0 {D side_a G pre_a S latch_tail B vdda}}
+    {xm21 pmos 4 0.5 1 6.9 {D out_a G out_b S side_a B vdda}}
+    {xm22 pmos 4 0.5 1 11.2 {D side_b G out_a S out_b B vdda}}
+    {xm20 pmos 8 0.5 2 13.7 {D side_b G pre_b S latch_tail B vdda}}
+}
+row {
+    {xm27 nmos 1 0.5 1 2.8 {D side_a G strobe_b S vss B vss}}
+    {xm25 nmos 1 0.5 1 5.3 {D out_a G strobe_b S vss B vss}}
+    {xm23 nmos 2 0.5 1 7.8 {D out_a G out_b S vss B vss}}
+    {xm24 nmos 2 0.5 1 10.3 {D vss G out_a S out_b B vss}}
+    {xm26 nmos 1 0.5 1 12.8 {D vss G strobe_b S out_b B vss}}
+    {xm28 nmos 1 0.5 1 15.3 {D vss G strobe_b S side_b B vss}}
+}
+row {
     {xm12 nmos 1 16 1 1.3 {D pre_a G vdda S vss B vss}}
 }
 row {
@@ -397,63 +442,18 @@ row {
     {xm7 pmos 7 0.5 1 12.8 {D common G hold S drain_a B vdda}}
     {xdummy_right pmos 7 0.5 1 15.3 {D vdda G vdda S vdda B vdda}}
 }
-row {
+set height [row {
     {xm1 pmos 24 2 4 1.3 {D tail G vbp S vdda B vdda}}
     {xm2 pmos 2 0.5 1 12.8 {D common G comp_en_b S tail B vdda}}
     {xm3 pmos 6 2 1 15.3 {D dummy G vbp S dummy B vdda}}
-}
-row {
-    {xm27 nmos 1 0.5 1 2.8 {D side_a G strobe_b S vss B vss}}
-    {xm25 nmos 1 0.5 1 5.3 {D out_a G strobe_b S vss B vss}}
-    {xm23 nmos 2 0.5 1 7.8 {D out_a G out_b S vss B vss}}
-    {xm24 nmos 2 0.5 1 10.3 {D vss G out_a S out_b B vss}}
-    {xm26 nmos 1 0.5 1 12.8 {D vss G strobe_b S out_b B vss}}
-    {xm28 nmos 1 0.5 1 15.3 {D vss G strobe_b S side_b B vss}}
-}
-row {
-    {xm19 pmos 8 0.5 2 3.0 {D side_a G pre_a S latch_tail B vdda}}
-    {xm21 pmos 4 0.5 1 6.9 {D out_a G out_b S side_a B vdda}}
-    {xm22 pmos 4 0.5 1 11.2 {D side_b G out_a S out_b B vdda}}
-    {xm20 pmos 8 0.5 2 13.7 {D side_b G pre_b S latch_tail B vdda}}
-}
-row {
-    {xm30 nmos 1 0.5 1 2.8 {D clear_b G out_a S vss B vss}}
-    {xm16 nmos 1 0.5 1 5.3 {D strobe_b G comp_clk S nand_mid B vss}}
-    {xm17 nmos 1 0.5 1 7.8 {D nand_mid G comp_en S vss B vss}}
-    {xm5 nmos 0.5 0.5 1 10.3 {D dummy G comp_en_b S vss B vss}}
-    {xm42 nmos 1 0.5 1 12.8 {D decision G below_b S vss B vss}}
-    {xm32 nmos 1 0.5 1 15.3 {D vss G out_b S set_b B vss}}
-}
-row {
-    {xm35 nmos 1 0.5 1 2.8 {D below G set_b S set_mid B vss}}
-    {xm36 nmos 1 0.5 1 5.3 {D set_mid G below_b S vss B vss}}
-    {xm39 nmos 1 0.5 1 12.8 {D below_b G clear_b S clear_mid B vss}}
-    {xm40 nmos 1 0.5 1 15.3 {D clear_mid G below S vss B vss}}
-}
-row {
-    {xm29 pmos 1 0.5 1 2.8 {D clear_b G out_a S vdda B vdda}}
-    {xm14 pmos 1 0.5 1 5.3 {D strobe_b G comp_clk S vdda B vdda}}
-    {xm15 pmos 1 0.5 1 7.8 {D strobe_b G comp_en S vdda B vdda}}
-    {xm4 pmos 1 0.5 1 10.3 {D dummy G comp_en_b S vdda B vdda}}
-    {xm33 pmos 1 0.5 1 12.8 {D below G set_b S vdda B vdda}}
-    {xm31 pmos 1 0.5 1 15.3 {D vdda G out_b S set_b B vdda}}
-}
-row {
-    {xm34 pmos 1 0.5 1 2.8 {D below G below_b S vdda B vdda}}
-    {xm37 pmos 1 0.5 1 5.3 {D below_b G clear_b S vdda B vdda}}
-    {xm38 pmos 1 0.5 1 7.8 {D below_b G below S vdda B vdda}}
-    {xm18 pmos 0.5 6 1 10.3 {D latch_tail G comp_en_b S vdda B vdda}}
-}
-set height [row {
-    {xm41 pmos 4 0.5 1 9.0 {D decision G below_b S vddl B vddl}}
 }]
 wire $height {
-    vss full vdda full vddl full hold full vref local vbp local comp_en local
-    comp_en_b {local 34} comp_clk local decision local dummy {inner 35}
-    tail {inner 17} strobe_b {inner 18} latch_tail {inner 19} common {inner 20}
+    vss full vdda full vddl full hold up vref {local 35} vbp local
+    comp_en {local 15} comp_en_b {local 21} comp_clk {local 16} decision {local 23}
+    tail {inner 17} strobe_b {inner 18} latch_tail {inner 19} common {inner 20} dummy {inner 22}
 } {
     drain_a 8 drain_b 29 pre_a 7 pre_b 30 side_a 6 side_b 31 out_a 12 out_b 25 clear_b 5 set_b 32
-} {3 10 34 35} {9 10 11 13 14 23 24 26 27 28}
+} {3 10 34 35} {1 3 11 13 24 26 34}
 finish $height
 
 # Level shifter
