@@ -1,7 +1,6 @@
 # gelcol column layout
 
 set out ../gds
-set width 20.0
 set pitch 0.52
 
 # Lanes of the nets that run from leaf to leaf, kept free in every leaf
@@ -341,7 +340,7 @@ proc bypass {index bottom top low high} {
 }
 
 proc finish {height} {
-    global leaf_name out width heights
+    global leaf_name out heights
     set heights($leaf_name) $height
     gds write $out/$leaf_name.gds
 }
@@ -360,24 +359,30 @@ finish $height
 
 # Sample and hold
 leaf gelcol_sample
-box position 0.3 2.5
+set plate_bottom 2.5
+box position 0.3 $plate_bottom
 magic::gencell sg13g2::cap_cmim xc1 w 18.2 l 18.2
+
+# Keep the vias that pass the capacitor 1.2 um off its 19.4 um plate
+set under_plate [expr {$plate_bottom - 1.3}]
+set over_plate [expr {$plate_bottom + 19.4 + 1.2}]
 row {
     {xm1 nmos 0.3 0.45 1 2.0 {D hold G sample S col B vss}}
-} 26.5
+} [expr {$over_plate + 3.4}]
 set height [row {
     {xm2 pmos 0.7 0.45 1 2.0 {D hold G sample_b S col B vdda}}
 }]
 wire $height {vss full col up hold none sample local sample_b local vdda none}
-strap 2 0 $height 1.2 23.1
-bypass 37 0 $height 1.3 23.1
-label_at hold [lane_x 2] 0.6 metal5
-label_at vdda [lane_x 37] 0.6 metal5
-set port_at(gelcol_sample,hold) [list [lane_x 2] 0.6]
-set port_at(gelcol_sample,vdda) [list [lane_x 37] 0.6]
+strap [dict get $shared hold] 0 $height $under_plate $over_plate
+bypass [dict get $shared vdda] 0 $height $under_plate $over_plate
+foreach net {hold vdda} {
+    set x [lane_x [dict get $shared $net]]
+    label_at $net $x 0.6 metal5
+    set port_at(gelcol_sample,$net) [list $x 0.6]
+}
 finish $height
 
-# Comparator
+# Comparator, from the output inverter up to the input pair and tail
 leaf gelcol_comparator
 row {
     {xm41 pmos 4 0.5 1 9.0 {D decision G below_b S vddl B vddl}}
@@ -512,7 +517,7 @@ set height $y
 # under the hold capacitor
 set x [lane_x [dict get $shared col]]
 rect metal5 [expr {$x - 0.15}] $base(xshift) [expr {$x + 0.15}] $base(xpixel0)
-bypass [dict get $shared vddl] $base(xsample) $base(xshift) [expr {$base(xsample) + 1.3}] [expr {$base(xsample) + 23.1}]
+bypass [dict get $shared vddl] $base(xsample) $base(xshift) [expr {$base(xsample) + $under_plate}] [expr {$base(xsample) + $over_plate}]
 
 # Label the column ports on their leaf trunks
 foreach {port instance net} {
