@@ -28,13 +28,13 @@ The leaves are stacked from the bottom up. Every leaf is 20 um wide, and the are
 
 | Instance | Cell | Height (um) | Area (um2) | Devices |
 |---|---|---|---|---|
-| `xcomparator` | `gelcol_comparator` | 107.9 | 2129.9 | 42, and two dummies of the input pair |
+| `xcomparator` | `gelcol_comparator` | 107.9 | 2129.9 | 42, and two dummies beside the input pair |
 | `xsample` | `gelcol_sample` | 34.4 | 679.06 | 2 and the hold capacitor |
 | `xshift` | `gelcol_level_shifter` | 17.4 | 343.48 | 6 |
 | `xdrive` | `gelcol_line_driver` | 21.5 | 424.41 | 8 |
 | `xpixel0` | `gelcol_pixel` | 9.2 | 180.69 | 5 |
 | `xpixel1` | `gelcol_pixel` | 9.2 | 180.69 | 5 |
-| column | `gelcol_column` | 199.6 | 3940.1 | 88 |
+| column | `gelcol_column` | 199.6 | 3940.1 | 69, and the two dummies |
 
 The photodiode is not drawn. `pd` is a port of the pixel, and the benches attach the bench photodiode to it.
 
@@ -69,9 +69,9 @@ The capacitor's bottom plate fills the pitch on Metal5, so the `vdda` and `vddl`
 
 ## Results
 
-`signoff run signoff/gelcol_column.toml -j 2` ends `SIGNOFF PASS`: no DRC error in the kit's KLayout deck, LVS matched, and 479 fF of wiring capacitance extracted. Antenna and density rules are not run by signoff. The five leaves, listed in a scratch configuration, also pass DRC and LVS each on its own.
+`signoff run signoff/gelcol_column.toml` ends `SIGNOFF PASS`: no DRC error in the kit's KLayout deck, LVS matched, and 479 fF of wiring capacitance extracted. Antenna and density rules are not run by signoff. The five leaves, listed in a scratch configuration, also pass DRC and LVS each on its own.
 
-The column row runs `benches/column.sp` on the flat extraction. It resets pixel 0, holds its reset level, sets Vref from that level and compares the held sample 25 mV above and 25 mV below it. It then compares pixel 1 just after its reset and again after 5 us of a 0.5 nA photocurrent, both against the lower reference. The expected decisions are above, below, above and below.
+The column row runs `benches/column.sp` on the flat extraction. It resets pixel 0, holds its reset level, sets Vref from that level and compares the held sample 25 mV above and 25 mV below it. It then compares pixel 1 just after its reset and again after 5 us of a 0.5 nA photocurrent, both against the lower reference. The expected decisions are above, below, above and below. The figures below come from that run, with nominal models and no mismatch.
 
 | Corner | Reset level (V) | Pixel 1 dark, from pixel 0 (mV) | Pixel 1 lit, from pixel 0 (mV) | Wrong decisions |
 |---|---|---|---|---|
