@@ -23,8 +23,8 @@ xpd0 pd0 0 gelcol_photodiode
 xpd1 pd1 0 gelcol_photodiode
 ipd1 pd1 0 pwl(0 0 {116*tick} 0 {116*tick+edge} {light})
 
-* Reference: the reset level found below, then 25 mV under it, over it for
-* the second compare, and under it again for pixel 1
+* Reference from the reset level found below, 25 mV under it at first, over
+* it for the second compare and under it again for pixel 1
 vvref_level vref_level 0 dc 1.5
 vvref_step vref_source vref_level pwl(0 {-margin}
 + {57*tick} {-margin} {57*tick+edge} {margin} {66*tick} {margin} {66*tick+edge} {-margin})

@@ -42,7 +42,7 @@ The photodiode is not drawn. `pd` is a port of the pixel, and the benches attach
 
 Devices sit in rows, each with its own guard ring. Source and drain strips rise on Metal3 to Metal4 tracks in the channel above their row, and gates and ring taps fall on Metal2 to Metal3 tracks in the channel below. Each row is placed from the number of nets in the channel under it, so the two bands of a channel never meet. The tracks of a net are joined by a Metal5 trunk on one of 38 vertical lanes at 0.52 um pitch, lane 0 at x = 0.38 um.
 
-Nets that pass from leaf to leaf keep the same lane in every leaf, and no leaf puts anything else on those lanes. Their trunks reach the leaf edges, so the leaves join where they abut. The column itself draws only the `col` lane past the shifter and the driver, and the `vddl` lane past the sampler.
+Nets that pass from leaf to leaf keep the same lane in every leaf, and no leaf that such a net crosses puts anything else on its lane. The comparator, at the bottom, reuses the lanes of `grst`, `col`, `creset_shifted` and `creset`. Their trunks reach the leaf edges, so the leaves join where they abut. The column itself draws only the `col` lane past the shifter and the driver, and the `vddl` lane past the sampler.
 
 | Net | Lane | x (um) | Leaves that use it |
 |---|---|---|---|
@@ -61,7 +61,7 @@ Every other port is labelled on its own trunk, in the leaf and again in the colu
 
 The input pair is placed as `xdummy_left xm6 xm8 xm9 xm7 xdummy_right` (ABBA between two dummies), each half 7 um wide, and forms the top row with the tail above it, right under the sampler. The dummies have every terminal on vdda, so LVS drops them. The cascodes (`xm10`, `xm11`) sit in their own n-wells, tied to their sources, at mirrored positions. The latch pairs, the reset devices and the output buffers are mirrored about the column centre, with drain and source swapped on the right so that the wiring mirrors too. The two triode loads (`xm12`, `xm13`, l=16u) are each 17.4 um wide, so they are stacked in two identical rows rather than mirrored.
 
-The differential nets take lanes in mirror pairs, and both trunks of a pair are drawn to the same length. The lanes beside `hold` and beside the latch outputs are kept empty. The extracted wiring on the pairs is given in the note on latch symmetry.
+The differential nets take lanes in mirror pairs, and both trunks of a pair are drawn to the same length. The lanes beside `hold` and beside the latch outputs are kept empty. The extracted wiring on the pairs is given in the note "Unequal wiring on the comparator's differential nets".
 
 ## Sample and hold
 
@@ -71,7 +71,7 @@ The capacitor's bottom plate fills the pitch on Metal5, so the `vdda` and `vddl`
 
 `signoff run signoff/gelcol_column.toml` ends `SIGNOFF PASS`: no DRC error in the kit's KLayout deck, LVS matched, and 479 fF of wiring capacitance extracted. Antenna and density rules are not run by signoff. The five leaves, listed in a scratch configuration, also pass DRC and LVS each on its own.
 
-The column row runs `benches/column.sp` on the flat extraction. It resets pixel 0, holds its reset level, sets Vref from that level and compares the held sample 25 mV above and 25 mV below it. It then compares pixel 1 just after its reset and again after 5 us of a 0.5 nA photocurrent, both against the lower reference. The expected decisions are above, below, above and below. The figures below come from that run, with nominal models and no mismatch.
+The column row runs `benches/column.sp` on the flat extraction. It resets pixel 0, holds its reset level, sets Vref from that level and compares the held sample with a Vref 25 mV below it and then 25 mV above it. It then compares pixel 1 just after its reset and again after 5 us of a 0.5 nA photocurrent, both against the lower reference. The expected decisions are above, below, above and below. The figures below come from that run, with nominal models and no mismatch.
 
 | Corner | Reset level (V) | Pixel 1 dark, from pixel 0 (mV) | Pixel 1 lit, from pixel 0 (mV) | Wrong decisions |
 |---|---|---|---|---|
