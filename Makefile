@@ -6,7 +6,7 @@ BENCH ?= frame
 RTL := rtl/gelcol_sequencer.sv
 COSIM := benches/gelcol_sequencer_cosim.sv
 
-.PHONY: all rtl sim frame crossings test clean
+.PHONY: all rtl layout sim frame crossings test clean
 
 all: rtl
 
@@ -30,9 +30,20 @@ crossings: rtl
 	signoff run crossings/gelcol_crossings.toml
 
 # Run the project's own tests, then the whole sign-off
-test: rtl
+test: rtl layout
 	tclsh tests/run.tcl
 	signoff run $(CONFIG)
+	signoff run signoff/gelcol_column.toml
+
+# Draw the column and its leaves into build/gds
+layout:
+	rm -rf build/layout build/gds
+	mkdir -p build/layout build/gds
+	cd build/layout && magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		../../layout/gelcol_column.tcl
+	for cell in gelcol_pixel gelcol_sample gelcol_comparator gelcol_level_shifter \
+		gelcol_line_driver gelcol_column; do test -s build/gds/$$cell.gds || exit 1; done
 
 clean:
 	rm -rf build

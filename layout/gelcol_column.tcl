@@ -1,0 +1,544 @@
+# gelcol column layout
+
+set out ../gds
+set pitch 0.52
+
+# Lanes of the nets that run from leaf to leaf, kept free in every leaf
+set shared {vss 0 hold 2 grst 3 col 10 creset_shifted 34 creset 35 vddl 36 vdda 37}
+
+proc lane_x {index} {
+    global pitch
+    return [expr {0.38 + $index * $pitch}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# Draw a via with 0.05 um of metal beyond it on every side
+proc via {cut lower upper x y} {
+    rect $lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc label_at {name x y layer} {
+    box values $x $y $x $y
+    label $name c $layer
+    port make
+}
+
+proc terminal {instance name} {
+    goto $instance/$name
+    return [lrange [box values] 0 1]
+}
+
+# Start a leaf cell
+proc leaf {name} {
+    global leaf_name rows stubs row_count
+    load $name
+    box values 0 0 0 0
+    set leaf_name $name
+    set row_count 0
+    array unset rows
+    array unset stubs
+}
+
+# Place one device with its lower-left corner at x y, its size being the
+# schematic's, with w the total over nf fingers
+proc device {name type w l nf row x y nets} {
+    global rows stubs
+    box position $x $y
+    set finger_w [expr {$w / double($nf)}]
+    set options [list w $finger_w l $l nf $nf m 1 guard 1]
+
+    # Below 0.5 um the generator's vias land too close together, so the
+    # strips and the gate get their own
+    set gate_via [expr {$finger_w >= 0.5}]
+    if {!$gate_via} {
+        lappend options viagate 0 viasrc 0 viadrn 0
+    }
+    magic::gencell sg13g2::sg13_hv_$type $name {*}$options
+
+    # Read strip and gate positions from the device labels
+    if {$nf == 1} {
+        lassign [terminal $name D] first_x center_y
+        lassign [terminal $name S] second_x
+        set gates [list [terminal $name G]]
+    } else {
+        lassign [terminal $name D0] first_x center_y
+        lassign [terminal $name S1] second_x
+        set gates {}
+        for {set finger 0} {$finger < $nf} {incr finger} {
+            lappend gates [terminal $name G$finger]
+        }
+    }
+    lassign [terminal $name B] center_x bottom
+    set top [expr {2 * $center_y - $bottom}]
+    set right [expr {2 * $center_x - $x}]
+    set strip_pitch [expr {$second_x - $first_x}]
+    set last_x [expr {$first_x + $nf * $strip_pitch}]
+
+    # Record the strip stubs, which rise to the channel above the row
+    for {set strip 0} {$strip <= $nf} {incr strip} {
+        set net [dict get $nets [expr {$strip % 2 ? "S" : "D"}]]
+        set strip_x [expr {$first_x + $strip * $strip_pitch}]
+        if {$gate_via} {
+            lappend stubs(up,$row,$net) [list $strip_x $center_y]
+            continue
+        }
+
+        # Set the strip via off centre, away from the gate, and the stub
+        # further out on a Metal2 tab
+        set side [expr {$strip == 0 ? -1 : 1}]
+        set via_x [expr {$strip_x + $side * 0.12}]
+        set stub_x [expr {$strip_x + $side * 0.45}]
+        rect metal1 [expr {$via_x - 0.12}] [expr {$center_y - 0.15}] [expr {$via_x + 0.12}] [expr {$center_y + 0.15}]
+        rect metal2 [expr {$via_x - 0.105}] [expr {$center_y - 0.15}] [expr {$via_x + 0.105}] [expr {$center_y + 0.15}]
+        rect via1 [expr {$via_x - 0.1}] [expr {$center_y - 0.1}] [expr {$via_x + 0.1}] [expr {$center_y + 0.1}]
+        rect metal2 [expr {min($strip_x + $side * 0.555, $via_x)}] [expr {$center_y - 0.15}] [expr {max($strip_x + $side * 0.555, $via_x)}] [expr {$center_y + 0.15}]
+        lappend stubs(up,$row,$net) [list $stub_x $center_y]
+    }
+
+    # Record the gate stubs from the lower pads, and lengthen each unused
+    # upper pad, which the generator leaves under the Metal2 minimum area
+    foreach gate $gates {
+        lassign $gate gate_x gate_top
+        set gate_bottom [expr {2 * $center_y - $gate_top}]
+        if {$gate_via} {
+            lappend stubs(down,$row,[dict get $nets G]) [list $gate_x $gate_bottom gate]
+            rect metal2 [expr {$gate_x - 0.11}] [expr {$gate_top - 0.1}] [expr {$gate_x + 0.11}] [expr {$gate_top + 0.5}]
+        } else {
+            foreach pad_y [list $gate_top $gate_bottom] {
+                rect metal1 [expr {$gate_x - 0.22}] [expr {$pad_y - 0.105}] [expr {$gate_x + 0.22}] [expr {$pad_y + 0.105}]
+            }
+            rect via1 [expr {$gate_x - 0.1}] [expr {$gate_bottom - 0.1}] [expr {$gate_x + 0.1}] [expr {$gate_bottom + 0.1}]
+            lappend stubs(down,$row,[dict get $nets G]) [list $gate_x [expr {$gate_bottom + 0.15}] gate]
+        }
+    }
+    lappend stubs(down,$row,[dict get $nets B]) [list [expr {$x + 0.12}] $bottom body]
+
+    # Widen the outer strips of a narrow device away from its gate, to
+    # reach the Metal1 and Metal2 minimum areas
+    if {$gate_via && $nf == 1 && $w < 0.8} {
+        set inner [expr {$x + 0.27}]
+        rect metal1 [expr {max($first_x - 0.24, $inner)}] [expr {$center_y - 0.16}] [expr {$first_x - 0.02}] [expr {$center_y + 0.16}]
+        rect metal2 [expr {$first_x - 0.55}] [expr {$center_y - 0.12}] [expr {$first_x - 0.05}] [expr {$center_y + 0.12}]
+        set inner [expr {$right - 0.27}]
+        rect metal1 [expr {$last_x + 0.02}] [expr {$center_y - 0.16}] [expr {min($last_x + 0.24, $inner)}] [expr {$center_y + 0.16}]
+        rect metal2 [expr {$last_x + 0.05}] [expr {$center_y - 0.12}] [expr {$last_x + 0.55}] [expr {$center_y + 0.12}]
+    }
+
+    if {![info exists rows(top,$row)] || $top > $rows(top,$row)} {
+        set rows(top,$row) $top
+    }
+    if {![info exists rows(bottom,$row)] || $bottom < $rows(bottom,$row)} {
+        set rows(bottom,$row) $bottom
+    }
+}
+
+# Place a row of devices above the last one, leaving room for the tracks
+# of the channel between them
+proc row {specs {lowest 0}} {
+    global rows row_count pitch
+    set index $row_count
+    set down {}
+    set up {}
+    foreach spec $specs {
+        set nets [lindex $spec 6]
+        lappend down [dict get $nets G] [dict get $nets B]
+        lappend up [dict get $nets D] [dict get $nets S]
+    }
+    set down [llength [lsort -unique $down]]
+    set up [llength [lsort -unique $up]]
+    if {$index == 0} {
+        set y [expr {0.4 + 0.95 + ($down - 1) * $pitch}]
+    } else {
+        set below [expr {$index - 1}]
+        set y [expr {$rows(top,$below) + 0.45 + ($rows(up,$below) - 1) * $pitch + 0.6 + 0.95 + ($down - 1) * $pitch}]
+    }
+    set y [expr {max($y, $lowest)}]
+    foreach spec $specs {
+        lassign $spec name type w l nf x nets
+        device $name $type $w $l $nf $index $x $y $nets
+    }
+    set rows(up,$index) $up
+    incr row_count
+    return [expr {ceil(($rows(top,$index) + 0.45 + ($up - 1) * $pitch + 0.45) * 10) / 10.0}]
+}
+
+# Draw the stubs and tracks of every net, then join the tracks of each net
+# with a Metal5 trunk on its lane. A port is labelled on its trunk, which
+# runs over the whole leaf (full), up to its top edge (up), over its own
+# tracks only (local), or is drawn apart (none). A port may name its lane,
+# and so may an inner net, which gets no label.
+# Each net of a differential pair takes the lane given, and both trunks
+# get the same length so that the two nets carry equal wiring. A leaf that
+# no shared net crosses may open their lanes, and may keep lanes empty.
+proc wire {height ports {pairs {}} {open {}} {empty {}}} {
+    global stubs rows shared pitch leaf_name port_at
+    set tracks {}
+
+    # Stubs from source and drain strips, up to Metal4 tracks
+    foreach key [lsort [array names stubs up,*]] {
+        lassign [split $key ,] direction row net
+        set count [llength [lsearch -all -glob $tracks "up $row *"]]
+        set y [expr {$rows(top,$row) + 0.45 + $count * $pitch}]
+        set xs {}
+        foreach stub $stubs($key) {
+            lassign $stub x y0
+            rect metal2 [expr {$x - 0.105}] [expr {$y0 - 0.15}] [expr {$x + 0.105}] [expr {$y0 + 0.15}]
+            rect metal3 [expr {$x - 0.15}] [expr {$y0 - 0.15}] [expr {$x + 0.15}] [expr {$y0 + 0.15}]
+            rect via2 [expr {$x - 0.1}] [expr {$y0 - 0.1}] [expr {$x + 0.1}] [expr {$y0 + 0.1}]
+            rect metal3 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y
+            via via3 metal3 metal4 $x $y
+            lappend xs $x
+        }
+        lappend tracks [list up $row $net $y metal4 $xs]
+    }
+
+    # Stubs from gates and bodies, down to Metal3 tracks
+    foreach key [lsort [array names stubs down,*]] {
+        lassign [split $key ,] direction row net
+        set count [llength [lsearch -all -glob $tracks "down $row *"]]
+        set y [expr {$rows(bottom,$row) - 0.95 - $count * $pitch}]
+        set xs {}
+        foreach stub $stubs($key) {
+            lassign $stub x y0 kind
+            if {$kind eq "body"} {
+                # Tap the guard ring through a Metal1 tab below its corner
+                rect metal1 [expr {$x - 0.15}] [expr {$y0 - 0.5}] [expr {$x + 0.15}] [expr {$y0 + 0.08}]
+                set y0 [expr {$y0 - 0.3}]
+                via via1 metal1 metal2 $x $y0
+            }
+            rect metal2 [expr {$x - 0.11}] $y [expr {$x + 0.11}] $y0
+            via via2 metal2 metal3 $x $y
+            lappend xs $x
+        }
+        lappend tracks [list down $row $net $y metal3 $xs]
+    }
+
+    # Choose a lane for every port and for every net on more than one track
+    set used $empty
+    foreach {net index} $shared {
+        if {$index ni $open} {
+            lappend used $index
+        }
+    }
+    foreach {net spec} $ports {
+        lassign $spec span index
+        set spans($net) $span
+        if {$index ne ""} {
+            set lanes($net) $index
+        } elseif {[dict exists $shared $net]} {
+            set lanes($net) [dict get $shared $net]
+        }
+    }
+    foreach {first first_lane second second_lane} $pairs {
+        set lanes($first) $first_lane
+        set lanes($second) $second_lane
+        set partner($first) $second
+        set partner($second) $first
+    }
+    foreach net [array names lanes] {
+        lappend used $lanes($net)
+    }
+    set nets {}
+    foreach track $tracks {
+        lappend nets [lindex $track 2]
+    }
+    foreach net [lsort -unique $nets] {
+        if {[info exists lanes($net)]} continue
+        if {![info exists spans($net)] && [llength [lsearch -all -exact $nets $net]] < 2} continue
+        set xs {}
+        foreach track $tracks {
+            if {[lindex $track 2] eq $net} {
+                lappend xs {*}[lindex $track 5]
+            }
+        }
+        set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set best -1
+        for {set index 0} {$index < 38} {incr index} {
+            if {$index in $used} continue
+            if {$best < 0 || abs([lane_x $index] - $middle) < abs([lane_x $best] - $middle)} {
+                set best $index
+            }
+        }
+        if {$best < 0} {
+            puts "ERROR: $leaf_name has no lane left for $net"
+        }
+        lappend used $best
+        set lanes($net) $best
+    }
+
+    # Tracks, each long enough to meet its lane
+    foreach track $tracks {
+        lassign $track direction row net y layer xs
+        if {[info exists lanes($net)]} {
+            set x [lane_x $lanes($net)]
+            lappend xs $x
+            if {$layer eq "metal3"} {
+                via via3 metal3 metal4 $x $y
+                rect metal4 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+            }
+            via via4 metal4 metal5 $x $y
+            lappend ends($net) $y
+        }
+        set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set x1 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x0 + 0.6)}]
+        rect $layer $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+    }
+
+    # Trunks
+    foreach net [lsort [array names lanes]] {
+        set x [lane_x $lanes($net)]
+        set span [expr {[info exists spans($net)] ? $spans($net) : "local"}]
+        if {$span eq "none"} continue
+        set reach $ends($net)
+        if {[info exists partner($net)]} {
+            lappend reach {*}$ends($partner($net))
+        }
+        set low [expr {[tcl::mathfunc::min {*}$reach] - 0.5}]
+        set high [expr {[tcl::mathfunc::max {*}$reach] + 0.5}]
+        switch $span {
+            full {set low 0; set high $height}
+            up {set high $height}
+        }
+        rect metal5 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+        if {[info exists spans($net)] && $span ne "inner"} {
+            set y [expr {$span eq "local" ? $low + 0.2 : ($low + $high) / 2.0}]
+            label_at $net $x $y metal5
+            set port_at($leaf_name,$net) [list $x $y]
+        }
+    }
+    puts "$leaf_name: [llength $tracks] tracks, [array size lanes] lanes, height $height um"
+}
+
+# Carry a lane across the capacitor on a TopMetal1 strap, from a TopVia1
+# below the capacitor to one above it
+proc strap {index bottom top low high} {
+    set x [lane_x $index]
+    foreach y [list $low $high] {
+        rect metal5 [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}]
+        rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    }
+    rect metal6 [expr {$x - 0.82}] [expr {$low - 0.82}] [expr {$x + 0.82}] [expr {$high + 0.82}]
+    rect metal5 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $low
+    rect metal5 [expr {$x - 0.15}] $high [expr {$x + 0.15}] $top
+}
+
+# Drop a lane to Metal4 under the capacitor, whose bottom plate fills the
+# column width on Metal5
+proc bypass {index bottom top low high} {
+    set x [lane_x $index]
+    rect metal5 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $low
+    rect metal5 [expr {$x - 0.15}] $high [expr {$x + 0.15}] $top
+    rect metal4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+    via via4 metal4 metal5 $x $low
+    via via4 metal4 metal5 $x $high
+}
+
+proc finish {height} {
+    global leaf_name out heights
+    set heights($leaf_name) $height
+    gds write $out/$leaf_name.gds
+}
+
+# Pixel
+leaf gelcol_pixel
+set height [row {
+    {xm1 nmos 0.5 0.5 1 1.5 {D vdda G grst S pd B vss}}
+    {xm2 nmos 1 0.5 1 4.0 {D vdda G pd S src B vss}}
+    {xm3 nmos 1 0.5 1 6.5 {D src G row S col B vss}}
+    {xm4 nmos 0.5 0.5 1 9.0 {D mid G row S pd B vss}}
+    {xm5 nmos 0.5 0.5 1 11.5 {D rdrain G creset S mid B vss}}
+}]
+wire $height {vss full vdda full col full grst full creset full pd local row local rdrain local}
+finish $height
+
+# Sample and hold
+leaf gelcol_sample
+set plate_bottom 2.5
+box position 0.3 $plate_bottom
+magic::gencell sg13g2::cap_cmim xc1 w 18.2 l 18.2
+
+# Keep the vias that pass the capacitor 1.2 um off its 19.4 um plate
+set under_plate [expr {$plate_bottom - 1.3}]
+set over_plate [expr {$plate_bottom + 19.4 + 1.2}]
+row {
+    {xm1 nmos 0.3 0.45 1 2.0 {D hold G sample S col B vss}}
+} [expr {$over_plate + 3.4}]
+set height [row {
+    {xm2 pmos 0.7 0.45 1 2.0 {D hold G sample_b S col B vdda}}
+}]
+wire $height {vss full col up hold none sample local sample_b local vdda none}
+strap [dict get $shared hold] 0 $height $under_plate $over_plate
+bypass [dict get $shared vdda] 0 $height $under_plate $over_plate
+foreach net {hold vdda} {
+    set x [lane_x [dict get $shared $net]]
+    label_at $net $x 0.6 metal5
+    set port_at(gelcol_sample,$net) [list $x 0.6]
+}
+finish $height
+
+# Comparator, from the output inverter up to the input pair and tail
+leaf gelcol_comparator
+row {
+    {xm41 pmos 4 0.5 1 9.0 {D decision G below_b S vddl B vddl}}
+}
+row {
+    {xm34 pmos 1 0.5 1 2.8 {D below G below_b S vdda B vdda}}
+    {xm37 pmos 1 0.5 1 5.3 {D below_b G clear_b S vdda B vdda}}
+    {xm38 pmos 1 0.5 1 7.8 {D below_b G below S vdda B vdda}}
+    {xm18 pmos 0.5 6 1 10.3 {D latch_tail G comp_en_b S vdda B vdda}}
+}
+row {
+    {xm29 pmos 1 0.5 1 2.8 {D clear_b G out_a S vdda B vdda}}
+    {xm14 pmos 1 0.5 1 5.3 {D strobe_b G comp_clk S vdda B vdda}}
+    {xm15 pmos 1 0.5 1 7.8 {D strobe_b G comp_en S vdda B vdda}}
+    {xm4 pmos 1 0.5 1 10.3 {D dummy G comp_en_b S vdda B vdda}}
+    {xm33 pmos 1 0.5 1 12.8 {D below G set_b S vdda B vdda}}
+    {xm31 pmos 1 0.5 1 15.3 {D vdda G out_b S set_b B vdda}}
+}
+row {
+    {xm35 nmos 1 0.5 1 2.8 {D below G set_b S set_mid B vss}}
+    {xm36 nmos 1 0.5 1 5.3 {D set_mid G below_b S vss B vss}}
+    {xm39 nmos 1 0.5 1 12.8 {D below_b G clear_b S clear_mid B vss}}
+    {xm40 nmos 1 0.5 1 15.3 {D clear_mid G below S vss B vss}}
+}
+row {
+    {xm30 nmos 1 0.5 1 2.8 {D clear_b G out_a S vss B vss}}
+    {xm16 nmos 1 0.5 1 5.3 {D strobe_b G comp_clk S nand_mid B vss}}
+    {xm17 nmos 1 0.5 1 7.8 {D nand_mid G comp_en S vss B vss}}
+    {xm5 nmos 0.5 0.5 1 10.3 {D dummy G comp_en_b S vss B vss}}
+    {xm42 nmos 1 0.5 1 12.8 {D decision G below_b S vss B vss}}
+    {xm32 nmos 1 0.5 1 15.3 {D vss G out_b S set_b B vss}}
+}
+row {
+    {xm19 pmos 8 0.5 2 3.0 {D side_a G pre_a S latch_tail B vdda}}
+    {xm21 pmos 4 0.5 1 6.9 {D out_a G out_b S side_a B vdda}}
+    {xm22 pmos 4 0.5 1 11.2 {D side_b G out_a S out_b B vdda}}
+    {xm20 pmos 8 0.5 2 13.7 {D side_b G pre_b S latch_tail B vdda}}
+}
+row {
+    {xm27 nmos 1 0.5 1 2.8 {D side_a G strobe_b S vss B vss}}
+    {xm25 nmos 1 0.5 1 5.3 {D out_a G strobe_b S vss B vss}}
+    {xm23 nmos 2 0.5 1 7.8 {D out_a G out_b S vss B vss}}
+    {xm24 nmos 2 0.5 1 10.3 {D vss G out_a S out_b B vss}}
+    {xm26 nmos 1 0.5 1 12.8 {D vss G strobe_b S out_b B vss}}
+    {xm28 nmos 1 0.5 1 15.3 {D vss G strobe_b S side_b B vss}}
+}
+row {
+    {xm12 nmos 1 16 1 1.3 {D pre_a G vdda S vss B vss}}
+}
+row {
+    {xm13 nmos 1 16 1 1.3 {D vss G vdda S pre_b B vss}}
+}
+row {
+    {xm10 pmos 2 1 1 5.5 {D pre_a G vss S drain_a B drain_a}}
+    {xm11 pmos 2 1 1 12.1 {D drain_b G vss S pre_b B drain_b}}
+}
+row {
+    {xdummy_left pmos 7 0.5 1 2.8 {D vdda G vdda S vdda B vdda}}
+    {xm6 pmos 7 0.5 1 5.3 {D drain_a G hold S common B vdda}}
+    {xm8 pmos 7 0.5 1 7.8 {D drain_b G vref S common B vdda}}
+    {xm9 pmos 7 0.5 1 10.3 {D common G vref S drain_b B vdda}}
+    {xm7 pmos 7 0.5 1 12.8 {D common G hold S drain_a B vdda}}
+    {xdummy_right pmos 7 0.5 1 15.3 {D vdda G vdda S vdda B vdda}}
+}
+set height [row {
+    {xm1 pmos 24 2 4 1.3 {D tail G vbp S vdda B vdda}}
+    {xm2 pmos 2 0.5 1 12.8 {D common G comp_en_b S tail B vdda}}
+    {xm3 pmos 6 2 1 15.3 {D dummy G vbp S dummy B vdda}}
+}]
+wire $height {
+    vss full vdda full vddl full hold up vref {local 35} vbp local
+    comp_en {local 15} comp_en_b {local 21} comp_clk {local 16} decision {local 23}
+    tail {inner 17} strobe_b {inner 18} latch_tail {inner 19} common {inner 20} dummy {inner 22}
+} {
+    drain_a 8 drain_b 29 pre_a 7 pre_b 30 side_a 6 side_b 31 out_a 12 out_b 25 clear_b 5 set_b 32
+} {3 10 34 35} {1 3 11 13 24 26 34}
+finish $height
+
+# Level shifter
+leaf gelcol_level_shifter
+row {
+    {xmn0 nmos 1 0.45 1 1.5 {D in_b G in S vss B vss}}
+    {xmn1 nmos 2 0.45 1 4.0 {D out_b G in S vss B vss}}
+    {xmn2 nmos 2 0.45 1 6.5 {D out G in_b S vss B vss}}
+}
+set height [row {
+    {xmp0 pmos 2 0.4 1 1.5 {D in_b G in S vddl B vddl}}
+    {xmp1 pmos 0.3 3 1 6.0 {D out_b G out S vdda B vdda}}
+    {xmp2 pmos 0.3 3 1 11.0 {D out G out_b S vdda B vdda}}
+}]
+wire $height {vss full vdda full vddl full out {full 34} in local out_b local}
+finish $height
+
+# Line driver
+leaf gelcol_line_driver
+row {
+    {xmn1 nmos 0.4 0.45 1 1.0 {D n1 G in S vss B vss}}
+    {xmn2 nmos 1 0.45 1 3.5 {D n2 G n1 S vss B vss}}
+    {xmn3 nmos 3 0.45 2 6.0 {D n3 G n2 S vss B vss}}
+    {xmn4 nmos 10 0.45 4 9.5 {D out G n3 S vss B vss}}
+}
+set height [row {
+    {xmp1 pmos 1 0.4 1 1.0 {D n1 G in S vdda B vdda}}
+    {xmp2 pmos 2.6 0.4 1 3.5 {D n2 G n1 S vdda B vdda}}
+    {xmp3 pmos 8 0.4 2 6.0 {D n3 G n2 S vdda B vdda}}
+    {xmp4 pmos 26 0.4 8 9.5 {D out G n3 S vdda B vdda}}
+}]
+wire $height {vss full vdda full in {full 34} out {full 35}}
+finish $height
+
+# Column, from the bottom up
+load gelcol_column
+box values 0 0 0 0
+set y 0
+foreach {instance cell} {
+    xcomparator gelcol_comparator
+    xsample gelcol_sample
+    xshift gelcol_level_shifter
+    xdrive gelcol_line_driver
+    xpixel0 gelcol_pixel
+    xpixel1 gelcol_pixel
+} {
+    box position 0 $y
+    getcell $cell child 0 0 parent 0 $y
+    identify $instance
+    set base($instance) $y
+    set y [expr {$y + $heights($cell)}]
+}
+set height $y
+
+# Run the column line past the shifter and driver, and the low supply
+# under the hold capacitor
+set x [lane_x [dict get $shared col]]
+rect metal5 [expr {$x - 0.15}] $base(xshift) [expr {$x + 0.15}] $base(xpixel0)
+bypass [dict get $shared vddl] $base(xsample) $base(xshift) [expr {$base(xsample) + $under_plate}] [expr {$base(xsample) + $over_plate}]
+
+# Label the column ports on their leaf trunks
+foreach {port instance net} {
+    pd0 xpixel0 pd  pd1 xpixel1 pd  row0 xpixel0 row  row1 xpixel1 row
+    rdrain0 xpixel0 rdrain  rdrain1 xpixel1 rdrain  grst xpixel0 grst
+    col xpixel0 col  creset xpixel0 creset  sample xsample sample
+    sample_b xsample sample_b  creset_in xshift in  hold xcomparator hold
+    vref xcomparator vref  vbp xcomparator vbp  comp_en xcomparator comp_en
+    comp_en_b xcomparator comp_en_b  comp_clk xcomparator comp_clk
+    decision xcomparator decision  vdda xcomparator vdda
+    vddl xcomparator vddl  vss xcomparator vss
+} {
+    set cell [instance list celldef $instance]
+    lassign $port_at($cell,$net) x y
+    set y [expr {$y + $base($instance)}]
+    rect metal5 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+    label_at $port $x $y metal5
+}
+
+select top cell
+puts "gelcol_column: [box values]"
+gds write $out/gelcol_column.gds
+
+quit -noprompt
