@@ -15,35 +15,84 @@ gelcol is the column readout of a high-dynamic-range CMOS image sensor on IHP SG
   driver)   +-------+             +------+<- iref, bias_en         upper-half bit
 ```
 
-The drawn column (`gelcol_column`) holds two pixels, the sample-and-hold, the comparator and the `creset` level shifter with its line driver. The two-by-two slice (`gelcol_slice`) adds the column sinks, the bias block and the row and global line drivers. Every device is `sg13_hv_nmos`, `sg13_hv_pmos` or `cap_cmim`. The photodiode is a bench model (`benches/photodiode.sp`), a junction with the kit's diode capacitance and a photocurrent source.
+The drawn column (`gelcol_column`) holds two pixels, the sample-and-hold, the comparator and the `creset` level shifter with its line driver. It is drawn by one Magic script from the kit's device generators, 20 um wide and 199.6 um tall. The two-by-two slice (`gelcol_slice`) adds the column sinks, the bias block and the row and global line drivers. Every device is `sg13_hv_nmos`, `sg13_hv_pmos` or `cap_cmim`. The photodiode is a bench model (`benches/photodiode.sp`), a junction with the kit's diode capacitance and a photocurrent source.
+
+## Using it
+
+You need the tools of a chip machine: ngspice 45 with `d_cosim` and Icarus Verilog's `ivlng` library, Icarus Verilog, Magic, KLayout with its Python module, Tcl, make, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws the column and its leaves into `build/gds/` (about 5 s) |
+| `make frame` | runs the frame at the typical corner (11 to 16 minutes of one core) |
+| `make sim BENCH=offset CORNER=slow` | runs one bench at one corner |
+| `make test` | runs the project's tests, draws the layout, then signs off `signoff/gelcol.toml` and `signoff/gelcol_column.toml` |
+| `make crossings` | runs the block benches at the crossings of the supply and temperature ranges, outside CI |
+
+`make frame` prints one line a pixel for both measured frames in `build/signoff/gelcol.sim.frame/spec/frame/typical/post.log`: the recorded and expected index, the drop, the reconstructed signal against its prediction, and the distance of the closest compare from Vref. The tests print `N passed, N failed` before the sign-off starts.
+
+## Host requirements
+
+The host drives `vref` from a source of 1.5 kOhm or less and decouples it with 3 nF at the array end. All 640 preamplifiers switch on at one edge and lift `vref` by about 300 mV without the decoupling, and by 1 to 2 mV with it. The host sets Vref half the design swing (0.2 V) below the column reset level, supplies the 1 uA reference `iref`, and asserts `bias_en` long enough before the first compare for `vbp` to settle.
+
+## Ports
+
+`gelcol_column` is the drawn cell. Levels are those of normal operation.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| `pd0`, `pd1` | inout | 0.5 to 2.5 V | photodiode nodes of the two pixels |
+| `row0`, `row1` | in | 3.3 V | row selects |
+| `rdrain0`, `rdrain1` | in | 3.3 V | reset drain lines, low for the first two ticks of every reset and preset |
+| `grst` | in | 3.3 V | array flush through M1 |
+| `col` | inout | analog | column line, loaded by the sink and the rest of the array |
+| `sample`, `sample_b` | in | 3.3 V | the hold capacitor tracks `col` while `sample` is high |
+| `comp_en`, `comp_en_b`, `comp_clk` | in | 3.3 V | comparator power and latch strobe |
+| `vref` | in | analog | threshold, half the design swing below the reset level |
+| `vbp` | in | analog | preamplifier bias from `gelcol_bias` |
+| `creset_in` | in | 1.2 V | reset request from the sequencer |
+| `creset` | out | 3.3 V | conditional reset line of the column, driven by the column's own shifter and driver |
+| `decision` | out | 1.2 V | high when the held level is below `vref` |
+| `hold` | out | analog | held sample, to the host's converter |
+| `vdda`, `vddl`, `vss` | supply | 2.97 to 3.63 V, 1.08 to 1.32 V, 0 V | analog, logic, ground |
+
+`gelcol_slice` adds the sinks, the bias block and the drivers of the row and global lines. Its ports are the column ports of both columns (suffixes 0 and 1, photodiodes `pd00` to `pd11` by row and column) and these.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| `row0_in`, `row1_in`, `rdrain0_in`, `rdrain1_in`, `grst_in` | in | 1.2 V | row and flush controls from the sequencer |
+| `sample_in`, `comp_en_in`, `comp_clk_in` | in | 1.2 V | global controls from the sequencer |
+| `creset0_in`, `creset1_in` | in | 1.2 V | reset requests of the two columns |
+| `bias_en_in` | in | 1.2 V | bias enable from the host |
+| `row0`, `row1`, `rdrain0`, `rdrain1`, `grst`, `sample`, `sample_b`, `comp_en`, `comp_en_b`, `comp_clk`, `creset0`, `creset1` | out | 3.3 V | driven lines, for the rest of the array |
+| `iref` | in | 1 uA | reference current from the host |
+| `vref` | in | analog | threshold from the host |
+| `vbp` | out | analog | preamplifier bias, for the rest of the array |
+
+## Timing
+
+The sequencer runs on a 20 MHz clock (50 ns ticks). Every operation of a row opens with a preset of that row's M4-M5 middle nodes: `creset` is high in every column for ticks 0 to 2 and the row's `rdrain` is low for ticks 0 and 1. Without it a middle node keeps the charge that conditional resets of the other rows left on it, and shares it with its photodiode at the next select.
+
+| Tick | Operations 1 to 3 | Operation 4 |
+|---|---|---|
+| 0 to 2 | preset | preset |
+| 4 | `row` and `sample` rise | `row` and `sample` rise |
+| 24 | comparator enabled | comparator enabled |
+| 25 | hold | hold |
+| 26 | strobe | strobe |
+| 28 | decision captured | decision captured, upper-half bit |
+| 29 to 46 | `creset` where the decision said below, `rdrain` low for the first two ticks | |
+| 48 | `row` falls | comparator off after the host's conversion, row reset in every column (48 to 65) |
+| 68 to 88 | | reset level tracked and held for the host's delta-reset sample |
+| 108 | | `row` falls |
+
+The conversion windows are the parameters `CONVERT_TICKS` and `RESET_CONVERT_TICKS` (20 ticks each by default). The integration windows are Tk = (4 - k) Ts - D after a conditional reset and T0 = 4 Ts - D0 after a row reset, with D = 22 and D0 = 41 ticks at the default windows.
+
+The frame bench compresses the frame to Ts = 10 us. It first calibrates: row 0 is reset and sampled twice, Ts apart, at one light, which gives the reset level and the photocurrent that moves the column by 0.4 V in T0 (the saturation level). It then sets Vref and reads two frames, each after its own start pulse. The first has photocurrents of 0.25, 0.8, 1.5 and 3 times saturation (expected indices 0, 3, 2 and 3), and the second exchanges them so that every pixel changes from bright to dark or from dark to bright.
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/gelcol.toml` through `make test` in a clean clone of commit 1d5e15b on 2026-12-20 (verdict SIGNOFF OPEN), on the schematic: no part is drawn yet, so no row is extracted. The table is the run's `build/signoff/gelcol/spec/table.md`. Rows marked not measured have no bench or model yet and stand in `signoff/pending` with their reasons.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| two-row, two-column slice reads a frame with four photocurrents; pixels whose last-reset index and final level are as expected | at least 4 | 4 | pixels | typical | 4 | 4 | met on the schematic |
-| the same frame at every corner | at least 4 | 4 | pixels | typical | 4 | 4 | met on the schematic |
-| pixels whose every compared sample lies 25 mV or more from Vref and whose recorded last-reset index is wrong, extracted column | at most 0 | 0 | pixels | typical | 0 | 0 | met on the schematic |
-| comparator input offset, mean plus and minus three sigma, fixed-seed mismatch, extracted column, untrimmed | at least -12, at most 12 | 8.1177 | mV | typical, 3sigma of 30 samples | -6.8911 | 8.1177 | met on the schematic |
-| correct decision at 20 mV overdrive, either sign, counted from leaving power-down, extracted column | at most 150 | 111.43 | ns | slow | 109.84 | 111.43 | met on the schematic |
-| column output swing on transistors | at least 0.4 | 0.605 | V | slow | 0.605 | 0.605 | met on the schematic |
-| largest deviation of the column output from a straight-line fit over the swing | at most 1 | 0.17995 | % of swing | slow | 0.17995 | 0.17995 | met on the schematic |
-| column output noise excluding pixel reset kTC, estimated from .noise plus the hold capacitor's kT/C | at most 300 | 180.85 | uV rms | fast | 147.75 | 180.85 | met on the schematic |
-| average column supply current with the comparator enabled for 10% of the frame | at most 12 | 8.5483 | uA | typical | 8.5483 | 8.5483 | met on the schematic |
-| largest difference between the signal the model reconstructs and the transistor result over the four photocurrents | at most 2 |  | % |  |  |  | not measured |
-| column current with sink, bias and comparator powered down, at 85 C | at most 100 | 1.3898 | nA | fast temp=85.0 | 0.080774 | 1.3898 | met on the schematic (stretch) |
-| failed checks of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack of the routed sequencer at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed sequencer at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| routing violations of the sequencer from the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| column level after a row reset against a conditional reset of the same pixel | at most 2 | 0.011 | mV | typical | 0.008 | 0.011 | met on the schematic |
-| change of the reset level between a reset from the dark level and one from 0.5 V lower | at most 2 | 1.517 | mV | fast | 0.943 | 1.517 | met on the schematic |
-| follower current in the noise bench, so that a dead follower fails | at least 1.5, at most 2.5 | 2.0578 | uA | fast | 1.9857 | 2.0578 | met on the schematic |
-| level shifter pull-down current over the cross-coupled load it must overcome | at least 2 | 7.3279 | x | slow | 7.3279 | 15.382 | met on the schematic |
-| change of the held fourth sample between capture and the end of its conversion | at most 0.5 | 0.216 | mV | fast | 0.1299 | 0.216 | met on the schematic |
+RESULTS
 
 ## Blocks
 
@@ -62,32 +111,9 @@ Every figure below comes from one run, `signoff run signoff/gelcol.toml` through
 
 Each `rdrain` row line is pulled to vss for the first two ticks of every reset, so that every soft reset starts from far below the reset level and leaves no image lag.
 
-## Timing
-
-The sequencer runs on a 20 MHz clock (50 ns ticks). Operations 1 to 3 of a row raise `row` and `sample` at tick 0, enable the comparator at tick 20, hold at tick 21, strobe at tick 22 and capture the decision at tick 24. A column whose decision says below gets `creset` for ticks 25 to 42, with `rdrain` low for the first two, and `row` falls at tick 44. Operation 4 keeps the comparator enabled while the host converts the fourth sample, then resets the row in every column and tracks the reset level for the host's delta-reset sample. The conversion windows are the parameters `CONVERT_TICKS` and `RESET_CONVERT_TICKS` (20 ticks each by default). The integration windows are Tk = (4 - k) Ts - D after a conditional reset and T0 = 4 Ts - D0 after a row reset, with D = 22 and D0 = 41 ticks at the default windows.
-
-The benches compress the frame to Ts = 10 us. A frame bench run first reads a calibration frame with no conditional reset, takes the reset level and the saturation photocurrent from it, then sets Vref and the four photocurrents (0.25, 0.8, 1.5 and 3 times saturation, expected indices 0, 3, 2 and 3) for the measured frame.
-
-## Using it
-
-You need the tools of a chip machine: ngspice 45 with `d_cosim` and Icarus Verilog's `ivlng` library, Icarus Verilog, Tcl, make, the IHP SG13G2 kit under `$PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
-
-Run the frame at the typical corner and show its result:
-
-```
-make frame
-```
-
-Run the tests, then the whole sign-off:
-
-```
-make test
-```
-
-`make sim BENCH=offset CORNER=slow` runs one bench at one corner. The tests print `N passed, N failed` before the sign-off starts.
-
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, with each fault, its fix and the test that covers it.
-- `doc/notes/`: design failures met on the way, each with its cause and fix.
+- `doc/design_review.rst`: the reviews of the plan and of the first circuit, with each fault, its fix and the test that covers it.
+- `doc/notes/`: design failures met on the way, each with its cause and fix. `doc/notes/layout-column.md` describes the column layout.
+- `doc/crossings.md`: the runs at the crossings of the supply and temperature ranges.
 - `signoff/pending`: every row and part not met or not built yet.
