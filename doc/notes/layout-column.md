@@ -82,5 +82,6 @@ The column row runs `benches/column.sp` on the flat extraction. It resets pixel 
 ## Open points
 
 - `signoff/gelcol.toml` does not give the drawn leaves their `layout` keys yet, so the project's benches still simulate the schematics.
-- The latch outputs `out_a` and `out_b` carry 16.2 and 18.0 fF of wiring.
+- On the drawn leaves the offset bench fails its operating point in 14 of 30 samples and misses the offset row. With a shunt in the bench the row is met at -11.34 to 7.37 mV. The note "Comparator offset with the drawn comparator" has the figures.
+- The latch outputs `out_a` and `out_b` carry 16.2 and 18.0 fF of wiring, and `strobe_b` couples unequally into them.
 - Antenna rules are not checked.
