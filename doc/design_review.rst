@@ -87,7 +87,7 @@ covers it. A test named here that does not exist yet is listed in
      - Shifters sized for at least a 2x current ratio at that pair with
        3-sigma mismatch.
      - ``shifter`` bench, row ``shifter_margin`` at the three corners, and
-       ``shifter_crossing`` with 30 seeds outside CI.
+       ``make crossings`` with 30 mismatch samples at that pair, outside CI.
    * - R9
      - The dynamic range left out the soft-reset noise, so it read 63 and
        75 dB instead of 60 and 72 dB.

@@ -22,7 +22,7 @@ At the slow corner `static_na` is about 3e-5 nA. A row that bounds it from above
 
 ## Runs at the crossings
 
-The hardest pair for the shifter is ss and -20 C with 1.08 V in and 3.63 V out, where xmp1 gains more current than xmn1 (the plan review, fault R8). The crossing deck (benches/shifter_crossing.sp) sets those supplies itself and is run at the slow corner. To repeat the mismatch run, use the slow corner models with the `mos_ss_mismatch` sections of both MOS libraries and `.option seed` from 1 to 30.
+The hardest pair for the shifter is ss and -20 C with 1.08 V in and 3.63 V out, where xmp1 gains more current than xmn1 (the plan review, fault R8). These figures came from a copy of the shifter deck that set those supplies itself. That copy is gone: `make crossings` now runs `benches/shifter.sp` at that pair as the corner `slow_high`, with 30 mismatch samples (the deck's `mismatch` parameter at 1).
 
 | Run | margin | delay_ns | edge_ns |
 |---|---|---|---|
