@@ -52,7 +52,7 @@ vpixel_rdrain pixel_rdrain 0 pwl(0 {vdd} {2*tick} {vdd} {2*tick+edge} 0 {4*tick}
 * host reference at one end of the vref line
 vvref vref_source 0 {vref_level}
 xrvref vref_source vref_host 0 rppd w=1u l=5.6u $ host source impedance, 1.5 kOhm
-xdecoupling vref_host 0 cap_cmim w=36.5u l=36.5u m={decoupling} $ host decoupling, 2 pF a unit
+xdecoupling vref_host 0 cap_cmim w=36.5u l=36.5u m={decoupling} $ 2 pF a unit, 3 nF as the host must decouple vref
 
 * Step the column above, below and above vref in turn, after each capture.
 * The other columns sit on the other side of vref each time, at the bottom

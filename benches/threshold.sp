@@ -53,7 +53,7 @@ vpixel_rdrain pixel_rdrain 0 pwl(0 {vdd} {2*tick} {vdd} {2*tick+edge} 0 {4*tick}
 * host reference at one end of the vref line
 vvref vref_source 0 {vref_level}
 xrvref vref_source vref_host 0 rppd w=1u l=5.6u $ host source impedance, 1.5 kOhm
-xdecoupling vref_host 0 cap_cmim w=36.5u l=36.5u m={decoupling} $ host decoupling, 2 pF a unit
+xdecoupling vref_host 0 cap_cmim w=36.5u l=36.5u m={decoupling} $ 2 pF a unit, 3 nF as the host must decouple vref
 
 * other columns in two halves
 vvrest_a vrest_a 0 {rest_a}
@@ -139,7 +139,10 @@ while scene lt 3
   alterparam rest_a = $&level_a
   alterparam rest_b = $&level_b
   reset
-  tran 1n 2.52u 0 10n
+
+  * Keep the step within 2 ns. With 10 ns two mismatch samples at the fast
+  * corner stopped at the hold edge with a timestep too small.
+  tran 1n 2.52u 0 2n
   let wrong_total = $wrong_total
   let worst_ns = $worst_ns
   let worst_shift = $worst_shift

@@ -10,4 +10,4 @@ The power-gated comparators leave several nodes held only by devices in weak inv
 
 ## Fix
 
-The comparator benches set `rshunt=1e12`, as the supply bench already did. This puts 1 TOhm from every node to ground, which takes under 2 pA at the highest node and converged at every corner. The benches also run at reltol=1e-3. At slow this gave the same offset (+0.406 mV) and the same `vref` at the strobe within 0.01 mV as reltol=1e-4, in about two thirds of the time.
+The comparator benches set `rshunt=1e12`, as the supply bench already did. This puts 1 TOhm from every node to ground, which takes under 4 pA at the highest node and converged at every corner. The benches also run at reltol=1e-3. At slow this gave the same offset (+0.406 mV) and the same `vref` at the strobe within 0.01 mV as reltol=1e-4, in about two thirds of the time.
