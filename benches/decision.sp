@@ -24,7 +24,7 @@ gelcol comparator decision time at 20 mV overdrive
 .param op1={op0+45*tick}
 .param op2={op1+45*tick}
 
-.option method=gear reltol=1e-3 itl1=1000 rshunt=1e12
+.option method=gear reltol=1e-4 itl1=1000 rshunt=1e12
 
 * supplies
 vvdda vdda 0 {vdd}

@@ -22,7 +22,7 @@ gelcol comparator input offset through the sample and hold
 * on the settled operating point.
 .param op0={20n-20*tick}
 
-.option method=gear reltol=1e-3 itl1=1000 rshunt=1e12
+.option method=gear reltol=1e-4 itl1=1000 rshunt=1e12
 
 * supplies
 vvdda vdda 0 {vdd}

@@ -25,7 +25,7 @@ gelcol comparator threshold under the whole array
 .param op0={20n-20*tick}
 .param op1={op0+45*tick}
 
-.option method=gear reltol=1e-3 itl1=1000 rshunt=1e12
+.option method=gear reltol=1e-4 itl1=1000 rshunt=1e12
 
 * supplies
 vvdda vdda 0 {vdd}

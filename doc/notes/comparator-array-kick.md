@@ -35,3 +35,16 @@ Nominal devices, `signoff sim signoff/gelcol.toml threshold --corner CORNER --sa
 The shift stays within the 3 mV that the threshold shift row allows. The offset bench at slow with nominal devices now reads +0.41 mV. The typical and fast rows of this table came from the same deck at reltol=1e-4 and the slow row at reltol=1e-3. The two settings agreed within 0.01 mV at slow.
 
 If you drive `vref` from a source that cannot carry 3 nF, the comparator must move less charge at enable. A trickle current that keeps the preamp biased in power-down would do this, but with it the operating point of the sectioned array did not converge at slow, and it was not pursued.
+
+## Results with mismatch
+
+Each row below is 30 fixed seeds from `signoff sim signoff/gelcol.toml BENCH --corner CORNER --samples 30`, run with the benches at reltol=1e-3 (see the note on the bench operating point). The benches are now at reltol=1e-4, and these runs have not all been repeated there.
+
+| Bench and corner | Samples that ran | Wrong decisions | Latest decision | Largest `vref` shift | Offset, mean and sigma | Mean plus and minus three sigma |
+|---|---|---|---|---|---|---|
+| threshold, slow (step within 10 ns) | 30 of 30 | 0 | 112.3 ns | 1.80 mV | | |
+| threshold, fast | 28 of 30 | 0 | 110.2 ns | 1.33 mV | | |
+| offset, slow | 30 of 30 | | | | -0.04 mV, 2.86 mV | -8.63 mV, +8.54 mV |
+| offset, typical | 25 of 30 | | | | -0.60 mV, 2.96 mV | -9.48 mV, +8.28 mV |
+
+The threshold bench at typical and the offset bench at fast were not run with mismatch.
