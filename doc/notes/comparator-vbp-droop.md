@@ -22,6 +22,6 @@ The dummy was removed with the revert of the comparator and is back in the netli
 | threshold, typical, nominal | 2.398 V | 2.3 mV dark, 5.1 mV at the bottom of the swing |
 | threshold, slow, nominal | 1.985 V | 3.3 mV dark, 6.0 mV at the bottom of the swing |
 | threshold, slow, 30 samples | 1.967 to 2.001 V | 5.4 to 6.7 mV, the larger of the scenes |
-| threshold, fast, 28 samples | 2.810 to 2.840 V | 3.5 to 5.1 mV, the larger of the scenes |
+| threshold, fast, 28 samples | 2.807 to 2.840 V | 3.5 to 5.1 mV, the larger of the scenes |
 
 The fall is largest with the other columns at the bottom of the swing, where their current flows in the hold-side halves. It is a few millivolts at every corner, against the 92 mV that was seen at typical without the dummy, so the preamp current changes by a few percent during a compare. With the array on `vbp` the supply bench reads 8.65 uA for the column at typical (`signoff sim signoff/gelcol.toml supply --corner typical`), against 8.55 uA without it.
