@@ -16,7 +16,7 @@ A run at typical that printed `vref` through the first compare showed a jump of 
 
 ## Cause
 
-All 640 preamps switch on at one edge. The input devices on the `vref` side go from off to saturation while their common node and drains rise, so each column moves about 6 fC onto `vref` at typical. The line holds only the gate capacitance of the array, about 13 pF, so the whole array lifts it by some 300 mV. The 1.5 kOhm source brings it back with a 20 ns time constant, which leaves e^-5 of the jump at the strobe 100 ns later. The slow corner is worst because its source and line resistance are highest and its input devices carry the largest gate charge at 12 uA.
+All 640 preamps switch on at one edge. The input devices on the `vref` side go from off to saturation while their common node and drains rise, so each column moves about 6 fC onto `vref` at typical. The line holds only the gate capacitance of the array, about 13 pF, so the whole array lifts it by some 300 mV. The 1.5 kOhm source brings it back with a 20 ns time constant, which leaves about e^-5 of the jump at the strobe 100 ns later. The slow corner is worst, with the highest source and line resistance.
 
 No current is left in the line at the strobe with this comparator. With the decoupling below, the far column and the host end agree within 0.01 mV at the strobe.
 
