@@ -47,4 +47,4 @@ Each row below is 30 fixed seeds from `signoff sim signoff/gelcol.toml BENCH --c
 | offset, slow | 30 of 30 | | | | -0.04 mV, 2.86 mV | -8.63 mV, +8.54 mV |
 | offset, typical | 25 of 30 | | | | -0.60 mV, 2.96 mV | -9.48 mV, +8.28 mV |
 
-The threshold bench at typical and the offset bench at fast were not run with mismatch.
+The offset bench at typical was then repeated at reltol=1e-4. All 30 samples ran, with a mean of -0.66 mV and a sigma of 2.88 mV, so mean plus and minus three sigma is -9.30 mV and +7.98 mV against the specification's 12 mV. The threshold bench at typical and the offset bench at fast have not been run with mismatch.
