@@ -47,7 +47,8 @@ vvref vref 0 {0.6+(vdd-2.97)*1.2/0.66}
 * Columns
 * Each column holds the pixel under test in row 0 and a dark row 1 pixel. The
 * columns share every line but creset, which carries the conditional reset of
-* the operation that the frame gives that light.
+* the operation that the frame gives that light. The calibration column is
+* never reset and is read at its first two holds.
 xpixel_calibration pd_calibration col_calibration row0 creset_calibration grst rdrain0 vdda 0 gelcol_pixel
 xneighbour_calibration pd_dark_calibration col_calibration row1 creset_calibration grst rdrain1 vdda 0 gelcol_pixel
 xsink_calibration col_calibration vbn vbc 0 gelcol_sink
@@ -243,6 +244,11 @@ let tick = 50n
 let start = 1u
 let hold4 = start + 845 * tick
 let reset_hold = start + 908 * tick
+
+* Each pixel's error is its held drop minus an ideal linear pixel, the
+* follower gain times the photodiode slope just after the last reset times
+* the measured span. The parts are taken at pd and scaled by the gain, and
+* they add up to the error.
 
 * Calibrate the rate like the frame, from two held samples Ts apart
 meas tran calibration_hold1 find v(hold_calibration) at={start + 245.8 * tick}
