@@ -19,7 +19,7 @@ When `comp_en_b` falls, the power gate xm2 connects the tail current to the comm
 
 ## Fix
 
-The sequencer now enables the comparator at tick 20 of an operation instead of tick 24, five ticks before the hold at tick 25. The hold, the strobe and the capture are unchanged, so D and D0 stay at 22 and 41 ticks. In operations 1 to 3 the comparator is on for 8 ticks instead of 4, which adds 4 ticks of comparator current per compare.
+The sequencer now enables the comparator at tick 20 of an operation instead of tick 24, five ticks before the hold at tick 25. The hold, the strobe and the capture are unchanged, so D and D0 stay at 22 and 41 ticks. In operations 1 to 3 the comparator is on for 8 ticks instead of 4, which adds 4 ticks of comparator current per compare. The enable row of the schedule table in Crosstalk between the pixels of a column through creset now reads 20 instead of 24.
 
 After the fix (`signoff sim signoff/gelcol.toml reconstruct --corner CORNER`, one run each, no mismatch):
 
