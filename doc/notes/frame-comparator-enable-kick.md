@@ -39,4 +39,4 @@ The frame was run once at typical and once at slow on the new schedule (`make rt
 | 1.5x, k = 2 | +0.8 to +0.9% | +0.19 and +0.19% | +1.0 to +1.4% | +1.14 and +1.13% |
 | 3x, k = 3 | +2.1% | +1.50 and +1.51% | +2.7% | +2.85 and +2.87% |
 
-Two pixels are within 2% at typical and one at slow, as before. The 0.25x pixel at typical moved the wrong way and now fails. The reconstruction bench predicts the opposite for it (-2.55% before, -1.38% after, typical), so the frame holds a part that the bench does not, and it has not been traced. The larger error at every corner is the charge lost at each select (Photodiode charge lost at every select).
+Two pixels are within 2% at typical and one at slow, as before. A frame at fast on the new schedule (`signoff sim signoff/gelcol.toml frame --corner fast`, no earlier fast figures to compare) gave -1.20 and -1.21% (0.25x), +3.02 and +2.96% (0.8x), 0.00 and -0.05% (1.5x), +1.24 and +1.21% (3x), so three pixels are within 2% there. The reconstruction bench gave -1.05, +3.02, +0.18 and +1.18% at fast. The 0.25x pixel at typical moved the wrong way and now fails. The reconstruction bench predicts the opposite for it (-2.55% before, -1.38% after, typical), so the frame holds a part that the bench does not, and it has not been traced. The larger error at every corner is the charge lost at each select (Photodiode charge lost at every select).
