@@ -24,9 +24,9 @@ gelcol fourth-sample error against an ideal linear pixel
 .param flush={(1 - preset) * vddl}
 
 * Comparator lead
-* The sequencer enables the comparator five ticks before each hold. Set
-* enable_ticks=1 for the schedule that enabled it one tick before.
-.param enable_ticks=5
+* The sequencer enables the comparator one tick before each hold. Set
+* enable_ticks=5 for the trial schedule that enabled it five ticks before.
+.param enable_ticks=1
 .csparam enable_ticks={enable_ticks}
 
 .param calibration_light=0.929

@@ -34,9 +34,7 @@ module gelcol_sequencer #(
     // rows left on it, and shares that charge with its photodiode at select.
     localparam int PRESET_TICKS = 3;
     localparam int SELECT = PRESET_TICKS + 1;
-    // Enable the comparator five ticks before the hold. Its turn-on kick reaches
-    // the column through the closed sampling switch and needs that long to settle.
-    localparam int ENABLE = SELECT + 16;
+    localparam int ENABLE = SELECT + 20;
     localparam int HOLD = SELECT + 21;
     localparam int STROBE = SELECT + 22;
     localparam int CAPTURE = SELECT + 24;

@@ -19,7 +19,7 @@ All parts are in mV at the column. A negative part makes the drop read smaller.
 
 ## Results
 
-The tables come from `signoff sim signoff/gelcol.toml reconstruct --corner CORNER`, one run each, no mismatch, on the current sequencer schedule (comparator enabled five ticks before the hold).
+The tables come from `signoff sim signoff/gelcol.toml reconstruct --corner CORNER --at enable_ticks=5`, one run each, no mismatch, on a trial schedule that enabled the comparator five ticks before the hold. The sequencer enables it one tick before the hold (Comparator turn-on kick on the fourth sample), which adds the kick below.
 
 Typical:
 
@@ -48,7 +48,7 @@ Fast:
 | 1.5x, k = 2 | 289.8 | -21.36 | 0.06 | -16.76 | -4.32 | -1.04 | 0.01 | 0.69 | +0.18 |
 | 3x, k = 3 | 251.9 | -14.26 | -0.76 | -12.13 | -1.21 | -0.78 | 0.01 | 0.61 | +1.18 |
 
-With the earlier schedule (`--at enable_ticks=1`, typical) the comparator kick was -0.61 to -1.04 mV and the follower part, which the kick also reached, -0.51 to -1.90 mV.
+With the sequencer's schedule (the bench's default, typical) the comparator kick was -0.61 to -1.04 mV and the follower part, which the kick also reached, -0.51 to -1.90 mV.
 
 | Pixel | Ideal (mV) | Error (mV) | Reset level (mV) | Selects (mV) | Integration (mV) | Follower and sink (mV) | Comparator kick (mV) | Hold step (mV) | Against the calibration (%) |
 |---|---|---|---|---|---|---|---|---|---|

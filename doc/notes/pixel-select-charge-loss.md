@@ -23,7 +23,7 @@ The step comes from the select cycle as a whole. When the row falls, the M4 chan
 
 Two runs separate the parts.
 
-| Run at typical, comparator enabled five ticks before the hold | 0.25x, k = 0 | 0.8x, k = 3 | 1.5x, k = 2 | 3x, k = 3 |
+| Run at typical, trial schedule with the comparator enabled five ticks before the hold | 0.25x, k = 0 | 0.8x, k = 3 | 1.5x, k = 2 | 3x, k = 3 |
 |---|---|---|---|---|
 | preset as in the sequencer | -1.4% | +3.6% | +0.4% | +1.4% |
 | `--at preset=0` (no preset, no neighbour resets) | +7.6% | +2.7% | -1.2% | -2.1% |
