@@ -168,6 +168,108 @@ proc row {specs {lowest 0}} {
     return [expr {ceil(($rows(top,$index) + 0.45 + ($up - 1) * $pitch + 0.45) * 10) / 10.0}]
 }
 
+# Rise from source and drain strips to a Metal4 track
+proc draw_up_stubs {stubs y} {
+    foreach stub $stubs {
+        lassign $stub x y0
+        rect metal2 [expr {$x - 0.105}] [expr {$y0 - 0.15}] [expr {$x + 0.105}] [expr {$y0 + 0.15}]
+        rect metal3 [expr {$x - 0.15}] [expr {$y0 - 0.15}] [expr {$x + 0.15}] [expr {$y0 + 0.15}]
+        rect via2 [expr {$x - 0.1}] [expr {$y0 - 0.1}] [expr {$x + 0.1}] [expr {$y0 + 0.1}]
+        rect metal3 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y
+        via via3 metal3 metal4 $x $y
+    }
+}
+
+# Fall from gates and guard rings to a Metal3 track
+proc draw_down_stubs {stubs y} {
+    foreach stub $stubs {
+        lassign $stub x y0 kind
+        if {$kind eq "body"} {
+            # Tap the guard ring through a Metal1 tab below its corner
+            rect metal1 [expr {$x - 0.15}] [expr {$y0 - 0.5}] [expr {$x + 0.15}] [expr {$y0 + 0.08}]
+            set y0 [expr {$y0 - 0.3}]
+            via via1 metal1 metal2 $x $y0
+        }
+        rect metal2 [expr {$x - 0.11}] $y [expr {$x + 0.11}] $y0
+        via via2 metal2 metal3 $x $y
+    }
+}
+
+proc permutations {items} {
+    if {[llength $items] <= 1} {
+        return [list $items]
+    }
+    set result {}
+    foreach item $items {
+        set rest [lsearch -all -inline -not -exact $items $item]
+        foreach tail [permutations $rest] {
+            lappend result [linsert $tail 0 $item]
+        }
+    }
+    return $result
+}
+
+# Order the tracks of one channel so that both nets of every pair present
+# see the same neighbours over the same length, a mirrored net counting as
+# its partner. Channels without a pair keep the order by name.
+proc balanced_order {spans partners} {
+    set names [lsort [dict keys $spans]]
+    set pairs {}
+    foreach net $names {
+        if {[dict exists $partners $net]} {
+            set other [dict get $partners $net]
+            if {$net < $other && [dict exists $spans $other]} {
+                lappend pairs $net $other
+            }
+        }
+    }
+    if {$pairs eq "" || [llength $names] > 8} {
+        return $names
+    }
+
+    # Weigh coupling by overlap, falling off with the track distance. A
+    # supply counts half, because it only loads a net and injects nothing.
+    set weights {0 1.0 0.1 0.02}
+    set overlap {}
+    foreach first $names {
+        lassign [dict get $spans $first] a0 a1
+        foreach second $names {
+            lassign [dict get $spans $second] b0 b1
+            dict set overlap $first,$second [expr {max(0.0, min($a1, $b1) - max($a0, $b0))}]
+        }
+    }
+
+    set best {}
+    set best_cost 0
+    foreach order [permutations $names] {
+        set cost 0.0
+        foreach {first second} $pairs {
+            set first_at [lsearch -exact $order $first]
+            set second_at [lsearch -exact $order $second]
+            foreach other $names {
+                if {$other eq $first || $other eq $second} continue
+                set mirror $other
+                if {[dict exists $partners $other] && [dict exists $spans [dict get $partners $other]]} {
+                    set mirror [dict get $partners $other]
+                }
+                set gap [expr {abs([lsearch -exact $order $other] - $first_at)}]
+                set weight [expr {$gap < 4 ? [lindex $weights $gap] : 0.0}]
+                set near [expr {$weight * [dict get $overlap $first,$other]}]
+                set gap [expr {abs([lsearch -exact $order $mirror] - $second_at)}]
+                set weight [expr {$gap < 4 ? [lindex $weights $gap] : 0.0}]
+                set far [expr {$weight * [dict get $overlap $second,$mirror]}]
+                set scale [expr {$other in {vss vdda vddl} ? 0.5 : 1.0}]
+                set cost [expr {$cost + $scale * abs($near - $far)}]
+            }
+        }
+        if {$best eq "" || $cost < $best_cost - 1e-9} {
+            set best $order
+            set best_cost $cost
+        }
+    }
+    return $best
+}
+
 # Draw the stubs and tracks of every net, then join the tracks of each net
 # with a Metal5 trunk on its lane. A port is labelled on its trunk, which
 # runs over the whole leaf (full), up to its top edge (up), over its own
@@ -180,43 +282,15 @@ proc wire {height ports {pairs {}} {open {}} {empty {}}} {
     global stubs rows shared pitch leaf_name port_at
     set tracks {}
 
-    # Stubs from source and drain strips, up to Metal4 tracks
-    foreach key [lsort [array names stubs up,*]] {
+    # Gather one track a net in each channel
+    foreach key [lsort [array names stubs]] {
         lassign [split $key ,] direction row net
-        set count [llength [lsearch -all -glob $tracks "up $row *"]]
-        set y [expr {$rows(top,$row) + 0.45 + $count * $pitch}]
         set xs {}
         foreach stub $stubs($key) {
-            lassign $stub x y0
-            rect metal2 [expr {$x - 0.105}] [expr {$y0 - 0.15}] [expr {$x + 0.105}] [expr {$y0 + 0.15}]
-            rect metal3 [expr {$x - 0.15}] [expr {$y0 - 0.15}] [expr {$x + 0.15}] [expr {$y0 + 0.15}]
-            rect via2 [expr {$x - 0.1}] [expr {$y0 - 0.1}] [expr {$x + 0.1}] [expr {$y0 + 0.1}]
-            rect metal3 [expr {$x - 0.1}] $y0 [expr {$x + 0.1}] $y
-            via via3 metal3 metal4 $x $y
-            lappend xs $x
+            lappend xs [lindex $stub 0]
         }
-        lappend tracks [list up $row $net $y metal4 $xs]
-    }
-
-    # Stubs from gates and bodies, down to Metal3 tracks
-    foreach key [lsort [array names stubs down,*]] {
-        lassign [split $key ,] direction row net
-        set count [llength [lsearch -all -glob $tracks "down $row *"]]
-        set y [expr {$rows(bottom,$row) - 0.95 - $count * $pitch}]
-        set xs {}
-        foreach stub $stubs($key) {
-            lassign $stub x y0 kind
-            if {$kind eq "body"} {
-                # Tap the guard ring through a Metal1 tab below its corner
-                rect metal1 [expr {$x - 0.15}] [expr {$y0 - 0.5}] [expr {$x + 0.15}] [expr {$y0 + 0.08}]
-                set y0 [expr {$y0 - 0.3}]
-                via via1 metal1 metal2 $x $y0
-            }
-            rect metal2 [expr {$x - 0.11}] $y [expr {$x + 0.11}] $y0
-            via via2 metal2 metal3 $x $y
-            lappend xs $x
-        }
-        lappend tracks [list down $row $net $y metal3 $xs]
+        set layer [expr {$direction eq "up" ? "metal4" : "metal3"}]
+        lappend tracks [list $direction $row $net 0 $layer $xs]
     }
 
     # Choose a lane for every port and for every net on more than one track
@@ -271,6 +345,47 @@ proc wire {height ports {pairs {}} {open {}} {empty {}}} {
         lappend used $best
         set lanes($net) $best
     }
+
+    # Order each channel, then draw the stubs to their tracks
+    set channels {}
+    foreach track $tracks {
+        lappend channels [lrange $track 0 1]
+    }
+    set placed {}
+    foreach channel [lsort -unique $channels] {
+        lassign $channel direction row
+        set members {}
+        foreach track $tracks {
+            if {[lrange $track 0 1] eq $channel} {
+                lappend members $track
+            }
+        }
+        set extents {}
+        foreach track $members {
+            set xs [lindex $track 5]
+            set net [lindex $track 2]
+            if {[info exists lanes($net)]} {
+                lappend xs [lane_x $lanes($net)]
+            }
+            dict set extents $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+        set order [balanced_order $extents [array get partner]]
+
+        set count 0
+        foreach net $order {
+            set track [lsearch -inline -index 2 -exact $members $net]
+            if {$direction eq "up"} {
+                set y [expr {$rows(top,$row) + 0.45 + $count * $pitch}]
+                draw_up_stubs $stubs(up,$row,$net) $y
+            } else {
+                set y [expr {$rows(bottom,$row) - 0.95 - $count * $pitch}]
+                draw_down_stubs $stubs(down,$row,$net) $y
+            }
+            lappend placed [lreplace $track 3 3 $y]
+            incr count
+        }
+    }
+    set tracks $placed
 
     # Tracks, each long enough to meet its lane
     foreach track $tracks {
@@ -453,12 +568,13 @@ set height [row {
     {xm3 pmos 6 2 1 15.3 {D dummy G vbp S dummy B vdda}}
 }]
 wire $height {
-    vss full vdda full vddl full hold up vref {local 35} vbp local
-    comp_en {local 15} comp_en_b {local 21} comp_clk {local 16} decision {local 23}
-    tail {inner 17} strobe_b {inner 18} latch_tail {inner 19} common {inner 20} dummy {inner 22}
+    vss full vdda full vddl full hold up vref {local 35} vbp {local 27}
+    comp_en_b {local 16} comp_en {local 17} comp_clk {local 20} decision {local 33}
+    tail {inner 15} strobe_b {inner 18} latch_tail {inner 19} dummy {inner 21} common {inner 22}
+    below {inner 4} below_b {inner 3}
 } {
     drain_a 8 drain_b 29 pre_a 7 pre_b 30 side_a 6 side_b 31 out_a 12 out_b 25 clear_b 5 set_b 32
-} {3 10 34 35} {1 3 11 13 24 26 34}
+} {3 10 34 35} {1 9 10 11 13 14 23 24 26 28 34}
 finish $height
 
 # Level shifter
