@@ -195,6 +195,7 @@ proc draw_down_stubs {stubs y} {
     }
 }
 
+# List every ordering of a channel's nets
 proc permutations {items} {
     if {[llength $items] <= 1} {
         return [list $items]
@@ -276,7 +277,8 @@ proc balanced_order {spans partners} {
 # tracks only (local), or is drawn apart (none). A port may name its lane,
 # and so may an inner net, which gets no label.
 # Each net of a differential pair takes the lane given, and both trunks
-# get the same length so that the two nets carry equal wiring. A leaf that
+# get the same length so that the two nets carry equal wiring. Tracks in a
+# channel that holds a pair are ordered for balance, not by name. A leaf that
 # no shared net crosses may open their lanes, and may keep lanes empty.
 proc wire {height ports {pairs {}} {open {}} {empty {}}} {
     global stubs rows shared pitch leaf_name port_at
@@ -567,6 +569,12 @@ set height [row {
     {xm2 pmos 2 0.5 1 12.8 {D common G comp_en_b S tail B vdda}}
     {xm3 pmos 6 2 1 15.3 {D dummy G vbp S dummy B vdda}}
 }]
+# Keep the lanes within three pitches of each latch output free of trunks
+# that run beside it (vbp on 27 stays above its end). The set-reset latch
+# and decision trunks go to lanes 3, 4 and 33, because on lanes 10, 14 and
+# 23 they loaded one latch output only. Lanes at equal distance from the two
+# outputs carry trunks of similar length (comp_en_b and dummy, comp_en and
+# comp_clk).
 wire $height {
     vss full vdda full vddl full hold up vref {local 35} vbp {local 27}
     comp_en_b {local 16} comp_en {local 17} comp_clk {local 20} decision {local 33}

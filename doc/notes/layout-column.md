@@ -61,7 +61,7 @@ Every other port is labelled on its own trunk, in the leaf and again in the colu
 
 The input pair is placed as `xdummy_left xm6 xm8 xm9 xm7 xdummy_right` (ABBA between two dummies), each half 7 um wide, and forms the top row with the tail above it, right under the sampler. The dummies have every terminal on vdda, so LVS drops them. The cascodes (`xm10`, `xm11`) sit in their own n-wells, tied to their sources, at mirrored positions. The latch pairs, the reset devices and the output buffers are mirrored about the column centre, with drain and source swapped on the right so that the wiring mirrors too. The two triode loads (`xm12`, `xm13`, l=16u) are each 17.4 um wide, so they are stacked in two identical rows rather than mirrored.
 
-The differential nets take lanes in mirror pairs, and both trunks of a pair are drawn to the same length. The lanes beside `hold` and beside the latch outputs are kept empty. The extracted wiring on the pairs is given in the note "Unequal wiring on the comparator's differential nets".
+The differential nets take lanes in mirror pairs, and both trunks of a pair are drawn to the same length. In a channel that holds a pair, the tracks are ordered so that both halves see the same neighbours, and other channels keep their tracks in the order of the net names. The lanes beside `hold` are kept empty, and so are the lanes within three pitches of each latch output wherever a trunk would run beside it. The extracted wiring on the pairs is given in the notes "Unequal wiring on the comparator's differential nets" and "Balanced wiring on the comparator's pairs".
 
 ## Sample and hold
 
@@ -69,19 +69,18 @@ The capacitor's bottom plate fills the pitch on Metal5, so the `vdda` and `vddl`
 
 ## Results
 
-`signoff run signoff/gelcol_column.toml` ends `SIGNOFF PASS`: no DRC error in the kit's KLayout deck, LVS matched, and 479 fF of wiring capacitance extracted. Antenna and density rules are not run by signoff. The five leaves, listed in a scratch configuration, also pass DRC and LVS each on its own.
+`signoff run signoff/gelcol_column.toml` ends `SIGNOFF PASS`: no DRC error in the kit's KLayout deck, LVS matched, and 492 fF of wiring capacitance extracted. Antenna and density rules are not run by signoff. The five leaves, listed in a scratch configuration, also pass DRC and LVS each on its own.
 
 The column row runs `benches/column.sp` on the flat extraction. It resets pixel 0, holds its reset level, sets Vref from that level and compares the held sample with a Vref 25 mV below it and then 25 mV above it. It then compares pixel 1 just after its reset and again after 5 us of a 0.5 nA photocurrent, both against the lower reference. The expected decisions are above, below, above and below. The figures below come from that run, with nominal models and no mismatch.
 
 | Corner | Reset level (V) | Pixel 1 dark, from pixel 0 (mV) | Pixel 1 lit, from pixel 0 (mV) | Wrong decisions |
 |---|---|---|---|---|
-| typical | 1.4335 | -0.90 | -95.9 | 0 |
-| slow | 1.0328 | -0.70 | -92.6 | 0 |
+| typical | 1.4335 | -0.89 | -95.8 | 0 |
+| slow | 1.0328 | -0.68 | -92.6 | 0 |
 | fast | 1.8573 | -0.72 | -98.7 | 0 |
 
 ## Open points
 
-- `signoff/gelcol.toml` does not give the drawn leaves their `layout` keys yet, so the project's benches still simulate the schematics.
-- On the drawn leaves the offset bench fails its operating point in 14 of 30 samples and misses the offset row. With a shunt in the bench the row is met at -11.34 to 7.37 mV. The note "Comparator offset with the drawn comparator" has the figures.
-- The latch outputs `out_a` and `out_b` carry 16.2 and 18.0 fF of wiring, and `strobe_b` couples unequally into them.
+- On the drawn leaves the offset row is not measured, because in 4 of 30 samples at typical a transient of the search stops with "Timestep too small" just after the strobe. The other 26 samples give -8.70 to 9.51 mV. The note "Balanced wiring on the comparator's pairs" has the figures.
+- The latch outputs `out_a` and `out_b` still carry 16.92 and 18.10 fF of wiring, most of the difference being `vss` beside `out_b` under the latch NMOS row. The cascode sources differ by 1.15 fF (14.24 and 15.39 fF).
 - Antenna rules are not checked.

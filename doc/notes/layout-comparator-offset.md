@@ -22,4 +22,4 @@ The mean moves by about -2.9 mV from the schematic. The differential wiring is n
 
 ## Status
 
-Not fixed. The row is met with 0.66 mV to spare only when the bench has the shunt, and the bench is not a layout file. Before the drawn leaves get their `layout` keys in `signoff/gelcol.toml`, the offset bench needs the shunt, and the latch outputs should be balanced and the row run again on the extraction.
+The offset bench now carries the shunt, and `signoff/gelcol.toml` gives the drawn leaves their `layout` keys. The comparator's pairs were rewired for balance, as described in the note "Balanced wiring on the comparator's pairs". On 26 of 30 samples the row then reads -8.70 to 9.51 mV (mean 0.41 mV, sigma 3.04 mV). In the other 4 samples a transient of the search stops with "Timestep too small", so the row is not measured, and the cause is not found yet.

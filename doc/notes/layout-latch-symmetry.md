@@ -20,3 +20,5 @@ Right-hand devices now have drain and source swapped, so their wiring mirrors th
 | `out_a`, `out_b` | 20.95, 26.91 | 16.23, 18.03 |
 
 The latch outputs still differ by 1.8 fF, mostly through their tracks taking different places among the other nets of the same channel, where tracks are ordered by name.
+
+Tracks in the channels that hold a pair are no longer ordered by name. The note "Balanced wiring on the comparator's pairs" describes the ordering and gives the wiring that resulted.
