@@ -571,18 +571,19 @@ set height [row {
 }]
 # Keep the lanes within three pitches of each latch output free of trunks
 # that run beside it (vbp on 27 stays above its end). The set-reset latch
-# and decision trunks go to lanes 3, 4 and 33, because on lanes 10, 14 and
-# 23 they loaded one latch output only. Lanes at equal distance from the two
-# outputs carry trunks of similar length (comp_en_b and dummy, comp_en and
-# comp_clk).
+# and decision trunks go to lanes 1, 3 and 34, two pitches or more from
+# clear_b and set_b, because near the middle they loaded one latch output
+# only. Lanes 1 and 3 flank hold, whose trunk starts far above theirs.
+# Lanes at equal distance from the two outputs carry trunks of similar
+# length (comp_en_b and dummy, comp_en and comp_clk).
 wire $height {
     vss full vdda full vddl full hold up vref {local 35} vbp {local 27}
-    comp_en_b {local 16} comp_en {local 17} comp_clk {local 20} decision {local 33}
+    comp_en_b {local 16} comp_en {local 17} comp_clk {local 20} decision {local 34}
     tail {inner 15} strobe_b {inner 18} latch_tail {inner 19} dummy {inner 21} common {inner 22}
-    below {inner 4} below_b {inner 3}
+    below {inner 1} below_b {inner 3}
 } {
     drain_a 8 drain_b 29 pre_a 7 pre_b 30 side_a 6 side_b 31 out_a 12 out_b 25 clear_b 5 set_b 32
-} {3 10 34 35} {1 9 10 11 13 14 23 24 26 28 34}
+} {3 10 34 35} {4 9 10 11 13 14 23 24 26 28 33}
 finish $height
 
 # Level shifter

@@ -69,7 +69,7 @@ The capacitor's bottom plate fills the pitch on Metal5, so the `vdda` and `vddl`
 
 ## Results
 
-`signoff run signoff/gelcol_column.toml` ends `SIGNOFF PASS`: no DRC error in the kit's KLayout deck, LVS matched, and 492 fF of wiring capacitance extracted. Antenna and density rules are not run by signoff. The five leaves, listed in a scratch configuration, also pass DRC and LVS each on its own.
+`signoff run signoff/gelcol_column.toml` ends `SIGNOFF PASS`: no DRC error in the kit's KLayout deck, LVS matched, and 487 fF of wiring capacitance extracted. Antenna and density rules are not run by signoff. The five leaves, listed in a scratch configuration, also pass DRC and LVS each on its own.
 
 The column row runs `benches/column.sp` on the flat extraction. It resets pixel 0, holds its reset level, sets Vref from that level and compares the held sample with a Vref 25 mV below it and then 25 mV above it. It then compares pixel 1 just after its reset and again after 5 us of a 0.5 nA photocurrent, both against the lower reference. The expected decisions are above, below, above and below. The figures below come from that run, with nominal models and no mismatch.
 
@@ -81,6 +81,7 @@ The column row runs `benches/column.sp` on the flat extraction. It resets pixel 
 
 ## Open points
 
-- On the drawn leaves the offset row is not measured, because in 4 of 30 samples at typical a transient of the search stops with "Timestep too small" just after the strobe. The other 26 samples give -8.70 to 9.51 mV. The note "Balanced wiring on the comparator's pairs" has the figures.
+- On the drawn leaves the offset row is not met. In 4 to 6 of 30 samples at typical a transient of the search stops with "Timestep too small" just after the strobe, and the last run with the final lanes ended after 28 samples. The samples that finish give -7.40 to 8.59 mV. The note "Balanced wiring on the comparator's pairs" has the figures.
 - The latch outputs `out_a` and `out_b` still carry 16.92 and 18.10 fF of wiring, most of the difference being `vss` beside `out_b` under the latch NMOS row. The cascode sources differ by 1.15 fF (14.24 and 15.39 fF).
+- `decision` takes 2.44 fF from `set_b`, which switches at every strobe. The frame has not been run with this wiring.
 - Antenna rules are not checked.

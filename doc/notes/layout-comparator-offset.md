@@ -22,4 +22,4 @@ The mean moves by about -2.9 mV from the schematic. The differential wiring is n
 
 ## Status
 
-The offset bench now carries the shunt, and `signoff/gelcol.toml` gives the drawn leaves their `layout` keys. The comparator's pairs were rewired for balance, as described in the note "Balanced wiring on the comparator's pairs". On 26 of 30 samples the row then reads -8.70 to 9.51 mV (mean 0.41 mV, sigma 3.04 mV). In the other 4 samples a transient of the search stops with "Timestep too small", so the row is not measured, and the cause is not found yet.
+The offset bench now carries the shunt, and `signoff/gelcol.toml` gives the drawn leaves their `layout` keys. The comparator's pairs were rewired for balance, as described in the note "Balanced wiring on the comparator's pairs". On the 22 of 28 finished samples without a stopped transient the row then reads -7.40 to 8.59 mV (mean 0.59 mV, sigma 2.67 mV). In the other 6 samples a transient of the search stops with "Timestep too small", so the row is not met, and the cause is not found yet.
