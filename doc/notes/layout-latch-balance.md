@@ -82,7 +82,7 @@ On the samples that finish cleanly the mean now lies within 0.6 mV of the schema
 
 ## Status
 
-`signoff run signoff/gelcol_column.toml -j 1` ends `SIGNOFF_VERDICT` with the final wiring (DRC clean, LVS matched, the column row at the three corners, 487 fF of wiring extracted).
+`signoff run signoff/gelcol_column.toml -j 1` ends `SIGNOFF PASS` with the final wiring (DRC clean, LVS matched, no wrong decision in the column row at the three corners, 487 fF of wiring extracted).
 
 The offset rows are not met on the drawn leaves. Between 4 and 6 samples in 30 have transients that stop just after the strobe, and the cause is not found yet. The offset run with the final lanes must be repeated to completion. The samples that finish meet the specification's 12 mV. The remaining wiring differences are `vss` on `out_b` (1.30 fF), the cascode sources (1.15 fF) and the latch internal nodes (0.64 fF).
 
