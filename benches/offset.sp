@@ -75,15 +75,18 @@ xbuf_clock clock_in clock_q vddl 0 sg13g2_buf_2
 xshift_clock clock_in clock_shifted clock_shifted_b vddl vdda 0 gelcol_level_shifter
 xdrive_clock clock_shifted comp_clk vdda 0 gelcol_line_driver
 
-* column under test at the far end of the vref line, one standard-cell load
+* column under test, one standard-cell load
 xsample col hold sample sample_b vdda 0 gelcol_sample
 xcomparator hold vref vbp comp_en comp_en_b comp_clk decision vdda vddl 0 gelcol_comparator
 xload decision_load decision vddl 0 sg13g2_inv_1
 
 * rest of the array
-xloads col 0 0 0 0 0 0 sample sample_b comp_en comp_en_b comp_clk 0 0 0 gelcol_array_loads
-xline vref_host vref vbp sample sample_b comp_en comp_en_b comp_clk vrest vrest vdda_rest vddl 0
-+ gelcol_vref_line
+* The other columns are one replica at the far end of the vref line. Four
+* sections along the line made every sample about 1.7 times slower, and the
+* threshold bench runs that case.
+xwire vref_host vref 0 rppd w=2u l=8.6u $ 1.2 kOhm, 12.8 mm of 1 um Metal2
+xarray col 0 0 0 0 0 0 sample sample_b comp_en comp_en_b comp_clk 0 0 vref vbp vrest vdda_rest vddl 0
++ gelcol_array
 
 .control
 save v(decision) v(pixel_col)
@@ -122,6 +125,14 @@ while step lt 9
   alterparam rest_level = $&rest
   reset
   tran 1n $&capture 0 5n
+
+  * Stop the search on a transient that ended early, because its last
+  * decision would be read as this trial's.
+  let reached = time[length(time)-1]
+  if reached lt capture - 1n
+    echo "offset: transient stopped at $&reached s, before the capture"
+    quit 1
+  end
   meas tran result find v(decision) at=$&capture
   set middle_result = "$&result"
   setplot const

@@ -90,6 +90,12 @@ The conversion windows are the parameters `CONVERT_TICKS` and `RESET_CONVERT_TIC
 
 The frame bench compresses the frame to Ts = 10 us. It first calibrates: row 0 is reset and sampled twice, Ts apart, at one light, which gives the reset level and the photocurrent that moves the column by 0.4 V in T0 (the saturation level). It then sets Vref and reads two frames, each after its own start pulse. The first has photocurrents of 0.25, 0.8, 1.5 and 3 times saturation (expected indices 0, 3, 2 and 3), and the second exchanges them so that every pixel changes from bright to dark or from dark to bright.
 
+## Layout
+
+![The drawn column, comparator at the left and the two pixels at the right](doc/gelcol_column.png)
+
+`gelcol_column` is 20 um wide and 199.6 um tall (3940.1 um2), drawn by `layout/gelcol_column.tcl` from the kit's device generators. From the bottom of the column up: the comparator (107.9 um), the sample-and-hold (34.4 um), the shifter (17.4 um), the line driver (21.5 um) and the two pixels (9.2 um each). The comparator's input pair is drawn as four halves in ABBA order between two dummies. `doc/notes/layout-column.md` describes the floor plan, the routing lanes and how to check a leaf. The picture is made by `$PYTHON_EXE doc/layout_png.py` from the GDS.
+
 ## Results
 
 RESULTS
