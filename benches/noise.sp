@@ -18,7 +18,10 @@ vpd pd_src 0 dc 2 ac 1
 xrpd pd_src pd 0 rppd w=0.5u l=10u
 cpd pd 0 10p
 xpixel pd col vdda 0 0 0 vdda 0 gelcol_pixel
-xsink col vbn vbc 0 gelcol_sink
+* The follower's current is read in the sink's branch, because the drawn
+* pixel is simulated from its extraction, where the devices are renumbered.
+vfollower col sink_top dc 0
+xsink sink_top vbn vbc 0 gelcol_sink
 ccol col 0 2.2p
 xsample col hold vdda 0 vdda 0 gelcol_sample
 
@@ -49,7 +52,7 @@ set reset_text = "$&reset_level"
 alter vpd dc = $&reset_level
 op
 let pd_level = v(pd)
-let follower_ua = 1e6 * abs(@n.xpixel.xm2.nsg13_hv_nmos[ids])
+let follower_ua = 1e6 * abs(i(vfollower))
 echo "noise: column at $&v(col) V, hold at $&v(hold) V"
 if (abs(pd_level - $reset_text) > 0.01) or (follower_ua < 1) or (follower_ua > 4)
   echo "noise: pixel not at its operating point"

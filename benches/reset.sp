@@ -62,9 +62,11 @@ rrdrain rdrain_src rdrain 1k
 crdrain rdrain 0 3.5p
 
 * light pulses that take the photodiode 0.5 to 0.6 V below dark before ticks 408 and 526
+* The drawn pixel adds about 4 fF of wiring to the photodiode, so 12 nA left
+* a 0.49 V step. 13 nA sets about 0.53 V on it.
 iphoto pd 0 pwl(0 0
-+ {340*tick} 0 {340*tick+edge} 12n {360*tick} 12n {360*tick+edge} 0
-+ {470*tick} 0 {470*tick+edge} 12n {490*tick} 12n {490*tick+edge} 0)
++ {340*tick} 0 {340*tick+edge} 13n {360*tick} 13n {360*tick+edge} 0
++ {470*tick} 0 {470*tick+edge} 13n {490*tick} 13n {490*tick+edge} 0)
 
 .control
 tran 1n 29u

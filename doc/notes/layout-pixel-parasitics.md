@@ -15,3 +15,5 @@ The flat extraction of the column (`signoff extract signoff/gelcol_column.toml g
 ## Fix
 
 Not made yet. The pixel must be redrawn with M4 and M5 as one stack on a shared uncontacted diffusion, the middle node without metal, and the photodiode node kept away from `col`, then the frame run again on the extraction.
+
+The same coupling shows in the reset bench on the extraction: the lag from a start 0.5 V lower is 1.869 mV at typical, 1.548 mV at slow and 2.335 mV at fast, against 2 mV, where the schematic gave 1.19, 0.95 and 1.53 mV (`signoff sim signoff/gelcol.toml reset --corner CORNER`, one run each). The drawn pixel also adds about 4 fF to the photodiode, so the reset bench's light pulse was raised from 12 nA to 13 nA to keep its step between 0.5 and 0.6 V.
