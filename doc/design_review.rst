@@ -185,8 +185,11 @@ belong to its rework with the index store and are still open.
      - The frame bench did not finish in 25 minutes on a busy machine.
      - serious
      - The calibration frame is replaced by two samples of one row, and the
-       frame keeps ngspice's default truncation tolerance.
-     - The whole CI run, with its time in the README.
+       frame keeps ngspice's default truncation tolerance. The frame now
+       takes 10 to 16 minutes of one core a corner on the extraction.
+     - The whole CI run, with its time in the README: 50 minutes on 8
+       cores, over the 30 minutes aimed at, because of the mismatch samples
+       of the offset and threshold benches. Still open.
    * - R15
      - The sequencer hangs for some schedule parameters.
      - serious
@@ -238,4 +241,4 @@ belong to its rework with the index store and are still open.
      - The frame's time budget was not credible.
      - moderate
      - The calibration frame is gone, and the frame's time is measured.
-     - The CI run's recorded time in the README.
+     - The CI run's recorded time in the README (50 minutes).
