@@ -10,4 +10,4 @@ The host's 3 nF of decoupling on `vref` is 1500 kit MIM units of 2 pF in paralle
 
 ## Fix
 
-Not made yet. The comparator benches (offset, decision, threshold) should give the host's 3 nF as one bench capacitor, as the frame does, and the offset bench should stop when its reset-level measure fails instead of searching on nothing. Until then the offset rows of that run are not trusted, and they stand in `signoff/pending` where they missed.
+Not made yet. The comparator benches (offset, decision, threshold) should give the host's 3 nF as one bench capacitor, as the frame does, and the offset bench should stop when its reset-level measure fails instead of searching on nothing. A 30-sample run of the offset bench at typical with that change was stopped for time after 17 samples, all of which converged (-6.53 to +2.28 mV). The samples draw other mismatch values once the MIM bank is gone, because its instances draw too, so the slow and fast rows must be run again with the change before it lands. Until then the typical offset row stands in `signoff/pending`.
