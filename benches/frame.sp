@@ -90,9 +90,9 @@ xslice pd00 pd01 pd10 pd11 col0 col1 hold0 hold1 decision0 decision1
 + row0_in row1_in rdrain0_in rdrain1_in grst_in sample_in comp_en_in comp_clk_in bias_en_in
 + creset0_in creset1_in row0 row1 rdrain0 rdrain1 grst sample sample_b comp_en comp_en_b comp_clk
 + creset0 creset1 iref vref vbp vdda vddl 0 gelcol_slice
-* The other columns are one replica at the slice's end of the vref line. The
-* line in four sections of replicas made the frame four times slower, and the
-* threshold bench already runs that case.
+* The other columns are one replica at the slice's end of the vref line, which
+* keeps the frame's device count down. The threshold bench runs the line with
+* the other columns in four sections along it.
 xvref_wire vref_host vref 0 rppd w=2u l=8.6u $ 1.2 kOhm, 12.8 mm of 1 um Metal2
 xarray col0 col1 row0 row1 rdrain0 rdrain1 grst sample sample_b comp_en comp_en_b comp_clk
 + creset0 creset1 vref vbp vrest vdda_rest vddl 0 gelcol_array

@@ -98,7 +98,7 @@ The frame bench compresses the frame to Ts = 10 us. It first calibrates: row 0 i
 
 ## Results
 
-The table comes from the clean-clone run of `.ci/run` at commit 192dc2d on 2026-12-21 (`build/signoff/gelcol/spec/table.md`), which took 50 minutes on 8 cores, 2989 s of them the sign-off's simulations. That is far over the 30 minutes that CI aims at, mostly because of the 180 mismatch samples of the offset and threshold benches. Every drawn leaf was simulated from its extraction, and the sink, the bias and the standard cells from their netlists. That run ended SIGNOFF FAIL and did not reach the column's own configuration: the noise bench read the follower current from a device name that the extraction renumbers, and the reset bench's light pulse no longer set its 0.5 V step on the drawn pixel. Both benches were mended at commit 697de92, and the four rows marked "separate run" come from `signoff sim signoff/gelcol.toml noise` and `reset` at each corner on that commit. Rows that are not met stand in `signoff/pending` with their reasons.
+The table comes from the clean-clone run of `.ci/run` at commit 192dc2d on 2026-12-21 (`build/signoff/gelcol/spec/table.md`), which took 50 minutes on 8 cores, 2989 s of them the sign-off's simulations. That is far over the 30 minutes that CI aims at, mostly because of the 120 mismatch samples of the offset (90) and threshold (30) benches. Every drawn leaf was simulated from its extraction, and the sink, the bias and the standard cells from their netlists. That run ended SIGNOFF FAIL and did not reach the column's own configuration: the noise bench read the follower current from a device name that the extraction renumbers, and the reset bench's light pulse no longer set its 0.5 V step on the drawn pixel. Both benches were mended at commit 697de92, and the four rows marked "separate run" come from `signoff sim signoff/gelcol.toml noise` and `reset` at each corner on that commit. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
