@@ -15,7 +15,6 @@ gelcol comparator threshold under the whole array
 .param rest_a={reset_level}
 .param rest_b={reset_level}
 .param margin=0.025
-.param decoupling=1500
 .param tick=50n
 .param edge=2n
 
@@ -53,7 +52,9 @@ vpixel_rdrain pixel_rdrain 0 pwl(0 {vdd} {2*tick} {vdd} {2*tick+edge} 0 {4*tick}
 * host reference at one end of the vref line
 vvref vref_source 0 {vref_level}
 xrvref vref_source vref_host 0 rppd w=1u l=5.6u $ host source impedance, 1.5 kOhm
-xdecoupling vref_host 0 cap_cmim w=36.5u l=36.5u m={decoupling} $ 2 pF a unit, 3 nF as the host must decouple vref
+* The host's 3 nF is a bench capacitor. As 1500 kit MIM units in parallel it
+* puts 37 uOhm in series, and the operating point then fails at reltol 1e-4.
+cdecoupling vref_host 0 3n
 
 * other columns in two halves
 vvrest_a vrest_a 0 {rest_a}

@@ -3,6 +3,8 @@
 set out ../gds
 set pitch 0.52
 
+set track_order {}
+
 # Lanes of the nets that run from leaf to leaf, kept free in every leaf
 set shared {vss 0 hold 2 grst 3 col 10 creset_shifted 34 creset 35 vddl 36 vdda 37}
 
@@ -138,6 +140,74 @@ proc device {name type w l nf row x y nets} {
     }
 }
 
+# Draw the M4-M5 stack of the pixel by hand, because the generator contacts
+# every strip. Both gates share one uncontacted diffusion 0.25 um long (the
+# Gat.b1 minimum), so the middle node carries no metal. The shapes are the
+# generator's two-finger HV NMOS at w=0.5u l=0.5u with the middle contact
+# removed and the second gate moved in by 0.13 um. Units are 0.01 um.
+set stack_shapes {
+    pwell {{-46 -46 311 214}}
+    hvnmos {{70 59 120 109} {145 59 195 109}}
+    hvndiff {{36 102 70 109} {36 66 43 102} {59 66 70 102} {36 59 70 66} {120 59 145 109}
+        {195 102 229 109} {195 66 206 102} {222 66 229 102} {195 59 229 66}}
+    hvndiffc {{43 66 59 102} {206 66 222 102}}
+    hvpsubdiff {{-15 176 280 183} {-15 160 31 176} {234 160 280 176} {-15 153 280 160}
+        {-15 137 15 153} {-15 31 -8 137} {8 31 15 137} {250 137 280 153} {250 31 257 137}
+        {273 31 280 137} {250 15 280 31} {-15 15 15 31} {-15 8 280 15} {-15 -8 31 8}
+        {234 -8 280 8} {-15 -15 280 -8}}
+    hvpsubdiffcont {{31 160 234 176} {-8 31 8 137} {257 31 273 137} {31 -8 234 8}}
+    poly {{70 139 120 146} {70 123 77 139} {113 123 120 139} {70 109 120 123}
+        {70 45 120 59} {70 29 77 45} {113 29 120 45} {70 22 120 29}
+        {145 139 195 146} {145 123 152 139} {188 123 195 139} {145 109 195 123}
+        {145 45 195 59} {145 29 152 45} {188 29 195 45} {145 22 195 29}}
+    polycont {{77 123 113 139} {152 123 188 139} {77 29 113 45} {152 29 188 45}}
+    metal1 {{-8 160 31 176} {234 160 273 176} {-8 137 8 160} {257 137 273 160}
+        {-8 8 8 31} {257 8 273 31} {-8 -8 31 8} {234 -8 273 8}
+        {72 123 77 139} {113 123 118 139} {147 123 152 139} {188 123 193 139}
+        {72 29 77 45} {113 29 118 45} {147 29 152 45} {188 29 193 45}
+        {38 66 43 102} {59 66 64 102} {201 66 206 102} {222 66 227 102}}
+}
+
+proc stack {row x y nets} {
+    global rows stubs stack_shapes
+    foreach {layer shapes} $stack_shapes {
+        foreach shape $shapes {
+            lassign $shape x0 y0 x1 y1
+            rect $layer [expr {$x + $x0 / 100.0}] [expr {$y + $y0 / 100.0}] [expr {$x + $x1 / 100.0}] [expr {$y + $y1 / 100.0}]
+        }
+    }
+
+    # Outer strips, each through an off-centre via to a Metal2 tab
+    set center_y [expr {$y + 0.84}]
+    foreach {strip_x side net} [list [expr {$x + 0.51}] -1 D [expr {$x + 2.14}] 1 D2] {
+        set via_x [expr {$strip_x + $side * 0.12}]
+        rect metal1 [expr {$via_x - 0.12}] [expr {$center_y - 0.15}] [expr {$via_x + 0.12}] [expr {$center_y + 0.15}]
+        rect metal2 [expr {$via_x - 0.105}] [expr {$center_y - 0.15}] [expr {$via_x + 0.105}] [expr {$center_y + 0.15}]
+        rect via1 [expr {$via_x - 0.1}] [expr {$center_y - 0.1}] [expr {$via_x + 0.1}] [expr {$center_y + 0.1}]
+        rect metal2 [expr {min($strip_x + $side * 0.555, $via_x)}] [expr {$center_y - 0.15}] [expr {max($strip_x + $side * 0.555, $via_x)}] [expr {$center_y + 0.15}]
+        lappend stubs(up,$row,[dict get $nets $net]) [list [expr {$strip_x + $side * 0.45}] $center_y]
+    }
+
+    # Gates from their lower pads, both pads widened to the Metal1 minimum area
+    foreach {gate_x net} [list [expr {$x + 0.95}] G [expr {$x + 1.70}] G2] {
+        foreach pad_y [list [expr {$y + 1.31}] [expr {$y + 0.37}]] {
+            rect metal1 [expr {$gate_x - 0.22}] [expr {$pad_y - 0.105}] [expr {$gate_x + 0.22}] [expr {$pad_y + 0.105}]
+        }
+        set pad_y [expr {$y + 0.37}]
+        rect via1 [expr {$gate_x - 0.1}] [expr {$pad_y - 0.1}] [expr {$gate_x + 0.1}] [expr {$pad_y + 0.1}]
+        lappend stubs(down,$row,[dict get $nets $net]) [list $gate_x [expr {$pad_y + 0.15}] gate]
+    }
+    lappend stubs(down,$row,[dict get $nets B]) [list [expr {$x + 0.12}] $y body]
+
+    set top [expr {$y + 1.68}]
+    if {![info exists rows(top,$row)] || $top > $rows(top,$row)} {
+        set rows(top,$row) $top
+    }
+    if {![info exists rows(bottom,$row)] || $y < $rows(bottom,$row)} {
+        set rows(bottom,$row) $y
+    }
+}
+
 # Place a row of devices above the last one, leaving room for the tracks
 # of the channel between them
 proc row {specs {lowest 0}} {
@@ -147,6 +217,11 @@ proc row {specs {lowest 0}} {
     set up {}
     foreach spec $specs {
         set nets [lindex $spec 6]
+        if {[lindex $spec 1] eq "stack"} {
+            lappend down [dict get $nets G] [dict get $nets G2] [dict get $nets B]
+            lappend up [dict get $nets D] [dict get $nets D2]
+            continue
+        }
         lappend down [dict get $nets G] [dict get $nets B]
         lappend up [dict get $nets D] [dict get $nets S]
     }
@@ -161,6 +236,10 @@ proc row {specs {lowest 0}} {
     set y [expr {max($y, $lowest)}]
     foreach spec $specs {
         lassign $spec name type w l nf x nets
+        if {$type eq "stack"} {
+            stack $index $x $y $nets
+            continue
+        }
         device $name $type $w $l $nf $index $x $y $nets
     }
     set rows(up,$index) $up
@@ -213,7 +292,7 @@ proc permutations {items} {
 # Order the tracks of one channel so that both nets of every pair present
 # see the same neighbours over the same length, a mirrored net counting as
 # its partner. Channels without a pair keep the order by name.
-proc balanced_order {spans partners} {
+proc balanced_order {spans partners {direction up}} {
     set names [lsort [dict keys $spans]]
     set pairs {}
     foreach net $names {
@@ -225,7 +304,20 @@ proc balanced_order {spans partners} {
         }
     }
     if {$pairs eq "" || [llength $names] > 8} {
-        return $names
+        global track_order
+        set listed {}
+        set preferred [expr {[dict exists $track_order $direction] ? [dict get $track_order $direction] : {}}]
+        foreach net $preferred {
+            if {$net in $names} {
+                lappend listed $net
+            }
+        }
+        foreach net $names {
+            if {$net ni $listed} {
+                lappend listed $net
+            }
+        }
+        return $listed
     }
 
     # Weigh coupling by overlap, falling off with the track distance. A
@@ -371,7 +463,7 @@ proc wire {height ports {pairs {}} {open {}} {empty {}}} {
             }
             dict set extents $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
         }
-        set order [balanced_order $extents [array get partner]]
+        set order [balanced_order $extents [array get partner] $direction]
 
         set count 0
         foreach net $order {
@@ -463,15 +555,20 @@ proc finish {height} {
 }
 
 # Pixel
+# The select device sits next to the col lane and every photodiode device
+# away from it. Above the devices col takes the lowest track and pd the
+# last but one, because a local trunk past the last track would reach the
+# next pixel. Below them pd takes the track nearest the devices.
 leaf gelcol_pixel
 set height [row {
-    {xm1 nmos 0.5 0.5 1 1.5 {D vdda G grst S pd B vss}}
-    {xm2 nmos 1 0.5 1 4.0 {D vdda G pd S src B vss}}
-    {xm3 nmos 1 0.5 1 6.5 {D src G row S col B vss}}
-    {xm4 nmos 0.5 0.5 1 9.0 {D mid G row S pd B vss}}
-    {xm5 nmos 0.5 0.5 1 11.5 {D rdrain G creset S mid B vss}}
+    {xm3 nmos 1 0.5 1 3.5 {D src G row S col B vss}}
+    {xm2 nmos 1 0.5 1 6.0 {D vdda G pd S src B vss}}
+    {xm1 nmos 0.5 0.5 1 8.5 {D vdda G grst S pd B vss}}
+    {xm45 stack 0.5 0.5 2 11.0 {D pd G row G2 creset D2 rdrain B vss}}
 }]
+set track_order {up {col src rdrain pd vdda} down {pd grst row creset vss}}
 wire $height {vss full vdda full col full grst full creset full pd local row local rdrain local}
+set track_order {}
 finish $height
 
 # Sample and hold
