@@ -2,6 +2,7 @@ gelcol column linearity
 .include $ROOT/cells/gelcol_pixel.spice
 .include $ROOT/cells/gelcol_sink.spice
 .include $ROOT/cells/gelcol_bias.spice
+.include $ROOT/benches/photodiode.sp
 .option method=gear reltol=1e-4
 
 * supplies and bias
@@ -11,8 +12,9 @@ vbias_en_b bias_en_b 0 0
 iref vdda iref 1u
 xbias iref bias_en bias_en_b vbn vbc vbp vdda 0 gelcol_bias
 
-* pixel, sink and column load
+* pixel, photodiode, sink and column load
 xpixel pd col row creset grst rdrain vdda 0 gelcol_pixel
+xphotodiode pd 0 gelcol_photodiode
 xsink col vbn vbc 0 gelcol_sink
 ccol col 0 2.2p
 

@@ -12,8 +12,9 @@ xm3 src row col vss sg13_hv_nmos w=1u l=0.5u $ row select, wide enough that its 
 * conditional reset path
 * M4 and M5 are drawn as one stack, so mid is a single uncontacted diffusion
 * 0.25 um long between the gates (Gat.b1), half of it given to each device.
-* The kit would otherwise count two contacted drains on mid.
-xm4 mid row pd vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ps=1.68u ad=0.0625p pd=0.75u $ row-gated reset device at the photodiode, pd side contacted
-xm5 rdrain creset mid vss sg13_hv_nmos w=0.5u l=0.5u ad=0.17p pd=1.68u as=0.0625p ps=0.75u $ column-gated reset device, small to keep the shared mid diffusion small
+* The kit would otherwise count two contacted drains on mid. Every select
+* shares mid's charge with the photodiode, so both devices are narrow.
+xm4 mid row pd vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ps=1.28u ad=0.0375p pd=0.55u $ row-gated reset device at the photodiode, narrow and short so the row edges move little charge through mid
+xm5 rdrain creset mid vss sg13_hv_nmos w=0.3u l=0.45u ad=0.102p pd=1.28u as=0.0375p ps=0.55u $ column-gated reset device, sized as M4 so the creset fall and the row rise move mid by about the same step
 
 .ends gelcol_pixel

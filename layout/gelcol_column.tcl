@@ -142,35 +142,71 @@ proc device {name type w l nf row x y nets} {
 
 # Draw the M4-M5 stack of the pixel by hand, because the generator contacts
 # every strip. Both gates share one uncontacted diffusion 0.25 um long (the
-# Gat.b1 minimum), so the middle node carries no metal. The shapes are the
-# generator's two-finger HV NMOS at w=0.5u l=0.5u with the middle contact
-# removed and the second gate moved in by 0.13 um. Units are 0.01 um.
-set stack_shapes {
-    pwell {{-46 -46 311 214}}
-    hvnmos {{70 59 120 109} {145 59 195 109}}
-    hvndiff {{36 102 70 109} {36 66 43 102} {59 66 70 102} {36 59 70 66} {120 59 145 109}
-        {195 102 229 109} {195 66 206 102} {222 66 229 102} {195 59 229 66}}
-    hvndiffc {{43 66 59 102} {206 66 222 102}}
-    hvpsubdiff {{-15 176 280 183} {-15 160 31 176} {234 160 280 176} {-15 153 280 160}
-        {-15 137 15 153} {-15 31 -8 137} {8 31 15 137} {250 137 280 153} {250 31 257 137}
-        {273 31 280 137} {250 15 280 31} {-15 15 15 31} {-15 8 280 15} {-15 -8 31 8}
-        {234 -8 280 8} {-15 -15 280 -8}}
-    hvpsubdiffcont {{31 160 234 176} {-8 31 8 137} {257 31 273 137} {31 -8 234 8}}
-    poly {{70 139 120 146} {70 123 77 139} {113 123 120 139} {70 109 120 123}
-        {70 45 120 59} {70 29 77 45} {113 29 120 45} {70 22 120 29}
-        {145 139 195 146} {145 123 152 139} {188 123 195 139} {145 109 195 123}
-        {145 45 195 59} {145 29 152 45} {188 29 195 45} {145 22 195 29}}
-    polycont {{77 123 113 139} {152 123 188 139} {77 29 113 45} {152 29 188 45}}
-    metal1 {{-8 160 31 176} {234 160 273 176} {-8 137 8 160} {257 137 273 160}
-        {-8 8 8 31} {257 8 273 31} {-8 -8 31 8} {234 -8 273 8}
-        {72 123 77 139} {113 123 118 139} {147 123 152 139} {188 123 193 139}
-        {72 29 77 45} {113 29 118 45} {147 29 152 45} {188 29 193 45}
-        {38 66 43 102} {59 66 64 102} {201 66 206 102} {222 66 227 102}}
+# Gat.b1 minimum), so the middle node carries no metal. The shapes follow the
+# generator's two-finger HV NMOS with its guard ring, in units of 0.01 um,
+# from the gate length and the width.
+proc stack_shapes {w l} {
+    set top [expr {59 + $w}]
+    set left_gate [expr {70 + $l}]
+    set right_gate [expr {95 + $l}]
+    set strip [expr {95 + 2 * $l}]
+    set ring [expr {150 + 2 * $l}]
+    set ring_top [expr {$top + 44}]
+    set contact_end [expr {$ring - 16}]
+    return [list \
+        pwell [list [list -46 -46 [expr {$ring + 61}] [expr {$top + 105}]]] \
+        hvnmos [list [list 70 59 $left_gate $top] [list $right_gate 59 $strip $top]] \
+        hvndiff [list [list 36 59 70 66] [list 36 66 43 [expr {$top - 7}]] [list 59 66 70 [expr {$top - 7}]] \
+            [list 36 [expr {$top - 7}] 70 $top] [list $left_gate 59 $right_gate $top] \
+            [list $strip 59 [expr {$strip + 34}] 66] [list $strip 66 [expr {$strip + 11}] [expr {$top - 7}]] \
+            [list [expr {$strip + 27}] 66 [expr {$strip + 34}] [expr {$top - 7}]] \
+            [list $strip [expr {$top - 7}] [expr {$strip + 34}] $top]] \
+        hvndiffc [list [list 43 66 59 [expr {$top - 7}]] [list [expr {$strip + 11}] 66 [expr {$strip + 27}] [expr {$top - 7}]]] \
+        hvpsubdiff [list [list -15 [expr {$ring_top + 23}] [expr {$ring + 30}] [expr {$ring_top + 30}]] \
+            [list -15 [expr {$ring_top + 7}] 31 [expr {$ring_top + 23}]] \
+            [list $contact_end [expr {$ring_top + 7}] [expr {$ring + 30}] [expr {$ring_top + 23}]] \
+            [list -15 $ring_top [expr {$ring + 30}] [expr {$ring_top + 7}]] \
+            [list -15 [expr {$ring_top - 16}] 15 $ring_top] [list -15 31 -8 [expr {$ring_top - 16}]] \
+            [list 8 31 15 [expr {$ring_top - 16}]] [list $ring [expr {$ring_top - 16}] [expr {$ring + 30}] $ring_top] \
+            [list $ring 31 [expr {$ring + 7}] [expr {$ring_top - 16}]] \
+            [list [expr {$ring + 23}] 31 [expr {$ring + 30}] [expr {$ring_top - 16}]] \
+            [list $ring 15 [expr {$ring + 30}] 31] [list -15 15 15 31] [list -15 8 [expr {$ring + 30}] 15] \
+            [list -15 -8 31 8] [list $contact_end -8 [expr {$ring + 30}] 8] [list -15 -15 [expr {$ring + 30}] -8]] \
+        hvpsubdiffcont [list [list 31 [expr {$ring_top + 7}] $contact_end [expr {$ring_top + 23}]] \
+            [list -8 31 8 [expr {$ring_top - 16}]] [list [expr {$ring + 7}] 31 [expr {$ring + 23}] [expr {$ring_top - 16}]] \
+            [list 31 -8 $contact_end 8]] \
+        poly [concat [gate_poly 70 $left_gate $top] [gate_poly $right_gate $strip $top]] \
+        polycont [list [list 77 [expr {$top + 14}] [expr {$left_gate - 7}] [expr {$top + 30}]] \
+            [list [expr {$right_gate + 7}] [expr {$top + 14}] [expr {$strip - 7}] [expr {$top + 30}]] \
+            [list 77 29 [expr {$left_gate - 7}] 45] [list [expr {$right_gate + 7}] 29 [expr {$strip - 7}] 45]] \
+        metal1 [list [list -8 [expr {$ring_top + 7}] 31 [expr {$ring_top + 23}]] \
+            [list $contact_end [expr {$ring_top + 7}] [expr {$ring + 23}] [expr {$ring_top + 23}]] \
+            [list -8 [expr {$ring_top - 16}] 8 [expr {$ring_top + 7}]] \
+            [list [expr {$ring + 7}] [expr {$ring_top - 16}] [expr {$ring + 23}] [expr {$ring_top + 7}]] \
+            [list -8 8 8 31] [list [expr {$ring + 7}] 8 [expr {$ring + 23}] 31] [list -8 -8 31 8] \
+            [list $contact_end -8 [expr {$ring + 23}] 8] \
+            [list 38 66 43 [expr {$top - 7}]] [list 59 66 64 [expr {$top - 7}]] \
+            [list [expr {$strip + 6}] 66 [expr {$strip + 11}] [expr {$top - 7}]] \
+            [list [expr {$strip + 27}] 66 [expr {$strip + 32}] [expr {$top - 7}]]]]
 }
 
-proc stack {row x y nets} {
-    global rows stubs stack_shapes
-    foreach {layer shapes} $stack_shapes {
+# Poly of one gate, with a contact pad above and below the diffusion
+proc gate_poly {x0 x1 top} {
+    set shapes {}
+    foreach {pad_low pad_high} [list [expr {$top + 14}] [expr {$top + 30}] 29 45] {
+        lappend shapes [list $x0 [expr {$pad_high}] $x1 [expr {$pad_high + 7}]] \
+            [list $x0 $pad_low [expr {$x0 + 7}] $pad_high] [list [expr {$x1 - 7}] $pad_low $x1 $pad_high] \
+            [list $x0 [expr {$pad_low - 7}] $x1 $pad_low]
+    }
+    lappend shapes [list $x0 $top $x1 [expr {$top + 7}]] [list $x0 45 $x1 59]
+    return $shapes
+}
+
+proc stack {row x y w l nets} {
+    global rows stubs
+    set width [expr {round($w * 100)}]
+    set length [expr {round($l * 100)}]
+    foreach {layer shapes} [stack_shapes $width $length] {
         foreach shape $shapes {
             lassign $shape x0 y0 x1 y1
             rect $layer [expr {$x + $x0 / 100.0}] [expr {$y + $y0 / 100.0}] [expr {$x + $x1 / 100.0}] [expr {$y + $y1 / 100.0}]
@@ -178,8 +214,9 @@ proc stack {row x y nets} {
     }
 
     # Outer strips, each through an off-centre via to a Metal2 tab
-    set center_y [expr {$y + 0.84}]
-    foreach {strip_x side net} [list [expr {$x + 0.51}] -1 D [expr {$x + 2.14}] 1 D2] {
+    set center_y [expr {$y + (59 + $width / 2.0) / 100.0}]
+    set right_x [expr {$x + (114 + 2 * $length) / 100.0}]
+    foreach {strip_x side net} [list [expr {$x + 0.51}] -1 D $right_x 1 D2] {
         set via_x [expr {$strip_x + $side * 0.12}]
         rect metal1 [expr {$via_x - 0.12}] [expr {$center_y - 0.15}] [expr {$via_x + 0.12}] [expr {$center_y + 0.15}]
         rect metal2 [expr {$via_x - 0.105}] [expr {$center_y - 0.15}] [expr {$via_x + 0.105}] [expr {$center_y + 0.15}]
@@ -189,17 +226,18 @@ proc stack {row x y nets} {
     }
 
     # Gates from their lower pads, both pads widened to the Metal1 minimum area
-    foreach {gate_x net} [list [expr {$x + 0.95}] G [expr {$x + 1.70}] G2] {
-        foreach pad_y [list [expr {$y + 1.31}] [expr {$y + 0.37}]] {
-            rect metal1 [expr {$gate_x - 0.22}] [expr {$pad_y - 0.105}] [expr {$gate_x + 0.22}] [expr {$pad_y + 0.105}]
+    set top_pad [expr {$y + (81 + $width) / 100.0}]
+    set bottom_pad [expr {$y + 0.37}]
+    foreach {gate_x net} [list [expr {$x + (70 + $length / 2.0) / 100.0}] G [expr {$x + (95 + 1.5 * $length) / 100.0}] G2] {
+        foreach pad_y [list $top_pad $bottom_pad] {
+            rect metal1 [expr {$gate_x - 0.23}] [expr {$pad_y - 0.105}] [expr {$gate_x + 0.23}] [expr {$pad_y + 0.105}]
         }
-        set pad_y [expr {$y + 0.37}]
-        rect via1 [expr {$gate_x - 0.1}] [expr {$pad_y - 0.1}] [expr {$gate_x + 0.1}] [expr {$pad_y + 0.1}]
-        lappend stubs(down,$row,[dict get $nets $net]) [list $gate_x [expr {$pad_y + 0.15}] gate]
+        rect via1 [expr {$gate_x - 0.1}] [expr {$bottom_pad - 0.1}] [expr {$gate_x + 0.1}] [expr {$bottom_pad + 0.1}]
+        lappend stubs(down,$row,[dict get $nets $net]) [list $gate_x [expr {$bottom_pad + 0.15}] gate]
     }
     lappend stubs(down,$row,[dict get $nets B]) [list [expr {$x + 0.12}] $y body]
 
-    set top [expr {$y + 1.68}]
+    set top [expr {$y + (118 + $width) / 100.0}]
     if {![info exists rows(top,$row)] || $top > $rows(top,$row)} {
         set rows(top,$row) $top
     }
@@ -237,7 +275,7 @@ proc row {specs {lowest 0}} {
     foreach spec $specs {
         lassign $spec name type w l nf x nets
         if {$type eq "stack"} {
-            stack $index $x $y $nets
+            stack $index $x $y $w $l $nets
             continue
         }
         device $name $type $w $l $nf $index $x $y $nets
@@ -564,7 +602,7 @@ set height [row {
     {xm3 nmos 1 0.5 1 3.5 {D src G row S col B vss}}
     {xm2 nmos 1 0.5 1 6.0 {D vdda G pd S src B vss}}
     {xm1 nmos 0.5 0.5 1 8.5 {D vdda G grst S pd B vss}}
-    {xm45 stack 0.5 0.5 2 11.0 {D pd G row G2 creset D2 rdrain B vss}}
+    {xm45 stack 0.3 0.45 2 11.0 {D pd G row G2 creset D2 rdrain B vss}}
 }]
 set track_order {up {col src rdrain pd vdda} down {pd grst row creset vss}}
 wire $height {vss full vdda full col full grst full creset full pd local row local rdrain local}

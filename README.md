@@ -15,7 +15,7 @@ gelcol is the column readout of a high-dynamic-range CMOS image sensor on IHP SG
   driver)   +-------+             +------+<- iref, bias_en         upper-half bit
 ```
 
-The drawn column (`gelcol_column`) holds two pixels, the sample-and-hold, the comparator and the `creset` level shifter with its line driver. It is drawn by one Magic script from the kit's device generators, 20 um wide and 199.6 um tall. The two-by-two slice (`gelcol_slice`) adds the column sinks, the bias block and the row and global line drivers. Every device is `sg13_hv_nmos`, `sg13_hv_pmos` or `cap_cmim`. The photodiode is a bench model (`benches/photodiode.sp`), a junction with the kit's diode capacitance and a photocurrent source.
+The drawn column (`gelcol_column`) holds two pixels, the sample-and-hold, the comparator and the `creset` level shifter with its line driver. It is drawn by one Magic script from the kit's device generators, 20 um wide and 198.4 um tall. The two-by-two slice (`gelcol_slice`) adds the column sinks, the bias block and the row and global line drivers. Every device is `sg13_hv_nmos`, `sg13_hv_pmos` or `cap_cmim`. The photodiode is a bench model (`benches/photodiode.sp`), a junction with the kit's diode capacitance and a photocurrent source.
 
 ## Using it
 
@@ -94,7 +94,7 @@ The frame bench compresses the frame to Ts = 10 us. It first calibrates: row 0 i
 
 ![The drawn column, comparator at the left and the two pixels at the right](doc/gelcol_column.png)
 
-`gelcol_column` is 20 um wide and 199.6 um tall (3940.1 um2), drawn by `layout/gelcol_column.tcl` from the kit's device generators. From the bottom of the column up: the comparator (107.9 um), the sample-and-hold (34.4 um), the shifter (17.4 um), the line driver (21.5 um) and the two pixels (9.2 um each). The comparator's input pair is drawn as four halves in ABBA order between two dummies. `doc/notes/layout-column.md` describes the floor plan, the routing lanes and how to check a leaf. The picture is made by `$PYTHON_EXE doc/layout_png.py` from the GDS.
+`gelcol_column` is 20 um wide and 198.4 um tall (3916.4 um2), drawn by `layout/gelcol_column.tcl` from the kit's device generators. From the bottom of the column up: the comparator (107.9 um), the sample-and-hold (34.4 um), the shifter (17.4 um), the line driver (21.5 um) and the two pixels (8.6 um each). The comparator's input pair is drawn as four halves in ABBA order between two dummies. `doc/notes/layout-column.md` describes the floor plan, the routing lanes and how to check a leaf. The picture is made by `$PYTHON_EXE doc/layout_png.py` from the GDS.
 
 ## Results
 

@@ -32,15 +32,15 @@ The leaves are stacked from the bottom up. Every leaf is 20 um wide, and the are
 | `xsample` | `gelcol_sample` | 34.4 | 679.06 | 2 and the hold capacitor |
 | `xshift` | `gelcol_level_shifter` | 17.4 | 343.48 | 6 |
 | `xdrive` | `gelcol_line_driver` | 21.5 | 424.41 | 8 |
-| `xpixel0` | `gelcol_pixel` | 9.2 | 180.69 | 5 |
-| `xpixel1` | `gelcol_pixel` | 9.2 | 180.69 | 5 |
-| column | `gelcol_column` | 199.6 | 3940.1 | 69, and the two dummies |
+| `xpixel0` | `gelcol_pixel` | 8.6 | 168.9 | 5 |
+| `xpixel1` | `gelcol_pixel` | 8.6 | 168.9 | 5 |
+| column | `gelcol_column` | 198.4 | 3916.4 | 69, and the two dummies |
 
 The photodiode is not drawn. `pd` is a port of the pixel, and the benches attach the bench photodiode to it.
 
 ## How a leaf is wired
 
-Devices sit in rows, each with its own guard ring. Source and drain strips rise on Metal3 to Metal4 tracks in the channel above their row, and gates and ring taps fall on Metal2 to Metal3 tracks in the channel below. Each row is placed from the number of nets in the channel under it, so the two bands of a channel never meet. The tracks of a net are joined by a Metal5 trunk on one of 38 vertical lanes at 0.52 um pitch, lane 0 at x = 0.38 um.
+Devices sit in rows, each with its own guard ring. Source and drain strips rise on Metal3 to Metal4 tracks in the channel above their row, and gates and ring taps fall on Metal2 to Metal3 tracks in the channel below. Each row is placed from the number of nets in the channel under it, so the two bands of a channel never meet. The pixel's M4 and M5 are the one exception to the generator: the script paints them as one stack whose two gates share an uncontacted diffusion, so the middle node carries no metal (Drawn pixel and the frame). Within a channel the tracks are ordered by name, by a balance of the comparator's pairs, or, in the pixel, so that `col` and `pd` are never neighbours. The tracks of a net are joined by a Metal5 trunk on one of 38 vertical lanes at 0.52 um pitch, lane 0 at x = 0.38 um.
 
 Nets that pass from leaf to leaf keep the same lane in every leaf, and no leaf that such a net crosses puts anything else on its lane. The comparator, at the bottom, reuses the lanes of `grst`, `col`, `creset_shifted` and `creset`. Their trunks reach the leaf edges, so the leaves join where they abut. The column itself draws only the `col` lane past the shifter and the driver, and the `vddl` lane past the sampler.
 

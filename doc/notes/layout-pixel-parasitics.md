@@ -14,6 +14,15 @@ The flat extraction of the column (`signoff extract signoff/gelcol_column.toml g
 
 ## Fix
 
-Not made yet. The pixel must be redrawn with M4 and M5 as one stack on a shared uncontacted diffusion, the middle node without metal, and the photodiode node kept away from `col`, then the frame run again on the extraction.
+The layout script now draws M4 and M5 by hand as one stack, from the shapes of the generator's two-finger device with the middle contact removed, so the two gates share one uncontacted diffusion 0.25 um long (the Gat.b1 minimum). The select device sits next to the `col` lane and the photodiode devices away from it, and the tracks are ordered so that `col` and `pd` never run side by side and `pd` sits next to `grst` rather than `row`. DRC and LVS of the column pass, and the pixel's extraction (`signoff extract signoff/gelcol.toml gelcol_pixel`) gives:
 
-The same coupling shows in the reset bench on the extraction: the lag from a start 0.5 V lower is 1.869 mV at typical, 1.548 mV at slow and 2.335 mV at fast, against 2 mV, where the schematic gave 1.19, 0.95 and 1.53 mV (`signoff sim signoff/gelcol.toml reset --corner CORNER`, one run each). The drawn pixel also adds about 4 fF to the photodiode, so the reset bench's light pulse was raised from 12 nA to 13 nA to keep its step between 0.5 and 0.6 V.
+| Net pair | Before (fF) | After (fF) |
+|---|---|---|
+| middle node, all wiring | 1.68 | 0.012 |
+| `pd` to `col` | 0.77 | 0.108 |
+| `pd` to `row` | not recorded | 0.065 |
+| `pd`, all wiring | 4.38 | 3.46 |
+
+The middle node's junctions are now those of the schematic (0.0625 pF-um2 on each side). The reset lag on the extraction is 0.989 mV at typical, 0.792 mV at slow and 1.273 mV at fast (`signoff sim signoff/gelcol.toml reset --corner CORNER`, one run each), within its 2 mV. The frame figures on the redrawn pixel are in Photodiode charge lost at every select.
+
+Before the redraw, the same coupling showed in the reset bench: the lag from a start 0.5 V lower was 1.869 mV at typical, 1.548 mV at slow and 2.335 mV at fast, where the schematic gave 1.19, 0.95 and 1.53 mV. The drawn pixel then added about 4 fF to the photodiode, so the reset bench's light pulse was raised from 12 nA to 13 nA to keep its step between 0.5 and 0.6 V.

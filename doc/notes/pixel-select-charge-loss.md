@@ -33,6 +33,21 @@ Both rows come from `signoff sim signoff/gelcol.toml reconstruct --corner typica
 
 ## Fix
 
-None in the circuit yet. The pixel keeps its sizes and the preset stays, because without it the crosstalk row fails by 12 to 16 mV.
+Two changes, one in the layout and one in the sizes, and the preset stays, because without it the crosstalk row fails by 12 to 16 mV.
 
-What remains must be carried by the real-number column model: for each select between a pixel's last reset and its fourth sample, a step towards the reset level of about 5% of the signal at that select, plus a constant that is under 1 mV at typical and fast and about 3 mV at slow, both taken per corner from the table above. The host calibration must use the same model, because its rate spans one select.
+The drawn pixel first carried 1.68 fF of wiring on the middle node, four times its junctions (Drawn pixel and the frame). M4 and M5 are now drawn as one stack on an uncontacted diffusion, and the middle node has 0.012 fF of wiring. On that extraction the reconstruction bench (`signoff sim signoff/gelcol.toml reconstruct --corner typical`, one run) gave select steps of 3.1 to 3.9 mV at the column for the 0.25x pixel, 5.9 mV for the calibration's second select and 8.5 mV for the 3x pixel, and the calibrated rate read 7.4% low. The frame (`signoff sim signoff/gelcol.toml frame --corner CORNER`, one run each, nominal devices) then read every pixel within 2% at typical and fast, and 3 of 4 at slow, where the 0.25x pixel, with four selects after its reset, read -2.74% in both frames.
+
+What is left is mostly a constant step. A scratch deck of one pixel and its sink, with the row and the preset driven as in the sequencer and the light on throughout, compared a run with one more select against a run without it. In the dark the photodiode gained 3.9 mV from that select, and 6 to 8 mV at 0.15 to 0.6 V of signal. The middle node ends the preset about 0.15 V above the photodiode's reset level, because it is charged through M5 in weak inversion on its own 0.25 fF, and the row rise shares that with the photodiode through M4. The creset fall and the row rise each move the middle node by about 1.7 V through the gate overlaps, in opposite directions. Both parts scale with the width of M4 and M5, so the two devices are now 0.3 um wide and 0.45 um long. In the same scratch deck the dark step fell to 1.1 mV and the slope to about 0.5% of the signal. An earlier trial that narrowed M4 alone had left a large step the other way, because the creset fall then moved the middle node further than the row rise.
+
+With the narrow stack drawn and extracted, the frame reads every pixel within 2% at every corner, in both frames:
+
+| Pixel | Typical (%) | Slow (%) | Fast (%) |
+|---|---|---|---|
+| 0.25x, k = 0 | +0.11, +0.06 | -1.32, -1.41 | +0.89, +0.99 |
+| 0.8x, k = 3 | +0.38, +0.38 | +0.76, +0.68 | -0.07, +0.07 |
+| 1.5x, k = 2 | -1.51, -1.52 | -1.11, -1.12 | -1.39, -1.43 |
+| 3x, k = 3 | -1.22, -1.25 | -0.68, -0.71 | -1.20, -1.30 |
+
+Each cell gives the first frame and then the frame with every light changed (`signoff sim signoff/gelcol.toml frame --corner CORNER`, one run each, nominal devices). On the same extraction the reset lag is 0.99, 0.78 and 1.29 mV and the row and conditional resets agree within 0.01 mV at typical, slow and fast (`reset` bench), and the crosstalk row reads 0.001 mV at every corner (`crosstalk` bench).
+
+The real-number column model must still carry the step that is left: for each select between a pixel's last reset and its fourth sample, a constant of about 1 mV and a slope of about 0.5% of the signal at that select, taken per corner from the reconstruction bench. The host calibration spans one select, so it sees the same step.
