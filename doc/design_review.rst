@@ -170,7 +170,10 @@ belong to its rework with the index store and are still open.
      - The reconstructed signal is judged within 2%, or 1 mV at the column
        where that is larger. The shunt's current is returned to each
        photodiode and gmin is lowered, because the junctions' gmin leaked
-       as much again. The 25 mV compares are on the threshold bench.
+       as much again. The 25 mV compares are on the threshold bench. The
+       tighter judgment showed the charge that every select moves into the
+       photodiode, which the drawn stack and its narrow devices reduce
+       (Photodiode charge lost at every select).
      - Frame score tests ``frame-tolerance`` (1% passes, 3% fails) and
        ``frame-tolerance-floor``, the ``frame`` bench.
    * - R13
@@ -185,8 +188,9 @@ belong to its rework with the index store and are still open.
      - The frame bench did not finish in 25 minutes on a busy machine.
      - serious
      - The calibration frame is replaced by two samples of one row, and the
-       frame keeps ngspice's default truncation tolerance. The frame now
-       takes 10 to 16 minutes of one core a corner on the extraction.
+       frame keeps ngspice's default truncation tolerance. The frame takes
+       10 to 16 minutes of one core a corner on the extraction, and 18 to
+       20 minutes with every core of the machine busy.
      - The whole CI run, with its time in the README: 50 minutes on 8
        cores, over the 30 minutes aimed at, because of the mismatch samples
        of the offset and threshold benches. Still open.
@@ -210,7 +214,8 @@ belong to its rework with the index store and are still open.
        pixel whose neighbour was reset once dropped 9% more.
      - serious
      - Every operation opens with a preset of its row's M4-M5 middle nodes,
-       so every select shares the same charge with the photodiode.
+       so every select shares the same charge with the photodiode. M4 and
+       M5 are drawn as one narrow stack, so that charge stays small.
      - ``crosstalk`` bench and row (1 mV) at every corner, and the
        ``light_change`` frame.
    * - R19

@@ -24,7 +24,7 @@ You need the tools of a chip machine: ngspice 45 with `d_cosim` and Icarus Veril
 | Command | What it does |
 |---|---|
 | `make layout` | draws the column and its leaves into `build/gds/` (about 5 s) |
-| `make frame` | runs the frame at the typical corner (11 to 16 minutes of one core) |
+| `make frame` | runs the frame at the typical corner (11 to 20 minutes of one core, the longer on a busy machine) |
 | `make sim BENCH=offset CORNER=slow` | runs one bench at one corner |
 | `make test` | runs the project's tests, draws the layout, then signs off `signoff/gelcol.toml` and `signoff/gelcol_column.toml` |
 | `make crossings` | runs the block benches at the crossings of the supply and temperature ranges, outside CI |
@@ -94,7 +94,7 @@ The frame bench compresses the frame to Ts = 10 us. It first calibrates: row 0 i
 
 ![The drawn column, comparator at the left and the two pixels at the right](doc/gelcol_column.png)
 
-`gelcol_column` is 20 um wide and 198.4 um tall (3916.4 um2), drawn by `layout/gelcol_column.tcl` from the kit's device generators. From the bottom of the column up: the comparator (107.9 um), the sample-and-hold (34.4 um), the shifter (17.4 um), the line driver (21.5 um) and the two pixels (8.6 um each). The comparator's input pair is drawn as four halves in ABBA order between two dummies. `doc/notes/layout-column.md` describes the floor plan, the routing lanes and how to check a leaf. The picture is made by `$PYTHON_EXE doc/layout_png.py` from the GDS.
+`gelcol_column` is 20 um wide and 198.4 um tall (3916.4 um2), drawn by `layout/gelcol_column.tcl` from the kit's device generators. From the bottom of the column up: the comparator (107.9 um), the sample-and-hold (34.4 um), the shifter (17.4 um), the line driver (21.5 um) and the two pixels (8.6 um each). The pixel's M4 and M5 are the one part that the script paints itself, as one stack whose gates share an uncontacted diffusion, so that their middle node carries no metal. The comparator's input pair is drawn as four halves in ABBA order between two dummies. `doc/notes/layout-column.md` describes the floor plan, the routing lanes and how to check a leaf. The picture is made by `$PYTHON_EXE doc/layout_png.py` from the GDS.
 
 ## Results
 
