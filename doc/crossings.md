@@ -11,23 +11,26 @@ The locked corners pair slow process with low supply and fast process with high 
 
 ## Results
 
-All figures come from one run, `signoff run crossings/gelcol_crossings.toml -j 2` in a clean clone of commit 88d4297 on 2026-12-21 (33 minutes, with other work on the machine). That configuration simulates every block from its schematic, with nominal devices except where a row names samples. Its table is `build/signoff/gelcol_crossings/spec/table.md`.
+Every figure except the reset rows comes from one run, `signoff run crossings/gelcol_crossings.toml -j 3` in a clean clone of commit 38a5df3 on 2026-12-21 (20 minutes, with other work on the machine). That configuration simulates every block from its schematic, with nominal devices except where a row names samples, and its table is `build/signoff/gelcol_crossings/spec/table.md`. In that run the reset bench gave no figure, because its light pulse was sized for the drawn pixel (Reset bench light pulse on the schematic pixel). The reset rows come from `signoff sim crossings/gelcol_crossings.toml reset --corner CORNER` at each crossing, one run each, with the bench of commit 4dde2a1.
 
 | Block | Row | Limit | Worst | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| comparator | input offset, nominal devices | -12 to 12 mV | 0.41 mV | slow_high | -0.03 mV | 0.41 mV | met |
-| comparator | decision at 20 mV overdrive from leaving power-down | at most 150 ns | 112.5 ns | fast_low | 110.0 ns | 112.5 ns | met |
+| comparator | input offset, nominal devices | -12 to 12 mV | 5.16 mV | slow_high | 0.28 mV | 5.16 mV | met |
+| comparator | decision at 20 mV overdrive from leaving power-down | at most 150 ns | 112.6 ns | fast_low | 110.0 ns | 112.6 ns | met |
 | comparator | wrong decisions 25 mV either side of Vref under the whole array | 0 | 0 | every crossing | 0 | 0 | met |
-| comparator | move of `vref` at the far column at the strobe | at most 3 mV | 1.94 mV | slow_high | 1.09 mV | 1.94 mV | met |
-| sample-and-hold, pixel, sink | column noise estimate | at most 300 uV | 180.7 uV | fast_low | 148.1 uV | 180.7 uV | met |
-| pixel | row reset against conditional reset | at most 2 mV | 0.015 mV | slow_high | 0.005 mV | 0.015 mV | met |
-| pixel | reset lag from 0.5 V lower | at most 2 mV | 1.32 mV | fast_low | 1.14 mV | 1.32 mV | met |
-| pixel, sink | column output swing | at least 0.4 V | 0 V | slow_high | 0 V | 1.07 V | missed |
-| pixel, sink | deviation from a straight line over 0.4 V | at most 1% | 1.13% | slow_high | 0.40% | 1.13% | missed |
-| pixel | crosstalk through `creset` | at most 1 mV | 0.001 mV | slow_high | 0 mV | 0.001 mV | met |
+| comparator | move of `vref` at the far column at the strobe | at most 3 mV | 2.14 mV | slow_high | 1.20 mV | 2.14 mV | met |
+| sample-and-hold, pixel, sink | column noise estimate | at most 300 uV | 180.9 uV | fast_low | 148.2 uV | 180.9 uV | met |
+| pixel | row reset against conditional reset | at most 2 mV | 0.019 mV | slow_high | 0.009 mV | 0.019 mV | met (commit 4dde2a1) |
+| pixel | reset lag from 0.5 to 0.7 V lower | at most 2 mV | 1.44 mV | fast_low | 1.22 mV | 1.44 mV | met (commit 4dde2a1) |
+| pixel, sink | column output swing | at least 0.4 V | 1.22 V | fast_low | 1.22 V | 1.43 V | met |
+| pixel, sink | deviation from a straight line over 0.4 V | at most 1% | 0.058% | passives_bcs | 0.054% | 0.058% | met |
+| pixel | crosstalk through `creset` | at most 1 mV | 0.001 mV | fast_low | 0 mV | 0.001 mV | met |
 | level shifter | pull-down current over the load, nominal | at least 2 | 4.92 | slow_high | 4.92 | 12.32 | met |
 | level shifter | the same with mismatch, 30 samples | at least 2 | 4.47 | slow_high, sample 19 | 4.47 | 5.44 | met |
+| whole slice | frame, pixels within 2% with the right index | 4 | 4 | slow_high | 4 | 4 | met |
+| whole slice | the same in the frame with every light changed | 4 | 4 | slow_high | 4 | 4 | met |
+| whole slice | wrong indices 25 mV or more from Vref | 0 | 0 | slow_high | 0 | 0 | met |
 
-The column misses its swing and linearity at ss, -20 C and 3.63 V. There the dark column sits at 1.306 V and the photodiode at 2.280 V, and the largest deviation from a straight-line fit over 0.4 V is 1.13%, so the bench counts no swing at all. At the locked slow corner (2.97 V) the same bench gives 0.58 V and 0.20%. The case is not mended yet and stands in `signoff/pending`.
+The frame runs at slow_high only, where the level shifters are weakest (1.08 V in, 3.63 V out, ss and -20 C), because one frame takes about 20 minutes of one core.
 
-The offset bench in that commit still carried the other columns in four sections along the `vref` line. It now carries them as one replica at the far end, and the threshold bench keeps the sections. The frame has not been run at the crossings in this revision of the design.
+At commit 88d4297 the column missed its swing and linearity at slow_high (0 V and 1.13%). The linearity bench then had no photodiode on the pixel, so the column was measured while it ramped near the sink's slew limit (Linearity bench without its photodiode). With the photodiode the column meets both rows at every crossing.
