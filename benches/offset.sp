@@ -17,11 +17,20 @@ gelcol comparator input offset through the sample and hold
 .param tick=50n
 .param edge=2n
 
+* The first run reads the reset level with the compare moved past its end,
+* and the trials move the pixel reset past theirs, so that no run takes time
+* steps on edges it does not measure.
+.param pixel_delay=0
+.param compare_delay=10u
+
 * Start tick 0 before time zero, so the compare comes 20 ns into the run,
 * on the settled operating point.
-.param op0={20n-20*tick}
+.param op0={20n-20*tick+compare_delay}
 
-.option method=gear reltol=1e-4 itl1=1000 rshunt=1e12
+* Newton fails from the default start at every trial, and gmin stepping
+* finds the point. The default limit of 100 iterations hands over to it 900
+* iterations sooner than a limit of 1000.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * supplies
 vvdda vdda 0 {vdd}
@@ -41,10 +50,12 @@ xpixel pd pixel_col pixel_row pixel_creset pixel_flush pixel_rdrain vdda 0 gelco
 xphotodiode pd 0 gelcol_photodiode
 xsink pixel_col vbn vbc 0 gelcol_sink
 xpixel_load pixel_col 0 cap_cmim w=38.3u l=38.3u $ 2.2 pF, 478 pixels and wire
-vpixel_flush pixel_flush 0 pwl(0 {vdd} {tick} {vdd} {tick+edge} 0)
+vpixel_flush pixel_flush 0 pwl(0 {vdd} {pixel_delay+tick} {vdd} {pixel_delay+tick+edge} 0)
 vpixel_row pixel_row 0 {vdd}
-vpixel_creset pixel_creset 0 pwl(0 0 {2*tick} 0 {2*tick+edge} {vdd} {20*tick} {vdd} {20*tick+edge} 0)
-vpixel_rdrain pixel_rdrain 0 pwl(0 {vdd} {2*tick} {vdd} {2*tick+edge} 0 {4*tick} 0 {4*tick+edge} {vdd})
+vpixel_creset pixel_creset 0 pwl(0 0 {pixel_delay+2*tick} 0 {pixel_delay+2*tick+edge} {vdd}
++ {pixel_delay+20*tick} {vdd} {pixel_delay+20*tick+edge} 0)
+vpixel_rdrain pixel_rdrain 0 pwl(0 {vdd} {pixel_delay+2*tick} {vdd} {pixel_delay+2*tick+edge} 0
++ {pixel_delay+4*tick} 0 {pixel_delay+4*tick+edge} {vdd})
 
 * host reference at one end of the vref line
 vvref vref_source 0 {vref_level}
@@ -89,6 +100,12 @@ xwire vref_host vref 0 rppd w=2u l=8.6u $ 1.2 kOhm, 12.8 mm of 1 um Metal2
 xarray col 0 0 0 0 0 0 sample sample_b comp_en comp_en_b comp_clk 0 0 vref vbp vrest vdda_rest vddl 0
 + gelcol_array
 
+* Hold both decision latches high through the operating point. A free latch
+* settles either way, depending on how the operating point is found, and
+* the held state of the column under test moves its offset by about 0.5 mV.
+.ic v(xcomparator.below)={vdd} v(xcomparator.below_b)=0
+.ic v(xarray.xcomparator_rest.below)={vdd} v(xarray.xcomparator_rest.below_b)=0
+
 .control
 save v(decision) v(pixel_col)
 let half = @vvddl[dc]/2
@@ -106,17 +123,22 @@ let vref_set = reset_level - 0.2
 echo "vref_v = $&vref_set"
 alterparam reset_level = $&reset_level
 
+* trials without the pixel reset
+alterparam compare_delay = 0
+alterparam pixel_delay = 10u
+
 * Bisect the column level at which the decision flips. The other columns sit
 * dark while the column is below vref and at the bottom of the swing while
 * it is above, on the far side of vref each time. Each trial is a fresh run
 * from the operating point, so the mismatch sample stays while the previous
 * decision is forgotten, and results are carried over in shell variables
-* because every run opens a new plot. A comparator that never flips within
-* the bracket ends the search at one end, outside the limit.
-let low = -0.016
-let high = 0.016
+* because every run opens a new plot. Eight trials over 25.6 mV leave
+* 0.1 mV. A comparator that never flips within the bracket ends the search
+* at 12.75 mV, beyond the specification's 12 mV limit.
+let low = -0.0128
+let high = 0.0128
 let step = 0
-while step lt 9
+while step lt 8
   let middle = (low+high)/2
   let rest = reset_level
   if middle gt 0

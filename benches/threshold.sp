@@ -18,13 +18,23 @@ gelcol comparator threshold under the whole array
 .param tick=50n
 .param edge=2n
 
+* The first run reads the reset level with the compares moved past its end,
+* and the scenes move the pixel reset past theirs, so that no run takes time
+* steps on edges it does not measure.
+.param pixel_delay=0
+.param compare_delay=10u
+
 * Start the first operation's tick 0 before time zero, so its compare comes
 * 20 ns into the run, on the settled operating point. The second operation
 * follows at the shortest spacing the sequencer allows.
-.param op0={20n-20*tick}
+.param op0={20n-20*tick+compare_delay}
 .param op1={op0+45*tick}
 
-.option method=gear reltol=1e-4 itl1=1000 rshunt=1e12
+* Newton fails from the default start in every scene, and gmin stepping
+* finds the point. The default limit of 100 iterations hands over to it 900
+* iterations sooner than a limit of 1000. KLU solves this circuit 4 to 11%
+* faster than the default solver.
+.option method=gear reltol=1e-4 rshunt=1e12 klu
 
 * supplies
 vvdda vdda 0 {vdd}
@@ -44,10 +54,12 @@ xpixel pd pixel_col pixel_row pixel_creset pixel_flush pixel_rdrain vdda 0 gelco
 xphotodiode pd 0 gelcol_photodiode
 xsink pixel_col vbn vbc 0 gelcol_sink
 xpixel_load pixel_col 0 cap_cmim w=38.3u l=38.3u $ 2.2 pF, 478 pixels and wire
-vpixel_flush pixel_flush 0 pwl(0 {vdd} {tick} {vdd} {tick+edge} 0)
+vpixel_flush pixel_flush 0 pwl(0 {vdd} {pixel_delay+tick} {vdd} {pixel_delay+tick+edge} 0)
 vpixel_row pixel_row 0 {vdd}
-vpixel_creset pixel_creset 0 pwl(0 0 {2*tick} 0 {2*tick+edge} {vdd} {20*tick} {vdd} {20*tick+edge} 0)
-vpixel_rdrain pixel_rdrain 0 pwl(0 {vdd} {2*tick} {vdd} {2*tick+edge} 0 {4*tick} 0 {4*tick+edge} {vdd})
+vpixel_creset pixel_creset 0 pwl(0 0 {pixel_delay+2*tick} 0 {pixel_delay+2*tick+edge} {vdd}
++ {pixel_delay+20*tick} {vdd} {pixel_delay+20*tick+edge} 0)
+vpixel_rdrain pixel_rdrain 0 pwl(0 {vdd} {pixel_delay+2*tick} {vdd} {pixel_delay+2*tick+edge} 0
++ {pixel_delay+4*tick} 0 {pixel_delay+4*tick+edge} {vdd})
 
 * host reference at one end of the vref line
 vvref vref_source 0 {vref_level}
@@ -99,6 +111,26 @@ xloads col 0 0 0 0 0 0 sample sample_b comp_en comp_en_b comp_clk 0 0 0 gelcol_a
 xline vref_host vref vbp sample sample_b comp_en comp_en_b comp_clk vrest_a vrest_b vdda_rest vddl 0
 + gelcol_vref_line
 
+* ngspice has no step limit that changes during a run, but it cuts the step
+* at every corner of a source. A corner every 4 ns from 10 ns before each
+* enable to past its decision keeps the step within 2 ns there, and the idle
+* between the operations takes steps of up to 10 ns. Steps of 10 ns through
+* the compares moved vref at the strobe by up to 23 uV.
+vsteps steps 0 pwl(0 0 4n 0 8n 0 12n 0 16n 0 20n 0 24n 0 28n 0 32n 0 36n 0
++ 40n 0 44n 0 48n 0 52n 0 56n 0 60n 0 64n 0 68n 0 72n 0 76n 0 80n 0 84n 0
++ 88n 0 92n 0 96n 0 100n 0 104n 0 108n 0 112n 0 116n 0 120n 0 124n 0 128n 0
++ 132n 0 136n 0 140n 0 144n 0 148n 0 152n 0 {45*tick} 0)
++ td={op0+20*tick-10n} r=0
+
+* Hold every decision latch high through the operating point. A free latch
+* settles either way, depending on how the operating point is found, and
+* the held state of the column under test moves its threshold by about 0.5 mV.
+.ic v(xcomparator.below)={vdd} v(xcomparator.below_b)=0
+.ic v(xline.xcomparator0.below)={vdd} v(xline.xcomparator0.below_b)=0
+.ic v(xline.xcomparator1.below)={vdd} v(xline.xcomparator1.below_b)=0
+.ic v(xline.xcomparator2.below)={vdd} v(xline.xcomparator2.below_b)=0
+.ic v(xline.xcomparator3.below)={vdd} v(xline.xcomparator3.below_b)=0
+
 .control
 save v(decision) v(pixel_col) v(vref) v(vref_host) v(hold) v(vbp)
 let half = @vvddl[dc]/2
@@ -115,6 +147,10 @@ let vref_set = reset_level - 0.2
 let bottom = reset_level - 0.4
 echo "vref_v = $&vref_set"
 alterparam reset_level = $&reset_level
+
+* scenes without the pixel reset
+alterparam compare_delay = 0
+alterparam pixel_delay = 10u
 
 * Run each scene from the operating point, because the first compare after
 * a long idle moves vref the most. Counts and times are carried over in
@@ -141,9 +177,9 @@ while scene lt 3
   alterparam rest_b = $&level_b
   reset
 
-  * Keep the step within 2 ns. With 10 ns two mismatch samples at the fast
-  * corner stopped at the hold edge with a timestep too small.
-  tran 1n 2.52u 0 2n
+  * Stop at the end of the second power-down edge, just after the last
+  * capture.
+  tran 1n 2.472u 0 10n
   let wrong_total = $wrong_total
   let worst_ns = $worst_ns
   let worst_shift = $worst_shift

@@ -21,3 +21,5 @@ To save time the benches were run at reltol=1e-3. At slow with nominal devices t
 With the step of the scene transients allowed to grow to 10 ns, 2 of 30 mismatch samples of the threshold bench at the fast corner (seeds 15 and 24) stopped 0.6 ns after the hold edge of the half-and-half scene with "Timestep too small ... trouble with node col". Raising itl4 to 100 did not help. A step held within 2 ns, or the trapezoidal method, both ran seed 15 through and gave the same `vref` at the strobe (+0.978 mV) and the same decisions. The bench now holds the step within 2 ns and keeps the gear method.
 
 This was not enough at reltol=1e-3. With the 2 ns step, the 30 samples at the fast corner (`signoff sim signoff/gelcol.toml threshold --corner fast --samples 30`) ran seed 15 through, but seeds 24 and 27 stopped 0.6 ns after the capture edge of the first scene (220.6 ns, `comp_en` falling) with "trouble with node vbp". The threshold rows therefore read "not measured" at the fast corner. Neither these two seeds nor the trapezoidal method have been run at reltol=1e-4 yet.
+
+At reltol=1e-4 seeds 15, 24 and 27 at the fast corner ran through with the step held within 2 ns, and again with the step held within 2 ns only through the compares (Run time of the comparator mismatch benches, Check). The trapezoidal method has still not been run there.

@@ -12,4 +12,4 @@ In power-down the node between each input half and its cascode is held only by t
 
 ## Fix
 
-Each cascode sits in its own n-well tied to its source. The operating point then converged at every trial level at typical, slow and fast with the default iteration limit. The offset and decision benches also raise the limit to 1000 iterations as a margin, because a silent transient operating point leaves vbp unsettled and the bench would still print a number.
+Each cascode sits in its own n-well tied to its source. The operating point then converged at every trial level at typical, slow and fast with the default iteration limit. The offset and decision benches also raise the limit to 1000 iterations as a margin, because a silent transient operating point leaves vbp unsettled and the bench would still print a number. The offset and threshold benches have since gone back to the default limit, because Newton failed there at 1000 iterations as well and gmin stepping found every point (Run time of the comparator mismatch benches, Fix).
