@@ -133,12 +133,15 @@ alterparam pixel_delay = 10u
 * from the operating point, so the mismatch sample stays while the previous
 * decision is forgotten, and results are carried over in shell variables
 * because every run opens a new plot. Eight trials over 25.6 mV leave
-* 0.1 mV. A comparator that never flips within the bracket ends the search
-* at 12.75 mV, beyond the specification's 12 mV limit.
+* 0.1 mV. A search that ends at an edge of the bracket goes on over the
+* next 51.2 mV outside it, so that a sample far out reads its own offset
+* and weighs in the three-sigma figure as it should.
 let low = -0.0128
 let high = 0.0128
 let step = 0
-while step lt 8
+let trials = 8
+let extended = 0
+while step lt trials
   let middle = (low+high)/2
   let rest = reset_level
   if middle gt 0
@@ -167,6 +170,20 @@ while step lt 8
   end
   let step = step+1
   echo "offset: step $&step, flip between $&low and $&high V"
+  if (step eq trials) and (extended eq 0)
+    if low gt 0.01265
+      let high = low + 0.0512
+      let trials = trials + 9
+      let extended = 1
+      echo "offset: flip above the bracket, searching up to $&high V"
+    end
+    if high lt -0.01265
+      let low = high - 0.0512
+      let trials = trials + 9
+      let extended = 1
+      echo "offset: flip below the bracket, searching down to $&low V"
+    end
+  end
 end
 let offset_mv = (low+high)/2*1000
 echo "offset_mv = $&offset_mv"

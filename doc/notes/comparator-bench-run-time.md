@@ -22,7 +22,7 @@ In the threshold scenes the 2 ns step limit put a time point at least every 2 ns
 
 - Each bench has two delays, `compare_delay` and `pixel_delay`. The reset-level run moves the compares past its end, and the trials and scenes move the pixel reset past theirs.
 - Every decision latch is held high through the operating point by `.ic`, as every trial and scene of the unchanged benches started it in the column under test. The operating point then no longer depends on how it is found, and the benches run at the default Newton limit of 100 iterations. The latches of the other columns started either way before, and their state moves the offset of the column under test by under 1 uV (typical sample 1).
-- The offset search starts from plus and minus 12.8 mV and takes 8 trials, so its result is 0.1 mV wide, against 0.0625 mV before. A comparator that never flips within the bracket reads 12.75 mV, beyond the specification's 12 mV limit.
+- The offset search starts from plus and minus 12.8 mV and takes 8 trials, so its result is 0.1 mV wide, against 0.0625 mV before. A search that ends at an edge of the bracket takes 9 more trials over the next 51.2 mV outside it, so that a sample beyond the bracket reads its own offset rather than the edge, which would hide part of it from the three-sigma figure.
 - The threshold scenes take steps of up to 10 ns, and a source with a corner every 4 ns from 10 ns before each enable to 142 ns after it keeps the step within 2 ns through the compares. They stop at the end of the second power-down edge, 1 ns after the last capture, and use the KLU solver, which is 4 to 11% faster on this circuit.
 
 ## Check
