@@ -190,7 +190,11 @@ belong to its rework with the index store and are still open.
      - The calibration frame is replaced by two samples of one row, and the
        frame keeps ngspice's default truncation tolerance. The frame takes
        10 to 16 minutes of one core a corner on the extraction, and 18 to
-       20 minutes with every core of the machine busy.
+       20 minutes with every core of the machine busy. A maximum step of
+       100 ns instead of 20 ns stopped the co-simulation with a time
+       reversal in the Icarus interface, so the step stays. The offset and
+       threshold benches take about a third less time a sample (Run time of
+       the comparator mismatch benches).
      - The whole CI run, with its time in the README: 50 minutes on 8
        cores, over the 30 minutes aimed at, because of the mismatch samples
        of the offset and threshold benches. Still open.
