@@ -195,7 +195,7 @@ belong to its rework with the index store and are still open.
        reversal in the Icarus interface, so the step stays. The offset and
        threshold benches take about a third less time a sample (Run time of
        the comparator mismatch benches).
-     - The whole CI run, with its time in the README: 50 minutes on 8
+     - The whole CI run, with its time in the README: 48 minutes on 8
        cores, over the 30 minutes aimed at, because of the mismatch samples
        of the offset and threshold benches. Still open.
    * - R15
@@ -250,4 +250,4 @@ belong to its rework with the index store and are still open.
      - The frame's time budget was not credible.
      - moderate
      - The calibration frame is gone, and the frame's time is measured.
-     - The CI run's recorded time in the README (50 minutes).
+     - The CI run's recorded time in the README (48 minutes).

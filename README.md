@@ -24,7 +24,7 @@ You need the tools of a chip machine: ngspice 45 with `d_cosim` and Icarus Veril
 | Command | What it does |
 |---|---|
 | `make layout` | draws the column and its leaves into `build/gds/` (about 5 s) |
-| `make frame` | runs the frame at the typical corner (11 to 20 minutes of one core, the longer on a busy machine) |
+| `make frame` | runs the frame at the typical corner (11 to 25 minutes of one core, the longer on a busy machine) |
 | `make sim BENCH=offset CORNER=slow` | runs one bench at one corner |
 | `make test` | runs the project's tests, draws the layout, then signs off `signoff/gelcol.toml` and `signoff/gelcol_column.toml` |
 | `make crossings` | runs the block benches at the crossings of the supply and temperature ranges, outside CI |
@@ -98,44 +98,42 @@ The frame bench compresses the frame to Ts = 10 us. It first calibrates: row 0 i
 
 ## Results
 
-The table comes from the clean-clone run of `.ci/run` at commit 192dc2d on 2026-12-21 (`build/signoff/gelcol/spec/table.md`), which took 50 minutes on 8 cores, 2989 s of them the sign-off's simulations. That is far over the 30 minutes that CI aims at, mostly because of the 120 mismatch samples of the offset (90) and threshold (30) benches. Every drawn leaf was simulated from its extraction, and the sink, the bias and the standard cells from their netlists. That run ended SIGNOFF FAIL and did not reach the column's own configuration: the noise bench read the follower current from a device name that the extraction renumbers, and the reset bench's light pulse no longer set its 0.5 V step on the drawn pixel. Both benches were mended at commit 697de92, and the four rows marked "separate run" come from `signoff sim signoff/gelcol.toml noise` and `reset` at each corner on that commit. Rows that are not met stand in `signoff/pending` with their reasons.
+The table comes from the clean-clone run of `.ci/run` at commit cd16d46 on 2026-12-21 (`build/signoff/gelcol/spec/table.md`), which took 48 minutes on 8 cores and ended SIGNOFF OPEN for `signoff/gelcol.toml`, where only the pending rows are open, and SIGNOFF PASS for `signoff/gelcol_column.toml`. That is over the 30 minutes that CI aims at: the 180 mismatch samples of the offset and threshold benches (30 at each corner for each) take about 1 to 1.5 minutes of one core each, and each frame corner 18 to 25 minutes of one core while every core is busy. Every drawn leaf was simulated from its extraction, and the sink, the bias and the standard cells from their netlists, which is why the sign-off labels the rows as schematic. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| two-row, two-column slice reads a frame with four photocurrents; pixels whose last-reset index and final level are as expected | at least 4 | 0 | pixels | typical | 0 | 0 | missed with the drawn leaves extracted |
-| the same frame at every corner | at least 4 | 0 | pixels | typical | 0 | 0 | missed with the drawn leaves extracted |
+| two-row, two-column slice reads a frame with four photocurrents; pixels whose last-reset index and final level are as expected | at least 4 | 4 | pixels | typical | 4 | 4 | met with the drawn leaves extracted |
+| the same frame at every corner | at least 4 | 4 | pixels | typical | 4 | 4 | met with the drawn leaves extracted |
 | pixels whose every compared sample lies 25 mV or more from Vref and whose recorded last-reset index is wrong, extracted column | at most 0 | 0 | pixels | typical | 0 | 0 | met with the drawn leaves extracted |
-| comparator input offset, mean plus and minus three sigma, fixed-seed mismatch, extracted column, untrimmed | at least -12, at most 12 |  | mV | typical |  |  | not measured: sample 12 gave no value |
-| correct decision at 20 mV overdrive, either sign, counted from leaving power-down, extracted column | at most 150 | 126.28 | ns | slow | 122.25 | 126.28 | met with the drawn leaves extracted |
-| column output swing on transistors | at least 0.4 | 0.88 | V | slow | 0.88 | 0.88 | met with the drawn leaves extracted |
-| largest deviation of the column output from a straight-line fit over the swing | at most 1 | 0.19426 | % of swing | slow | 0.19426 | 0.19426 | met with the drawn leaves extracted |
-| column output noise excluding pixel reset kTC, estimated from .noise plus the hold capacitor's kT/C | at most 300 | 180.58 | uV rms | fast | 147.65 | 180.58 | met, extracted (separate run) |
-| average column supply current with the comparator enabled for 10% of the frame | at most 12 | 9.327 | uA | typical | 9.327 | 9.327 | met with the drawn leaves extracted |
+| comparator input offset, mean plus and minus three sigma, fixed-seed mismatch, extracted column, untrimmed | at least -12, at most 12 | -9.8781 | mV | typical, 3sigma of 30 samples | -9.8781 | 7.2647 | met with the drawn leaves extracted |
+| correct decision at 20 mV overdrive, either sign, counted from leaving power-down, extracted column | at most 150 | 126.27 | ns | slow | 122.26 | 126.27 | met with the drawn leaves extracted |
+| column output swing on transistors | at least 0.4 | 0.925 | V | slow | 0.925 | 0.925 | met with the drawn leaves extracted |
+| largest deviation of the column output from a straight-line fit over the swing | at most 1 | 0.098557 | % of swing | slow | 0.098557 | 0.098557 | met with the drawn leaves extracted |
+| column output noise excluding pixel reset kTC, estimated from .noise plus the hold capacitor's kT/C | at most 300 | 180.68 | uV rms | fast | 147.71 | 180.68 | met with the drawn leaves extracted |
+| average column supply current with the comparator enabled for 10% of the frame | at most 12 | 9.3274 | uA | typical | 9.3274 | 9.3274 | met with the drawn leaves extracted |
 | largest difference between the signal the model reconstructs and the transistor result over the four photocurrents | at most 2 |  | % |  |  |  | not measured |
-| column current with sink, bias and comparator powered down, at 85 C | at most 100 | 1.213 | nA | fast temp=85.0 | 0.082591 | 1.213 | met with the drawn leaves extracted (stretch) |
+| column current with sink, bias and comparator powered down, at 85 C | at most 100 | 1.0706 | nA | fast temp=85.0 | 0.082588 | 1.0706 | met with the drawn leaves extracted (stretch) |
 | failed checks of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack of the routed sequencer at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed sequencer at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing violations of the sequencer from the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| column level after a row reset against a conditional reset of the same pixel | at most 2 | 0.026 | mV | fast | 0.003 | 0.026 | met, extracted (separate run) |
-| change of the reset level between a reset from the dark level and one from 0.5 V lower | at most 2 | 2.335 | mV | fast | 1.548 | 2.335 | missed, extracted (separate run) |
-| follower current in the noise bench, so that a dead follower fails | at least 1.5, at most 2.5 | 2.058 | uA | fast | 1.986 | 2.058 | met, extracted (separate run) |
+| column level after a row reset against a conditional reset of the same pixel | at most 2 | 0.009 | mV | slow | 0.007 | 0.009 | met with the drawn leaves extracted |
+| change of the reset level between a reset from the dark level and one from 0.5 V lower | at most 2 | 1.287 | mV | fast | 0.78 | 1.287 | met with the drawn leaves extracted |
+| follower current in the noise bench, so that a dead follower fails | at least 1.5, at most 2.5 | 2.0581 | uA | fast | 1.9859 | 2.0581 | met with the drawn leaves extracted |
 | level shifter pull-down current over the cross-coupled load it must overcome | at least 2 | 7.3279 | x | slow | 7.3279 | 15.382 | met with the drawn leaves extracted |
-| pixels whose last-reset index and reconstructed signal are as expected in a second frame with every light changed, bright to dark and dark to bright | at least 4 | 0 | pixels | typical | 0 | 0 | missed with the drawn leaves extracted |
-| change of the held fourth sample between capture and the end of its conversion | at most 0.5 | 0.062 | mV | fast | 0.0471 | 0.062 | met with the drawn leaves extracted |
-| largest change of a dim pixel's drop when the other pixel of its column is reset never, once or at every compare | at most 1 | 0.002 | mV | typical | 0.0016 | 0.002 | met with the drawn leaves extracted |
+| pixels whose last-reset index and reconstructed signal are as expected in a second frame with every light changed, bright to dark and dark to bright | at least 4 | 4 | pixels | typical | 4 | 4 | met with the drawn leaves extracted |
+| change of the held fourth sample between capture and the end of its conversion | at most 0.5 | 0.055 | mV | fast | 0.0414 | 0.055 | met with the drawn leaves extracted |
+| largest change of a dim pixel's drop when the other pixel of its column is reset never, once or at every compare | at most 1 | 0.0011 | mV | slow | 0.001 | 0.0011 | met with the drawn leaves extracted |
 | wrong decisions with the held sample 25 mV above and below Vref, the rest of the array dark, at the bottom of the swing and half at each, far end of the vref line | at most 0 | 0 | compares | typical sample 1 | 0 | 0 | met with the drawn leaves extracted |
-| latest decision of the threshold bench, counted from leaving power-down | at most 150 | 123.24 | ns | typical sample 21 | 122.06 | 123.24 | met with the drawn leaves extracted |
-| largest move of vref at the far end of its line at the strobe, caused by the rest of the array, with the host source the datasheet requires | at most 3 | 0.802 | mV | typical sample 25 | 0.728 | 0.802 | met with the drawn leaves extracted |
-| comparator input offset at the slow corner, mean plus and minus three sigma, fixed-seed mismatch | at least -12, at most 12 | 9.9475 | mV | slow, 3sigma of 30 samples | -8.1642 | 9.9475 | met with the drawn leaves extracted |
-| comparator input offset at the fast corner, mean plus and minus three sigma, fixed-seed mismatch | at least -12, at most 12 | -9.4653 | mV | fast, 3sigma of 30 samples | -9.4653 | 8.907 | met with the drawn leaves extracted |
+| latest decision of the threshold bench, counted from leaving power-down | at most 150 | 126.66 | ns | slow sample 6 | 121.28 | 126.66 | met with the drawn leaves extracted |
+| largest move of vref at the far end of its line at the strobe, caused by the rest of the array, with the host source the datasheet requires | at most 3 | 1.1692 | mV | slow sample 25 | 0.715 | 1.1692 | met with the drawn leaves extracted |
+| comparator input offset at the slow corner, mean plus and minus three sigma, fixed-seed mismatch | at least -12, at most 12 | -9.1208 | mV | slow, 3sigma of 30 samples | -9.1208 | 8.0541 | met with the drawn leaves extracted |
+| comparator input offset at the fast corner, mean plus and minus three sigma, fixed-seed mismatch | at least -12, at most 12 | -10.837 | mV | fast, 3sigma of 30 samples | -10.837 | 6.8974 | met with the drawn leaves extracted |
 
-The column's own configuration, `signoff run signoff/gelcol_column.toml` at commit 697de92, ended SIGNOFF PASS in 45 s: zero DRC errors in the kit's KLayout deck, an LVS match, 0 wrong decisions of the extracted column at every corner, and the planted layout fault caught.
+The column's own configuration, `signoff run signoff/gelcol_column.toml`, ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck, an LVS match, 0 wrong decisions of the extracted column at every corner, and the planted layout fault caught.
 
-On the schematic (runs of `signoff sim` during the design, one each, nominal devices unless samples are named), the frame read 2 of 4 pixels within 2% at typical and 3 of 4 at fast, the offset with 30 samples at typical was -9.30 to +7.98 mV (mean plus and minus three sigma), the lag was 1.19 mV at typical and 1.53 mV at fast, and the noise was 163.2 uV at typical. The drawn pixel's parasitics account for most of the difference (`doc/notes/layout-pixel-parasitics.md`).
-
-The threshold rows ran their 30 samples at the typical corner only. At the slow and fast corners the threshold bench has run with nominal devices, and at the four crossings too (`doc/crossings.md`).
+The frame reads every reconstructed signal within 2% of its prediction at every corner, in both frames. The worst is the 1.5x pixel at typical (-1.52%), and the closest compare lies 39.9 mV from Vref. The per-pixel errors are in `doc/notes/pixel-select-charge-loss.md`. Before the pixel's M4-M5 stack was redrawn and narrowed, the same frame on the extraction read no pixel within 2% at any corner (`doc/notes/layout-pixel-parasitics.md`). The schematic figures at the crossings of the supply and temperature ranges are in `doc/crossings.md`.
 
 ## Blocks
 
