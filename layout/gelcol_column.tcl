@@ -47,6 +47,17 @@ proc leaf {name} {
     array unset stubs
 }
 
+# Set a strip's via off centre, away from the gate, on a Metal2 tab that
+# reaches further out, and return where the stub rises
+proc strip_tab {strip_x side center_y} {
+    set via_x [expr {$strip_x + $side * 0.12}]
+    rect metal1 [expr {$via_x - 0.12}] [expr {$center_y - 0.15}] [expr {$via_x + 0.12}] [expr {$center_y + 0.15}]
+    rect metal2 [expr {$via_x - 0.105}] [expr {$center_y - 0.15}] [expr {$via_x + 0.105}] [expr {$center_y + 0.15}]
+    rect via1 [expr {$via_x - 0.1}] [expr {$center_y - 0.1}] [expr {$via_x + 0.1}] [expr {$center_y + 0.1}]
+    rect metal2 [expr {min($strip_x + $side * 0.555, $via_x)}] [expr {$center_y - 0.15}] [expr {max($strip_x + $side * 0.555, $via_x)}] [expr {$center_y + 0.15}]
+    return [list [expr {$strip_x + $side * 0.45}] $center_y]
+}
+
 # Place one device with its lower-left corner at x y, its size being the
 # schematic's, with w the total over nf fingers
 proc device {name type w l nf row x y nets} {
@@ -91,16 +102,9 @@ proc device {name type w l nf row x y nets} {
             continue
         }
 
-        # Set the strip via off centre, away from the gate, and the stub
-        # further out on a Metal2 tab
+        # Set the strip via off centre, away from the gate
         set side [expr {$strip == 0 ? -1 : 1}]
-        set via_x [expr {$strip_x + $side * 0.12}]
-        set stub_x [expr {$strip_x + $side * 0.45}]
-        rect metal1 [expr {$via_x - 0.12}] [expr {$center_y - 0.15}] [expr {$via_x + 0.12}] [expr {$center_y + 0.15}]
-        rect metal2 [expr {$via_x - 0.105}] [expr {$center_y - 0.15}] [expr {$via_x + 0.105}] [expr {$center_y + 0.15}]
-        rect via1 [expr {$via_x - 0.1}] [expr {$center_y - 0.1}] [expr {$via_x + 0.1}] [expr {$center_y + 0.1}]
-        rect metal2 [expr {min($strip_x + $side * 0.555, $via_x)}] [expr {$center_y - 0.15}] [expr {max($strip_x + $side * 0.555, $via_x)}] [expr {$center_y + 0.15}]
-        lappend stubs(up,$row,$net) [list $stub_x $center_y]
+        lappend stubs(up,$row,$net) [strip_tab $strip_x $side $center_y]
     }
 
     # Record the gate stubs from the lower pads, and lengthen each unused
@@ -217,12 +221,7 @@ proc stack {row x y w l nets} {
     set center_y [expr {$y + (59 + $width / 2.0) / 100.0}]
     set right_x [expr {$x + (114 + 2 * $length) / 100.0}]
     foreach {strip_x side net} [list [expr {$x + 0.51}] -1 D $right_x 1 D2] {
-        set via_x [expr {$strip_x + $side * 0.12}]
-        rect metal1 [expr {$via_x - 0.12}] [expr {$center_y - 0.15}] [expr {$via_x + 0.12}] [expr {$center_y + 0.15}]
-        rect metal2 [expr {$via_x - 0.105}] [expr {$center_y - 0.15}] [expr {$via_x + 0.105}] [expr {$center_y + 0.15}]
-        rect via1 [expr {$via_x - 0.1}] [expr {$center_y - 0.1}] [expr {$via_x + 0.1}] [expr {$center_y + 0.1}]
-        rect metal2 [expr {min($strip_x + $side * 0.555, $via_x)}] [expr {$center_y - 0.15}] [expr {max($strip_x + $side * 0.555, $via_x)}] [expr {$center_y + 0.15}]
-        lappend stubs(up,$row,[dict get $nets $net]) [list [expr {$strip_x + $side * 0.45}] $center_y]
+        lappend stubs(up,$row,[dict get $nets $net]) [strip_tab $strip_x $side $center_y]
     }
 
     # Gates from their lower pads, both pads widened to the Metal1 minimum area
