@@ -6,7 +6,7 @@ BENCH ?= frame
 RTL := rtl/gelcol_sequencer.sv
 COSIM := benches/gelcol_sequencer_cosim.sv
 
-.PHONY: all rtl layout sim frame crossings test clean
+.PHONY: all rtl layout sim frame crossings reconstruct test clean
 
 all: rtl
 
@@ -28,6 +28,10 @@ frame: rtl
 # Run the block benches at the crossings, outside CI
 crossings: rtl
 	signoff run crossings/gelcol_crossings.toml
+
+# Split the fourth sample's error into its parts at one corner, outside CI
+reconstruct: layout
+	signoff sim diagnostics/gelcol_diagnostics.toml reconstruct --corner $(CORNER)
 
 # Run the project's own tests, then the whole sign-off
 test: rtl layout

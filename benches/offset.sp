@@ -29,8 +29,13 @@ gelcol comparator input offset through the sample and hold
 
 * Newton fails from the default start at every trial, and gmin stepping
 * finds the point. The default limit of 100 iterations hands over to it 900
-* iterations sooner than a limit of 1000.
-.option method=gear reltol=1e-4 rshunt=1e12
+* iterations sooner than a limit of 1000. The trapezoidal method with a
+* truncation tolerance of 50 takes about half the Newton iterations of gear
+* at the default 7, with the same offsets to 0.1 mV. The last trials leave
+* the latch close to its balance, where the plain trapezoidal method stopped
+* with "Timestep too small" (typical sample 6, fast sample 23), so it is
+* damped a little (xmu 0.45 instead of 0.5).
+.option method=trap xmu=0.45 reltol=1e-4 trtol=50 rshunt=1e12
 
 * supplies
 vvdda vdda 0 {vdd}
@@ -99,6 +104,12 @@ xload decision_load decision vddl 0 sg13g2_inv_1
 xwire vref_host vref 0 rppd w=2u l=8.6u $ 1.2 kOhm, 12.8 mm of 1 um Metal2
 xarray col 0 0 0 0 0 0 sample sample_b comp_en comp_en_b comp_clk 0 0 vref vbp vrest vdda_rest vddl 0
 + gelcol_array
+
+* Start the global lines at the levels their drivers give before the compare.
+* From these levels gmin stepping needs about a quarter of its iterations.
+.ic v(sample)={vdd} v(sample_b)=0 v(comp_en)=0 v(comp_en_b)={vdd} v(comp_clk)=0
+.ic v(sample_shifted)={vdd} v(sample_shifted_b)=0 v(enable_shifted)=0 v(enable_shifted_b)={vdd}
+.ic v(clock_shifted)=0 v(clock_shifted_b)={vdd}
 
 * Hold both decision latches high through the operating point. A free latch
 * settles either way, depending on how the operating point is found, and

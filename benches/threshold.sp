@@ -33,8 +33,10 @@ gelcol comparator threshold under the whole array
 * Newton fails from the default start in every scene, and gmin stepping
 * finds the point. The default limit of 100 iterations hands over to it 900
 * iterations sooner than a limit of 1000. KLU solves this circuit 4 to 11%
-* faster than the default solver.
-.option method=gear reltol=1e-4 rshunt=1e12 klu
+* faster than the default solver. The trapezoidal method with a truncation
+* tolerance of 50 takes about half the Newton iterations of gear at the
+* default 7, with the same decisions, times to 0.1 ns and vref to 0.01 mV.
+.option method=trap reltol=1e-4 trtol=50 rshunt=1e12 klu
 
 * supplies
 vvdda vdda 0 {vdd}
@@ -122,6 +124,11 @@ vsteps steps 0 pwl(0 0 4n 0 8n 0 12n 0 16n 0 20n 0 24n 0 28n 0 32n 0 36n 0
 + 132n 0 136n 0 140n 0 144n 0 148n 0 152n 0 {45*tick} 0)
 + td={op0+20*tick-10n} r=0
 
+* Start the global lines at the levels their drivers give before the compares.
+.ic v(sample)={vdd} v(sample_b)=0 v(comp_en)=0 v(comp_en_b)={vdd} v(comp_clk)=0
+.ic v(sample_shifted)={vdd} v(sample_shifted_b)=0 v(enable_shifted)=0 v(enable_shifted_b)={vdd}
+.ic v(clock_shifted)=0 v(clock_shifted_b)={vdd}
+
 * Hold every decision latch high through the operating point. A free latch
 * settles either way, depending on how the operating point is found, and
 * the held state of the column under test moves its threshold by about 0.5 mV.
@@ -180,6 +187,14 @@ while scene lt 3
   * Stop at the end of the second power-down edge, just after the last
   * capture.
   tran 1n 2.472u 0 10n
+
+  * Stop on a scene that ended early, because its last decisions would be
+  * read from a run that did not reach them.
+  let reached = time[length(time)-1]
+  if reached lt 2.471u
+    echo "threshold: transient stopped at $&reached s, before the last capture"
+    quit 1
+  end
   let wrong_total = $wrong_total
   let worst_ns = $worst_ns
   let worst_shift = $worst_shift

@@ -28,6 +28,7 @@ You need the tools of a chip machine: ngspice 45 with `d_cosim` and Icarus Veril
 | `make sim BENCH=offset CORNER=slow` | runs one bench at one corner |
 | `make test` | runs the project's tests, draws the layout, then signs off `signoff/gelcol.toml` and `signoff/gelcol_column.toml` |
 | `make crossings` | runs the block benches at the crossings of the supply and temperature ranges, outside CI |
+| `make reconstruct CORNER=slow` | splits the fourth sample's error into reset, select steps, integration, follower, comparator kick and hold, outside CI (about 10 to 18 minutes of one core) |
 
 `make frame` prints one line a pixel for both measured frames in `build/signoff/gelcol.sim.frame/spec/frame/typical/post.log`: the recorded and expected index, the drop, the reconstructed signal against its prediction, and the distance of the closest compare from Vref. The tests print `N passed, N failed` before the sign-off starts.
 
@@ -94,7 +95,7 @@ The frame bench compresses the frame to Ts = 10 us. It first calibrates: row 0 i
 
 ![The drawn column, comparator at the left and the two pixels at the right](doc/gelcol_column.png)
 
-`gelcol_column` is 20 um wide and 198.4 um tall (3916.4 um2), drawn by `layout/gelcol_column.tcl` from the kit's device generators. From the bottom of the column up: the comparator (107.9 um), the sample-and-hold (34.4 um), the shifter (17.4 um), the line driver (21.5 um) and the two pixels (8.6 um each). The pixel's M4 and M5 are the one part that the script paints itself, as one stack whose gates share an uncontacted diffusion, so that their middle node carries no metal. The comparator's input pair is drawn as four halves in ABBA order between two dummies. `doc/notes/layout-column.md` describes the floor plan, the routing lanes and how to check a leaf. The picture is made by `$PYTHON_EXE doc/layout_png.py` from the GDS.
+`gelcol_column` is 20 um wide and 198.4 um tall (3916.4 um2), drawn by `layout/gelcol_column.tcl` from the kit's device generators. From the bottom of the column up: the comparator (107.9 um), the sample-and-hold (34.4 um), the shifter (17.4 um), the line driver (21.5 um) and the two pixels (8.6 um each). The pixel's M4 and M5 are the one part that the script paints itself, as one stack whose gates share an uncontacted diffusion, so that their middle node carries no metal. The comparator's input pair is drawn as four halves in ABBA order between two dummies. The design note "Column layout" describes the floor plan, the routing lanes and how to check a leaf. The picture is made by `$PYTHON_EXE doc/layout_png.py` from the GDS.
 
 ## Results
 
@@ -133,7 +134,7 @@ The table comes from the clean-clone run of `.ci/run` at commit cd16d46 on 2026-
 
 The column's own configuration, `signoff run signoff/gelcol_column.toml`, ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck, an LVS match, 0 wrong decisions of the extracted column at every corner, and the planted layout fault caught.
 
-The frame reads every reconstructed signal within 2% of its prediction at every corner, in both frames. The worst is the 1.5x pixel at typical (-1.52%), and the closest compare lies 39.9 mV from Vref. The per-pixel errors are in `doc/notes/pixel-select-charge-loss.md`. Before the pixel's M4-M5 stack was redrawn and narrowed, the same frame on the extraction read no pixel within 2% at any corner (`doc/notes/layout-pixel-parasitics.md`). The schematic figures at the crossings of the supply and temperature ranges are in `doc/crossings.md`.
+The frame reads every reconstructed signal within 2% of its prediction at every corner, in both frames. The worst is the 1.5x pixel at typical (-1.52%), and the closest compare lies 39.9 mV from Vref. The per-pixel errors are in the design note "Photodiode charge lost at every select". Before the pixel's M4-M5 stack was redrawn and narrowed, the same frame on the extraction read no pixel within 2% at any corner (design note "Drawn pixel and the frame"). The schematic figures at the crossings of the supply and temperature ranges are in "Runs at the crossings".
 
 ## Blocks
 
@@ -155,6 +156,6 @@ Each `rdrain` row line is pulled to vss for the first two ticks of every reset, 
 ## Documents
 
 - `doc/design_review.rst`: the reviews of the plan and of the first circuit, with each fault, its fix and the test that covers it.
-- `doc/notes/`: design failures met on the way, each with its cause and fix. `doc/notes/layout-column.md` describes the column layout.
+- `doc/notes/`: design failures met on the way, each with its cause and fix. The note "Column layout" describes the column layout.
 - `doc/crossings.md`: the runs at the crossings of the supply and temperature ranges.
 - `signoff/pending`: every row and part not met or not built yet.

@@ -44,3 +44,41 @@ Mismatch samples 15, 24 and 27 of the threshold bench at the fast corner, which 
 - Nodesets from a solved operating point let Newton converge in 12 to 210 iterations, but only with 60 to 130 of them, and a small change of the set made Newton fail again. Source stepping failed, and KLU made the offset operating points longer.
 - A larger `trtol` (14) or the trapezoidal method saved 13% and 18% of the threshold iterations, but moved the decision times by 8 and 22 ps, and a looser tolerance has stopped fast-corner samples before.
 - Neither bench reaches one minute of one core a sample on a machine where the old threshold bench took 2.5 minutes. Almost all of what is left is the eight trials of the offset search and the two compares of each threshold scene, and a longer step through a compare moves the figures.
+
+## Second round
+
+### Seen
+
+The clean-clone run of `.ci/run` at commit cd16d46 took 48 minutes on 8 cores, over the 30 minutes aimed at. With the changes above, one offset sample still took about 100 s and one threshold sample about 130 s of one core (copies of the typical decks, `rusage` after every transient, gear at the default truncation tolerance), and the two benches ran 180 samples.
+
+### Cause
+
+- In an offset trial, about 1590 of 5390 Newton iterations went to the operating point, because gmin stepping starts the level shifters and line drivers of the global lines from nothing.
+- Each compare took about 1100 accepted time points, most of them in the few nanoseconds around the enable, hold and strobe edges. The step there was set by gear's truncation error at the default tolerance. Neither a larger `trtol` with gear nor reltol=1e-3 was usable: the first saved little, and the second stopped mismatch samples with "Timestep too small" (see above).
+
+### Fix
+
+- Both benches start the global lines and the shifter outputs at the levels their drivers give before the first compare (`.ic`). The operating point of an offset trial then takes about 360 iterations instead of 1590.
+- Both benches use the trapezoidal method with a truncation tolerance of 50. A threshold scene then takes about 4300 Newton iterations and 1180 time points instead of 10,300 and 3140 (typical, nominal devices).
+- The offset search ends with trials a few tens of microvolts from the flip point, where the latch sits near its balance. There the plain trapezoidal method stopped with "Timestep too small" at typical sample 6 (0.1 mV from the flip) and fast sample 23 (0.05 mV from it), and a rerun of the failed trial with gear is no way out, because the sign-off counts any run that printed the stop as failed. The offset bench therefore damps the method slightly (`xmu=0.45` instead of 0.5), and both samples then ran through.
+
+### Check
+
+One sample on one otherwise idle core: the offset bench went from about 100 s to 26 to 32 s, the threshold bench from about 115 to 130 s to 48 s. On single seeds the figures agreed with gear within the resolution of each: at typical seeds 3, 9 and 14 the undamped method gave the offsets of gear (-0.85, 2.25 and -2.25 mV) and the damped one -0.75, 2.25 and -2.25 mV; typical sample 6 read -6.15 mV with gear and damped, fast sample 23 3.65 mV with gear and 3.75 mV damped, one 0.1 mV step of the search apart. The threshold scene at typical gave the same decisions, decision times within 0.1 ns and `vref` at the strobe within 0.01 mV.
+
+Then 30 samples at every corner (`signoff sim signoff/gelcol.toml offset threshold --corner CORNER --samples 30`), against the clean-clone run of cd16d46 with gear:
+
+| Row | Corner | Gear (cd16d46) | Trapezoidal |
+|---|---|---|---|
+| offset, mean -3 sigma .. +3 sigma | typical | -9.88 .. 7.26 mV | -9.84 .. 7.33 mV |
+| | slow | -9.12 .. 8.05 mV | -9.09 .. 8.12 mV |
+| | fast | -10.84 .. 6.90 mV | -10.82 .. 6.94 mV |
+| threshold wrong decisions | every corner | 0 | 0 |
+| latest decision | typical, slow, fast | at most 126.7 ns over the corners | 123.7, 126.4, 122.3 ns |
+| vref shift at the strobe | typical, slow, fast | at most 1.17 mV over the corners | 0.81, 1.17, 0.80 mV |
+
+The offset rows above come from the offset bench with `xmu=0.45`; the threshold rows from the plain trapezoidal method, which ran every one of its 90 samples through.
+
+### Left
+
+The frame keeps gear. The trapezoidal method ran it 1.3 times faster at the default tolerance and 2.6 times faster at 50 (typical, nominal devices), but moved the held samples by -1.1 to +0.2 mV against gear, and at a tolerance of 50 some samples by up to 1 mV more, so the frame's 2% judgment would have changed with the method rather than with the circuit.
