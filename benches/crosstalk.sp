@@ -5,7 +5,9 @@ gelcol crosstalk through creset
 .include $ROOT/cells/gelcol_level_shifter.spice
 .include $ROOT/cells/gelcol_line_driver.spice
 .include $ROOT/benches/photodiode.sp
-.option method=gear reltol=1e-4
+* KLU gave the same figures as the default solver at the slow corner, and
+* ran faster.
+.option method=gear reltol=1e-4 klu
 
 * Frame timing, in 50 ns ticks from the frame start
 .param tick=50n edge=5n start=1u

@@ -23,7 +23,9 @@ gelcol comparator decision time at 20 mV overdrive
 .param op1={op0+45*tick}
 .param op2={op1+45*tick}
 
-.option method=gear reltol=1e-4 itl1=1000 rshunt=1e12
+* KLU gave the same figures as the default solver at the slow corner, and
+* ran faster.
+.option method=gear reltol=1e-4 itl1=1000 rshunt=1e12 klu
 
 * supplies
 vvdda vdda 0 {vdd}

@@ -7,6 +7,7 @@ gelcol frame on the two-by-two slice
 * Frame parameters
 .param vswing=0.4
 .param ical=0.22n
+.param iestimate=1.2n
 .param vref_guess={0.6+(vdd-2.97)*1.2/0.66}
 
 * Supplies
@@ -46,15 +47,14 @@ bshunt11 0 pd11 i=v(pd11)*1e-12
 * Sequencer clock, reset and the three starts
 * The 20 MHz clock stays digital because it only reaches the co-simulated logic,
 * and analog edges every 25 ns would set the time step of the whole frame.
-* The first start runs the calibration up to row 0's second compare, a reset
-* pulse stops it, and two measured frames follow.
+* Two measured frames follow each other, each after its own start pulse.
 vclock clock_control 0 dc 1
 aclock clock_control clk_d clock
 .model clock d_osc cntl_array=[0 2] freq_array=[20e6 20e6] duty_cycle=0.5 init_phase=0
 + rise_delay=100p fall_delay=100p
-vrst rst_n 0 pwl(0 0 200n 0 201n {vddl} 23.85u {vddl} 23.851u 0 23.95u 0 23.951u {vddl})
+vrst rst_n 0 pwl(0 0 200n 0 201n {vddl})
 vstart start 0 pwl(0 0 1u 0 1.001u {vddl} 1.1u {vddl} 1.101u 0
-+ 24.2u 0 24.201u {vddl} 24.3u {vddl} 24.301u 0 76.6u 0 76.601u {vddl} 76.7u {vddl} 76.701u 0)
++ 53.4u 0 53.401u {vddl} 53.5u {vddl} 53.501u 0)
 * Sequencer
 aenter [rst_n start decision1_logic decision0_logic] [rst_d start_d decision1_d decision0_d] logic_in
 asequencer [clk_d rst_d start_d decision1_d decision0_d]
@@ -97,14 +97,51 @@ xvref_wire vref_host vref 0 rppd w=2u l=8.6u $ 1.2 kOhm, 12.8 mm of 1 um Metal2
 xarray col0 col1 row0 row1 rdrain0 rdrain1 grst sample sample_b comp_en comp_en_b comp_clk
 + creset0 creset1 vref vbp vrest vdda_rest vddl 0 gelcol_array
 
-.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-15
+* Bench bias for the two calibration columns below, nominal like the slice's
+iiref_bench vdda iref_bench dc 1u
+vbias_bench_en bias_bench_en 0 {vdd}
+vbias_bench_en_b bias_bench_en_b 0 0
+xbias_bench iref_bench bias_bench_en bias_bench_en_b vbn_bench vbc_bench vbp_bench vdda 0 gelcol_bias
+
+* Photocurrent estimate
+* A pixel of its own, selected throughout, is flushed and then integrates a
+* known current. Its column slope between 1 and 3 us gives the saturation
+* photocurrent to a few percent before the first frame's rows reset, which
+* puts the first frame's lights well inside the ranges of their indices. It
+* holds no select step, so the exact value comes from the calibration column.
+vestimate_flush estimate_flush 0 pwl(0 {vdd} 300n {vdd} 310n 0)
+xpixel_estimate pd_estimate col_estimate vdda 0 estimate_flush vdda vdda 0 gelcol_pixel
+xpd_estimate pd_estimate 0 gelcol_photodiode
+ipd_estimate pd_estimate 0 dc {iestimate}
+bshunt_estimate 0 pd_estimate i=v(pd_estimate)*1e-12
+xsink_estimate col_estimate vbn_bench vbc_bench 0 gelcol_sink
+xload_estimate col_estimate 0 cap_cmim w=38.3u l=38.3u $ 2.2 pF, 478 pixels and wire
+
+* Calibration column
+* A row 0 pixel on the slice's own row, drain, flush, creset0 and sample
+* lines, with a sample-and-hold and no comparator, so it is never reset after
+* its row reset. It integrates one light through the first frame, and its
+* holds at row 0's first and second compare, Ts apart, give the rate that the
+* host would calibrate, with the select steps and the hold step in it. Column
+* 0 resets only row 1 in the first frame, which leaves this pixel alone.
+xpixel_calibration pd_calibration col_calibration row0 creset0 grst rdrain0 vdda 0 gelcol_pixel
+xpd_calibration pd_calibration 0 gelcol_photodiode
+ipd_calibration pd_calibration 0 dc {ical}
+bshunt_calibration 0 pd_calibration i=v(pd_calibration)*1e-12
+xsink_calibration col_calibration vbn_bench vbc_bench 0 gelcol_sink
+xload_calibration col_calibration 0 cap_cmim w=38.3u l=38.3u $ 2.2 pF, 478 pixels and wire
+xsample_calibration col_calibration hold_calibration sample sample_b vdda 0 gelcol_sample
+
+.option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-15 klu
 * The shunt is there because the PSP devices add no gmin, so nodes between two
 * off transistors leave the operating point singular. gmin is lowered because
 * every diode junction carries it, and at 1e-12 the two junctions of a bench
-* photodiode would leak about 3.6 pA.
+* photodiode would leak about 3.6 pA. KLU solves the frame 12% faster than
+* the default solver.
 
 .control
 save v(hold0) v(hold1) v(vref) v(col0) v(col1) v(comp_clk_in) v(sample_in) v(comp_en_in) v(row0_in)
++ v(col_estimate) v(hold_calibration)
 + v(index0) v(index1) v(index2) v(index3) v(index4) v(index5) v(index6) v(index7)
 + v(upper0) v(upper1) v(upper2) v(upper3) v(busy)
 
@@ -127,78 +164,89 @@ echo "vswing_v = $&vswing"
 * 0.3 mV, the same on every sample, in a 25 us comparison at typical.
 set xtrtol=7
 
-* Run the calibration
-* Row 0 is reset and sampled twice, Ts apart, at one light that keeps both
-* samples above Vref. Vref is first set from the column level read at the end
-* of the reset, and later from the held samples. The host's 3 nF settle with a
-* 4.5 us time constant, so Vref must be near its final value long before the
-* first measured compare.
+* Estimate the saturation photocurrent and set the first frame's lights
+* The rows of the first frame reset from 4.3 us on, so the lights are set
+* before that. The estimate's pixel then rests without light.
+let full_span = (4 * ts_ticks - row_ticks - reset_sample_ticks) * tick
+stop when time = 3.2u
 stop when time = 5.6u
-stop when time = 23.8u
-tran 20n 129.5u
+stop when time = 53.2u
+tran 20n 106.3u
+meas tran estimate_early find v(col_estimate) at=1u
+meas tran estimate_late find v(col_estimate) at=3u
+let estimate_rate = (estimate_early - estimate_late) / 2u
+let isat_estimate = @ipd_estimate[dc] * vswing / (estimate_rate * full_span)
+let isat_estimate_pa = isat_estimate * 1e12
+echo "isat_estimate_pa = $&isat_estimate_pa"
+let current00 = 0.25 * isat_estimate
+let current01 = 0.8 * isat_estimate
+let current10 = 1.5 * isat_estimate
+let current11 = 3 * isat_estimate
+let current_calibration = 0.75 * isat_estimate
+alter ipd00 dc = $&current00
+alter ipd01 dc = $&current01
+alter ipd10 dc = $&current10
+alter ipd11 dc = $&current11
+alter ipd_calibration dc = $&current_calibration
+alter ipd_estimate dc = 0
+resume
 
-* Read the reset level at the column just before the row falls
-meas tran calibration_row_fall when v(row0_in)=0.6 fall=1
-let calibration_reset_at = calibration_row_fall - 5n
-meas tran calibration_column0 find v(col0) at=calibration_reset_at
-meas tran calibration_column1 find v(col1) at=calibration_reset_at
-let column_level = (calibration_column0 + calibration_column1) / 2
-let vref_first = column_level - vswing / 2
-alter vvref dc = $&vref_first
+* Set Vref from the column level at the end of row 0's reset
+* The column is read just before the row falls, one tick after the reset
+* ends, when it has not quite settled. The host's 3 nF settle with a 4.5 us
+* time constant, so Vref is set here, long before the first compare. The
+* other columns sit at the same level.
+meas tran row_fall when v(row0_in)=0.6 fall=1
+let reset_read_at = row_fall - 5n
+meas tran reset_column0 find v(col0) at=reset_read_at
+meas tran reset_column1 find v(col1) at=reset_read_at
+let column_level = (reset_column0 + reset_column1) / 2
+let vref_set = column_level - vswing / 2
+echo "column_reset_level_v = $&column_level"
+echo "vref_v = $&vref_set"
+alter vvref dc = $&vref_set
 alter vvrest dc = $&column_level
 resume
 
-* Take the rate from the two held samples
-* The reset ends one tick before the row falls, when creset falls, and the
-* reset level is taken back to it along the same rate.
+* Calibrate on the calibration column
+* The rate comes from its two holds, so the hold step and the reset transient
+* cancel, and the reset level is taken back to the end of the reset, one tick
+* before the row falls, along that rate.
 meas tran calibration_hold1 when v(sample_in)=0.6 fall=1
 meas tran calibration_capture1 when v(comp_clk_in)=0.6 fall=1
 meas tran calibration_hold2 when v(sample_in)=0.6 fall=3
 meas tran calibration_capture2 when v(comp_clk_in)=0.6 fall=3
-meas tran calibration_first0 find v(hold0) at=calibration_capture1
-meas tran calibration_first1 find v(hold1) at=calibration_capture1
-meas tran calibration_second0 find v(hold0) at=calibration_capture2
-meas tran calibration_second1 find v(hold1) at=calibration_capture2
-let first = (calibration_first0 + calibration_first1) / 2
-let second = (calibration_second0 + calibration_second1) / 2
+meas tran first find v(hold_calibration) at=calibration_capture1
+meas tran second find v(hold_calibration) at=calibration_capture2
 let rate = (first - second) / (calibration_hold2 - calibration_hold1)
-let reset_level = first + rate * (calibration_hold1 - (calibration_row_fall - tick))
-let full_span = (4 * ts_ticks - row_ticks - reset_sample_ticks) * tick
-let isat = @ipd00[dc] * vswing / (rate * full_span)
-let vref_set = reset_level - vswing / 2
+let reset_level = first + rate * (calibration_hold1 - (row_fall - tick))
+let isat = @ipd_calibration[dc] * vswing / (rate * full_span)
 let isat_pa = isat * 1e12
 let calibration_drop_mv = (reset_level - second) * 1000
 echo "reset_level_v = $&reset_level"
 echo "calibration_drop_mv = $&calibration_drop_mv"
 echo "isat_pa = $&isat_pa"
-echo "vref_v = $&vref_set"
 
-* Set the threshold and the other columns at the reset level
-alter vvref dc = $&vref_set
-alter vvrest dc = $&reset_level
+* The first frame's lights in units of the calibrated saturation current
+let light00 = current00 / isat
+let light01 = current01 / isat
+let light10 = current10 / isat
+let light11 = current11 / isat
+echo "light_00 = $&light00"
+echo "light_01 = $&light01"
+echo "light_10 = $&light10"
+echo "light_11 = $&light11"
 
-* Set the four photocurrents of the first measured frame
-let current00 = 0.25 * isat
-let current01 = 0.8 * isat
-let current10 = 1.5 * isat
-let current11 = 3 * isat
-alter ipd00 dc = $&current00
-alter ipd01 dc = $&current01
-alter ipd10 dc = $&current10
-alter ipd11 dc = $&current11
-echo "light_00 = 0.25"
-echo "light_01 = 0.8"
-echo "light_10 = 1.5"
-echo "light_11 = 3"
-
-* Change every light for the second frame when the first is over
+* Change every light for the second frame, now that the first is over
 * Dark pixels turn bright and bright ones dark, each in its own column.
-stop when time = 76.4u
-resume
-alter ipd00 dc = $&current11
-alter ipd01 dc = $&current10
-alter ipd10 dc = $&current01
-alter ipd11 dc = $&current00
+let changed00 = 3 * isat
+let changed01 = 1.5 * isat
+let changed10 = 0.8 * isat
+let changed11 = 0.25 * isat
+alter ipd00 dc = $&changed00
+alter ipd01 dc = $&changed01
+alter ipd10 dc = $&changed10
+alter ipd11 dc = $&changed11
 echo "changed_light_00 = 3"
 echo "changed_light_01 = 1.5"
 echo "changed_light_10 = 0.8"
@@ -206,22 +254,22 @@ echo "changed_light_11 = 0.25"
 resume
 
 * Read both frames
-* Edges are counted after the calibration's three compares, so the first
-* frame's compares are falls 4 to 11 of comp_clk and the second's 12 to 19.
+* The first frame's compares are falls 1 to 8 of comp_clk and the second's
+* 9 to 16.
 let conversion_shift = 0
 foreach frame 0 1
   if $frame eq 0
     set prefix = ""
-    let first_clock = 4
-    let first_track = 11
-    let first_enable = 10
-    let busy_fall = 2
+    let first_clock = 1
+    let first_track = 8
+    let first_enable = 7
+    let busy_fall = 1
   else
     set prefix = "changed_"
-    let first_clock = 12
-    let first_track = 21
-    let first_enable = 18
-    let busy_fall = 3
+    let first_clock = 9
+    let first_track = 18
+    let first_enable = 15
+    let busy_fall = 2
   end
 
   * Read the held samples at each capture

@@ -60,7 +60,9 @@ xcol col 0 cap_cmim w=38.3u l=38.3u $ 2.2 pF, 478 pixels and wire
 xcreset creset 0 cap_cmim w=25.8u l=25.8u $ 1 pF, 478 M5 gates and wire
 xdecision decision_logic decision vddl_lines 0 sg13g2_buf_1
 
-.option method=gear reltol=1e-4 rshunt=1e12
+* KLU gave the same figures as the default solver at the slow corner, and
+* ran faster.
+.option method=gear reltol=1e-4 rshunt=1e12 klu
 
 .control
 save i(vvdda) i(vvddl) v(vbp)

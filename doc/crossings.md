@@ -11,14 +11,14 @@ The locked corners pair slow process with low supply and fast process with high 
 
 ## Results
 
-Every figure except the reset rows comes from one run, `signoff run crossings/gelcol_crossings.toml -j 3` in a clean clone of commit 38a5df3 on 2026-12-21 (20 minutes, with other work on the machine). That configuration simulates every block from its schematic, with nominal devices except where a row names samples, and its table is `build/signoff/gelcol_crossings/spec/table.md`. In that run the reset bench gave no figure, because its light pulse was sized for the drawn pixel (Reset bench light pulse on the schematic pixel). The reset rows come from `signoff sim crossings/gelcol_crossings.toml reset --corner CORNER` at each crossing, one run each, with the bench of commit 4dde2a1.
+Every figure except the reset rows comes from one run, `signoff run crossings/gelcol_crossings.toml -j 3` in a clean clone of commit 38a5df3 on 2026-12-21 (20 minutes, with other work on the machine). That configuration simulates every block from its schematic, with nominal devices except where a row names samples, and its table is `build/signoff/gelcol_crossings/spec/table.md`. In that run the reset bench gave no figure, because its light pulse was sized for the drawn pixel (Reset bench light pulse on the schematic pixel). The reset rows come from `signoff sim crossings/gelcol_crossings.toml reset --corner CORNER` at each crossing, one run each, with the bench of commit 4dde2a1. The offset and threshold rows come from `signoff sim crossings/gelcol_crossings.toml offset threshold --corner CORNER` at each crossing, one run each, in a clean clone of commit 51f26a3, where both benches run on the trapezoidal method (Run time of the comparator mismatch benches, Second round). Against the run of 38a5df3 the largest offset moved from 5.16 to 5.15 mV and the smallest from 0.28 to 0.25 mV, and the largest and smallest moves of `vref` stayed 2.14 and 1.20 mV.
 
 | Block | Row | Limit | Worst | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| comparator | input offset, nominal devices | -12 to 12 mV | 5.16 mV | slow_high | 0.28 mV | 5.16 mV | met |
+| comparator | input offset, nominal devices | -12 to 12 mV | 5.15 mV | slow_high | 0.25 mV | 5.15 mV | met (commit 51f26a3) |
 | comparator | decision at 20 mV overdrive from leaving power-down | at most 150 ns | 112.6 ns | fast_low | 110.0 ns | 112.6 ns | met |
-| comparator | wrong decisions 25 mV either side of Vref under the whole array | 0 | 0 | every crossing | 0 | 0 | met |
-| comparator | move of `vref` at the far column at the strobe | at most 3 mV | 2.14 mV | slow_high | 1.20 mV | 2.14 mV | met |
+| comparator | wrong decisions 25 mV either side of Vref under the whole array | 0 | 0 | every crossing | 0 | 0 | met (commit 51f26a3) |
+| comparator | move of `vref` at the far column at the strobe | at most 3 mV | 2.14 mV | slow_high | 1.20 mV | 2.14 mV | met (commit 51f26a3) |
 | sample-and-hold, pixel, sink | column noise estimate | at most 300 uV | 180.9 uV | fast_low | 148.2 uV | 180.9 uV | met |
 | pixel | row reset against conditional reset | at most 2 mV | 0.019 mV | slow_high | 0.009 mV | 0.019 mV | met (commit 4dde2a1) |
 | pixel | reset lag from 0.5 to 0.7 V lower | at most 2 mV | 1.44 mV | fast_low | 1.22 mV | 1.44 mV | met (commit 4dde2a1) |

@@ -11,3 +11,31 @@ The column has not settled 45 ns after the reset ends. The follower's output res
 ## Fix
 
 The calibration samples row 0 twice, at its first and second compare, Ts apart at one light, with Vref at 0 V so that no compare resets it. The rate comes from the two held samples, so the hold step and the reset transient cancel, and the reset level is taken back to the end of the reset along that rate. A reset pulse then stops the sequencer and the measured frames start from a flush. At typical the new calibration gave a reset level of 1.4231 V and a saturation photocurrent of 265.3 pA, against 1.4237 V and 263.3 pA from the full calibration frame (`signoff sim signoff/gelcol.toml frame --corner typical`, both versions). The calibration now ends at 23.4 us instead of 56 us.
+
+## Calibration beside the first frame
+
+### Seen
+
+The two-sample calibration still ran the whole slice for 23.8 us before the first measured frame, with three compares, about a sixth of the frame's time points. The frame took 22 to 29 minutes of one core a corner with the machine busy, and it is the longest single run of the sign-off.
+
+### Cause
+
+The lights of the first frame were set from the calibrated saturation photocurrent, so the calibration had to end before the first frame's rows reset, and it used the slice's own row 0 to do so.
+
+### Fix
+
+The calibration now runs beside the first frame, in the same transient. A calibration column (a row 0 pixel on the slice's own row, drain, flush, `creset0` and sample lines, with a sample-and-hold and no comparator) integrates one light through the first frame, and its holds at row 0's first and second compare give the rate and the saturation photocurrent as before, with the select steps and the hold step in them. The score uses that value for both frames: the first frame's lights are reported in its units, and the second frame's lights are set from it.
+
+The first frame's lights must be set before its rows reset, at 4.3 us. They come from an estimate: a pixel of its own, selected throughout, is flushed and integrates 1.2 nA, and its column slope from 1 to 3 us gives the saturation photocurrent without select steps. Vref is set at 5.6 us from the column level just before row 0 falls after its reset, which is read about 4 mV higher than the level the held samples give. The frame now ends at 106.3 us instead of 129.5 us.
+
+### Check
+
+`signoff sim signoff/gelcol.toml frame --corner CORNER`, one run each at typical, slow and fast, on the extracted leaves with nominal devices:
+
+| Corner | Estimate | Calibrated | Worst pixel, first frame | Worst pixel, second frame | Index errors |
+|---|---|---|---|---|---|
+| typical | 290.5 pA | 290.0 pA | -1.15% | -1.22% | 0 |
+| slow | 299.3 pA | 302.9 pA | +1.14% | +1.24% | 0 |
+| fast | 282.0 pA | 279.5 pA | -1.43% | -1.31% | 0 |
+
+The estimate lies within 1.2% of the calibrated value, so the first frame's lights read 0.79 to 0.81, 1.48 to 1.51 and 2.96 to 3.03 times saturation, well inside the ranges of their indices. Every pixel of both frames is read within 2% with the right index at every corner, and the closest compare lies 39.4 mV from Vref.
