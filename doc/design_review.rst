@@ -187,17 +187,22 @@ belong to its rework with the index store and are still open.
    * - R14
      - The frame bench did not finish in 25 minutes on a busy machine.
      - serious
-     - The calibration frame is replaced by two samples of one row, and the
-       frame keeps ngspice's default truncation tolerance. The frame takes
-       10 to 16 minutes of one core a corner on the extraction, and 18 to
-       20 minutes with every core of the machine busy. A maximum step of
+     - The calibration runs beside the first frame on a calibration column
+       of the slice's own lines, and a quick estimate on a pixel of its own
+       sets the first frame's lights, so the frame ends at 106.3 us instead
+       of 129.5 us. The frame keeps ngspice's default truncation tolerance
+       and is solved with KLU. It takes about 11 minutes of one core a
+       corner on the extraction with one other frame on the machine, and
+       17 minutes with four frames running (Frame calibration from two
+       samples, Calibration beside the first frame). A maximum step of
        100 ns instead of 20 ns stopped the co-simulation with a time
        reversal in the Icarus interface, so the step stays. The offset and
-       threshold benches take about a third less time a sample (Run time of
-       the comparator mismatch benches).
-     - The whole CI run, with its time in the README: 48 minutes on 8
-       cores, over the 30 minutes aimed at, because of the mismatch samples
-       of the offset and threshold benches. Still open.
+       threshold benches run on the trapezoidal method from preset global
+       lines, at a third to a quarter of their former time a sample (Run
+       time of the comparator mismatch benches, Second round), and the
+       reconstruction bench, which gates no row, runs outside CI.
+     - The whole CI run, with its time in the README.
+
    * - R15
      - The sequencer hangs for some schedule parameters.
      - serious
@@ -249,5 +254,6 @@ belong to its rework with the index store and are still open.
    * - R23
      - The frame's time budget was not credible.
      - moderate
-     - The calibration frame is gone, and the frame's time is measured.
-     - The CI run's recorded time in the README (48 minutes).
+     - The calibration frame is gone, the calibration runs beside the first
+       frame, and the frame's time is measured.
+     - The CI run's recorded time in the README.

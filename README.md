@@ -89,7 +89,7 @@ The sequencer runs on a 20 MHz clock (50 ns ticks). Every operation of a row ope
 
 The conversion windows are the parameters `CONVERT_TICKS` and `RESET_CONVERT_TICKS` (20 ticks each by default). The integration windows are Tk = (4 - k) Ts - D after a conditional reset and T0 = 4 Ts - D0 after a row reset, with D = 22 and D0 = 41 ticks at the default windows.
 
-The frame bench compresses the frame to Ts = 10 us. It first calibrates: row 0 is reset and sampled twice, Ts apart, at one light, which gives the reset level and the photocurrent that moves the column by 0.4 V in T0 (the saturation level). It then sets Vref and reads two frames, each after its own start pulse. The first has photocurrents of 0.25, 0.8, 1.5 and 3 times saturation (expected indices 0, 3, 2 and 3), and the second exchanges them so that every pixel changes from bright to dark or from dark to bright.
+The frame bench compresses the frame to Ts = 10 us and reads two frames, each after its own start pulse. The first has photocurrents of 0.25, 0.8, 1.5 and 3 times saturation (expected indices 0, 3, 2 and 3), and the second exchanges them so that every pixel changes from bright to dark or from dark to bright. The saturation level, the photocurrent that moves the column by 0.4 V in T0, comes from a calibration column beside the first frame: a row 0 pixel on the slice's own lines that is never reset, whose holds at row 0's first and second compare give its rate. The first frame's lights are set before its rows reset from a quick estimate on a pixel of its own, and are reported in units of the calibrated level, within 1.2% of their nominal values. Vref is set half the swing below the column level read at the end of row 0's reset.
 
 ## Layout
 

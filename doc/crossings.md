@@ -27,10 +27,10 @@ Every figure except the reset rows comes from one run, `signoff run crossings/ge
 | pixel | crosstalk through `creset` | at most 1 mV | 0.001 mV | fast_low | 0 mV | 0.001 mV | met |
 | level shifter | pull-down current over the load, nominal | at least 2 | 4.92 | slow_high | 4.92 | 12.32 | met |
 | level shifter | the same with mismatch, 30 samples | at least 2 | 4.47 | slow_high, sample 19 | 4.47 | 5.44 | met |
-| whole slice | frame, pixels within 2% with the right index | 4 | 4 | slow_high | 4 | 4 | met |
-| whole slice | the same in the frame with every light changed | 4 | 4 | slow_high | 4 | 4 | met |
-| whole slice | wrong indices 25 mV or more from Vref | 0 | 0 | slow_high | 0 | 0 | met |
+| whole slice | frame, pixels within 2% with the right index | 4 | 4 | slow_high | 4 | 4 | met (commit a555489) |
+| whole slice | the same in the frame with every light changed | 4 | 4 | slow_high | 4 | 4 | met (commit a555489) |
+| whole slice | wrong indices 25 mV or more from Vref | 0 | 0 | slow_high | 0 | 0 | met (commit a555489) |
 
-The frame runs at slow_high only, where the level shifters are weakest (1.08 V in, 3.63 V out, ss and -20 C), because one frame takes about 20 minutes of one core.
+The frame runs at slow_high only, where the level shifters are weakest (1.08 V in, 3.63 V out, ss and -20 C), because one frame takes 12 to 20 minutes of one core. Its rows come from `signoff sim crossings/gelcol_crossings.toml frame --corner slow_high`, one run in a clean clone of commit a555489, where the frame calibrates beside its first frame (Frame calibration from two samples, Calibration beside the first frame): the worst pixel read -1.83% and the closest compare lay 34.1 mV from Vref.
 
 At commit 88d4297 the column missed its swing and linearity at slow_high (0 V and 1.13%). The linearity bench then had no photodiode on the pixel, so the column was measured while it ramped near the sink's slew limit (Linearity bench without its photodiode). With the photodiode the column meets both rows at every crossing.

@@ -30,12 +30,14 @@ The first frame's lights must be set before its rows reset, at 4.3 us. They come
 
 ### Check
 
-`signoff sim signoff/gelcol.toml frame --corner CORNER`, one run each at typical, slow and fast, on the extracted leaves with nominal devices:
+`signoff sim signoff/gelcol.toml frame --corner CORNER`, one run each at typical, slow and fast, in a clean clone of commit a555489, on the extracted leaves with nominal devices:
 
-| Corner | Estimate | Calibrated | Worst pixel, first frame | Worst pixel, second frame | Index errors |
-|---|---|---|---|---|---|
-| typical | 290.5 pA | 290.0 pA | -1.15% | -1.22% | 0 |
-| slow | 299.3 pA | 302.9 pA | +1.14% | +1.24% | 0 |
-| fast | 282.0 pA | 279.5 pA | -1.43% | -1.31% | 0 |
+| Corner | Estimate | Calibrated | Worst pixel, first frame | Worst pixel, second frame | Index errors | Closest compare |
+|---|---|---|---|---|---|---|
+| typical | 290.5 pA | 290.0 pA | -1.15% | -1.18% | 0 | 39.7 mV |
+| slow | 299.3 pA | 302.8 pA | -1.05% | +1.12% | 0 | 39.5 mV |
+| fast | 282.0 pA | 279.5 pA | -1.38% | -1.35% | 0 | 39.4 mV |
 
-The estimate lies within 1.2% of the calibrated value, so the first frame's lights read 0.79 to 0.81, 1.48 to 1.51 and 2.96 to 3.03 times saturation, well inside the ranges of their indices. Every pixel of both frames is read within 2% with the right index at every corner, and the closest compare lies 39.4 mV from Vref.
+The estimate lies within 1.2% of the calibrated value, so the first frame's lights read within 1.2% of 0.25, 0.8, 1.5 and 3 times saturation, well inside the ranges of their indices. Every pixel of both frames is read within 2% with the right index at every corner. At the crossing slow_high (`signoff sim crossings/gelcol_crossings.toml frame --corner slow_high`, same commit, schematic) the estimate was 2.7% low (242.1 against 248.9 pA), the worst pixel read -1.83% and the closest compare lay 34.1 mV from Vref, with 0 index errors.
+
+The frame's transient took 43,900 accepted time points and 202,000 Newton iterations at typical, against 53,000 and 244,000 before, and 674 s of one core with KLU (a copy of the typical deck with `rusage`, with one other frame on the machine).
