@@ -24,7 +24,7 @@ You need the tools of a chip machine: ngspice 45 with `d_cosim` and Icarus Veril
 | Command | What it does |
 |---|---|
 | `make layout` | draws the column and its leaves into `build/gds/` (about 5 s) |
-| `make frame` | runs the frame at the typical corner (11 to 25 minutes of one core, the longer on a busy machine) |
+| `make frame` | runs the frame at the typical corner (about 16 minutes of one core at commit fc8bb61) |
 | `make sim BENCH=offset CORNER=slow` | runs one bench at one corner |
 | `make test` | runs the project's tests, draws the layout, then signs off `signoff/gelcol.toml` and `signoff/gelcol_column.toml` |
 | `make crossings` | runs the block benches at the crossings of the supply and temperature ranges, outside CI |
@@ -99,19 +99,19 @@ The frame bench compresses the frame to Ts = 10 us and reads two frames, each af
 
 ## Results
 
-The table comes from the clean-clone run of `.ci/run` at commit cd16d46 on 2026-12-21 (`build/signoff/gelcol/spec/table.md`), which took 48 minutes on 8 cores and ended SIGNOFF OPEN for `signoff/gelcol.toml`, where only the pending rows are open, and SIGNOFF PASS for `signoff/gelcol_column.toml`. That is over the 30 minutes that CI aims at: the 180 mismatch samples of the offset and threshold benches (30 at each corner for each) take about 1 to 1.5 minutes of one core each, and each frame corner 18 to 25 minutes of one core while every core is busy. Every drawn leaf was simulated from its extraction, and the sink, the bias and the standard cells from their netlists, which is why the sign-off labels the rows as schematic. Rows that are not met stand in `signoff/pending` with their reasons.
+The table comes from the clean-clone run of `.ci/run` at commit fc8bb61 on 2026-12-21 (`build/signoff/gelcol/spec/table.md`), which took 24.6 minutes (1477 s) on 8 cores and ended SIGNOFF OPEN for `signoff/gelcol.toml`, where only the pending rows are open, and SIGNOFF PASS for `signoff/gelcol_column.toml`. In that run each frame corner took 14 to 15 minutes of one core with every core busy, and the 180 mismatch samples of the offset and threshold benches shared the other cores. Every drawn leaf was simulated from its extraction, and the sink, the bias and the standard cells from their netlists, which is why the sign-off labels the rows as schematic. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | two-row, two-column slice reads a frame with four photocurrents; pixels whose last-reset index and final level are as expected | at least 4 | 4 | pixels | typical | 4 | 4 | met with the drawn leaves extracted |
 | the same frame at every corner | at least 4 | 4 | pixels | typical | 4 | 4 | met with the drawn leaves extracted |
 | pixels whose every compared sample lies 25 mV or more from Vref and whose recorded last-reset index is wrong, extracted column | at most 0 | 0 | pixels | typical | 0 | 0 | met with the drawn leaves extracted |
-| comparator input offset, mean plus and minus three sigma, fixed-seed mismatch, extracted column, untrimmed | at least -12, at most 12 | -9.8781 | mV | typical, 3sigma of 30 samples | -9.8781 | 7.2647 | met with the drawn leaves extracted |
+| comparator input offset, mean plus and minus three sigma, fixed-seed mismatch, extracted column, untrimmed | at least -12, at most 12 | -9.843 | mV | typical, 3sigma of 30 samples | -9.843 | 7.3297 | met with the drawn leaves extracted |
 | correct decision at 20 mV overdrive, either sign, counted from leaving power-down, extracted column | at most 150 | 126.27 | ns | slow | 122.26 | 126.27 | met with the drawn leaves extracted |
 | column output swing on transistors | at least 0.4 | 0.925 | V | slow | 0.925 | 0.925 | met with the drawn leaves extracted |
 | largest deviation of the column output from a straight-line fit over the swing | at most 1 | 0.098557 | % of swing | slow | 0.098557 | 0.098557 | met with the drawn leaves extracted |
 | column output noise excluding pixel reset kTC, estimated from .noise plus the hold capacitor's kT/C | at most 300 | 180.68 | uV rms | fast | 147.71 | 180.68 | met with the drawn leaves extracted |
-| average column supply current with the comparator enabled for 10% of the frame | at most 12 | 9.3274 | uA | typical | 9.3274 | 9.3274 | met with the drawn leaves extracted |
+| average column supply current with the comparator enabled for 10% of the frame | at most 12 | 9.3272 | uA | typical | 9.3272 | 9.3272 | met with the drawn leaves extracted |
 | largest difference between the signal the model reconstructs and the transistor result over the four photocurrents | at most 2 |  | % |  |  |  | not measured |
 | column current with sink, bias and comparator powered down, at 85 C | at most 100 | 1.0706 | nA | fast temp=85.0 | 0.082588 | 1.0706 | met with the drawn leaves extracted (stretch) |
 | failed checks of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
@@ -124,17 +124,17 @@ The table comes from the clean-clone run of `.ci/run` at commit cd16d46 on 2026-
 | follower current in the noise bench, so that a dead follower fails | at least 1.5, at most 2.5 | 2.0581 | uA | fast | 1.9859 | 2.0581 | met with the drawn leaves extracted |
 | level shifter pull-down current over the cross-coupled load it must overcome | at least 2 | 7.3279 | x | slow | 7.3279 | 15.382 | met with the drawn leaves extracted |
 | pixels whose last-reset index and reconstructed signal are as expected in a second frame with every light changed, bright to dark and dark to bright | at least 4 | 4 | pixels | typical | 4 | 4 | met with the drawn leaves extracted |
-| change of the held fourth sample between capture and the end of its conversion | at most 0.5 | 0.055 | mV | fast | 0.0414 | 0.055 | met with the drawn leaves extracted |
-| largest change of a dim pixel's drop when the other pixel of its column is reset never, once or at every compare | at most 1 | 0.0011 | mV | slow | 0.001 | 0.0011 | met with the drawn leaves extracted |
+| change of the held fourth sample between capture and the end of its conversion | at most 0.5 | 0.055 | mV | fast | 0.0416 | 0.055 | met with the drawn leaves extracted |
+| largest change of a dim pixel's drop when the other pixel of its column is reset never, once or at every compare | at most 1 | 0.002 | mV | typical | 0.001 | 0.002 | met with the drawn leaves extracted |
 | wrong decisions with the held sample 25 mV above and below Vref, the rest of the array dark, at the bottom of the swing and half at each, far end of the vref line | at most 0 | 0 | compares | typical sample 1 | 0 | 0 | met with the drawn leaves extracted |
-| latest decision of the threshold bench, counted from leaving power-down | at most 150 | 126.66 | ns | slow sample 6 | 121.28 | 126.66 | met with the drawn leaves extracted |
+| latest decision of the threshold bench, counted from leaving power-down | at most 150 | 126.41 | ns | slow sample 11 | 121.03 | 126.41 | met with the drawn leaves extracted |
 | largest move of vref at the far end of its line at the strobe, caused by the rest of the array, with the host source the datasheet requires | at most 3 | 1.1692 | mV | slow sample 25 | 0.715 | 1.1692 | met with the drawn leaves extracted |
-| comparator input offset at the slow corner, mean plus and minus three sigma, fixed-seed mismatch | at least -12, at most 12 | -9.1208 | mV | slow, 3sigma of 30 samples | -9.1208 | 8.0541 | met with the drawn leaves extracted |
-| comparator input offset at the fast corner, mean plus and minus three sigma, fixed-seed mismatch | at least -12, at most 12 | -10.837 | mV | fast, 3sigma of 30 samples | -10.837 | 6.8974 | met with the drawn leaves extracted |
+| comparator input offset at the slow corner, mean plus and minus three sigma, fixed-seed mismatch | at least -12, at most 12 | -9.0907 | mV | slow, 3sigma of 30 samples | -9.0907 | 8.1241 | met with the drawn leaves extracted |
+| comparator input offset at the fast corner, mean plus and minus three sigma, fixed-seed mismatch | at least -12, at most 12 | -10.818 | mV | fast, 3sigma of 30 samples | -10.818 | 6.9383 | met with the drawn leaves extracted |
 
 The column's own configuration, `signoff run signoff/gelcol_column.toml`, ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck, an LVS match, 0 wrong decisions of the extracted column at every corner, and the planted layout fault caught.
 
-The frame reads every reconstructed signal within 2% of its prediction at every corner, in both frames. The worst is the 1.5x pixel at typical (-1.52%), and the closest compare lies 39.9 mV from Vref. The per-pixel errors are in the design note "Photodiode charge lost at every select". Before the pixel's M4-M5 stack was redrawn and narrowed, the same frame on the extraction read no pixel within 2% at any corner (design note "Drawn pixel and the frame"). The schematic figures at the crossings of the supply and temperature ranges are in "Runs at the crossings".
+The frame reads every reconstructed signal within 2% of its prediction at every corner, in both frames. In the run of fc8bb61 the worst is the 1.5x pixel at fast (-1.38%), and the closest compare lies 39.4 mV from Vref. Each corner's per-pixel errors are in `build/signoff/gelcol/spec/frame/CORNER/post.log` of a run, and the design note "Photodiode charge lost at every select" tells how the select steps shaped them. Before the pixel's M4-M5 stack was redrawn and narrowed, the same frame on the extraction read no pixel within 2% at any corner (design note "Drawn pixel and the frame"). The schematic figures at the crossings of the supply and temperature ranges are in "Runs at the crossings".
 
 ## Blocks
 

@@ -81,4 +81,4 @@ The offset rows above come from the offset bench with `xmu=0.45`; the threshold 
 
 ### Left
 
-The frame keeps gear. The trapezoidal method ran it 1.3 times faster at the default tolerance and 2.6 times faster at 50 (typical, nominal devices), but moved the held samples by -1.1 to +0.2 mV against gear, and at a tolerance of 50 some samples by up to 1 mV more, so the frame's 2% judgment would have changed with the method rather than with the circuit.
+The frame kept gear at first; runs against a tighter reference later moved it to the trapezoidal method at the default tolerance (Frame over its time limit in a whole run, Integration method).

@@ -11,3 +11,16 @@ A whole run keeps every core busy with the 180 mismatch samples of the offset an
 ## Fix
 
 The frame bench has 45 minutes a corner (commit cd16d46). The clean-clone run of that commit finished every frame corner in about 18 minutes and ended SIGNOFF OPEN, with only the pending rows open.
+
+## Integration method
+
+The frame stayed on gear when the offset and threshold benches moved to the trapezoidal method, because the two methods put the held samples up to about 1 mV apart and it was not known which was nearer. Copies of the typical deck of commit fc8bb61 (calibration beside the first frame, KLU), each run by hand on one core, settle it. Against the trapezoidal method at a truncation tolerance of 1, the 40 held samples and reset levels of both frames lay:
+
+| Run | Largest difference | Time on one core |
+|---|---|---|
+| gear, tolerance 7 (the bench until now) | 1.54 mV | 973 s (`signoff sim`) |
+| gear, tolerance 1 | 0.32 mV | 1701 s |
+| trapezoidal, tolerance 7 | 0.19 mV | 864 s |
+| trapezoidal, tolerance 20 | 3.5 mV | 570 s |
+
+Gear at the default tolerance read all but three of the 40 levels higher than the reference, by up to 1.5 mV, and the reference put the worst pixel of the typical frame at -1.31% where gear gave -1.18%. The trapezoidal method at the default tolerance is the nearer of the two and about 11% faster, so the frame now uses it. A tolerance of 20 was not usable: it put one pixel at +2.19%.
