@@ -191,18 +191,20 @@ belong to its rework with the index store and are still open.
        of the slice's own lines, and a quick estimate on a pixel of its own
        sets the first frame's lights, so the frame ends at 106.3 us instead
        of 129.5 us. The frame keeps ngspice's default truncation tolerance
-       and is solved with KLU. It takes 14 to 16 minutes of one core a
-       corner on the extraction, over the 10 minutes aimed at (Frame
-       calibration from two samples, Calibration beside the first frame).
+       and is solved with KLU on the trapezoidal method, which a tighter
+       reference showed nearer than gear. It takes 12 to 15 minutes of one
+       core a corner on the extraction, over the 10 minutes aimed at (Frame
+       calibration from two samples, Calibration beside the first frame;
+       Frame over its time limit in a whole run, Integration method).
        A maximum step of 100 ns instead of 20 ns stopped the co-simulation
        with a time reversal in the Icarus interface, so the step stays. The
        offset and threshold benches run on the trapezoidal method from
        preset global lines, at a third to a quarter of their former time a
        sample (Run time of the comparator mismatch benches, Second round),
        and the reconstruction bench, which gates no row, runs outside CI.
-     - The whole CI run, with its time in the README: 24.6 minutes on 8
-       cores for the clean-clone run of fc8bb61, each frame corner 14 to 15
-       minutes of one core in it.
+     - The whole CI run, with its time in the README: 24.1 minutes on 8
+       cores for the clean-clone run of 33859af, each frame corner 11.8 to
+       12.3 minutes of one core in it.
 
    * - R15
      - The sequencer hangs for some schedule parameters.
@@ -257,4 +259,4 @@ belong to its rework with the index store and are still open.
      - moderate
      - The calibration frame is gone, the calibration runs beside the first
        frame, and the frame's time is measured.
-     - The CI run's recorded time in the README (24.6 minutes, fc8bb61).
+     - The CI run's recorded time in the README (24.1 minutes, 33859af).

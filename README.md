@@ -24,7 +24,7 @@ You need the tools of a chip machine: ngspice 45 with `d_cosim` and Icarus Veril
 | Command | What it does |
 |---|---|
 | `make layout` | draws the column and its leaves into `build/gds/` (about 5 s) |
-| `make frame` | runs the frame at the typical corner (about 16 minutes of one core at commit fc8bb61) |
+| `make frame` | runs the frame at the typical corner (about 12 to 15 minutes of one core at commit 33859af) |
 | `make sim BENCH=offset CORNER=slow` | runs one bench at one corner |
 | `make test` | runs the project's tests, draws the layout, then signs off `signoff/gelcol.toml` and `signoff/gelcol_column.toml` |
 | `make crossings` | runs the block benches at the crossings of the supply and temperature ranges, outside CI |
@@ -99,7 +99,7 @@ The frame bench compresses the frame to Ts = 10 us and reads two frames, each af
 
 ## Results
 
-The table comes from the clean-clone run of `.ci/run` at commit fc8bb61 on 2026-12-21 (`build/signoff/gelcol/spec/table.md`), which took 24.6 minutes (1477 s) on 8 cores and ended SIGNOFF OPEN for `signoff/gelcol.toml`, where only the pending rows are open, and SIGNOFF PASS for `signoff/gelcol_column.toml`. In that run each frame corner took 14 to 15 minutes of one core with every core busy, and the 180 mismatch samples of the offset and threshold benches shared the other cores. Every drawn leaf was simulated from its extraction, and the sink, the bias and the standard cells from their netlists, which is why the sign-off labels the rows as schematic. Rows that are not met stand in `signoff/pending` with their reasons.
+The table comes from the clean-clone run of `.ci/run` at commit 33859af on 2026-12-21 (`build/signoff/gelcol/spec/table.md`), which took 24.1 minutes (1443 s) on 8 cores and ended SIGNOFF OPEN for `signoff/gelcol.toml`, where only the pending rows are open, and SIGNOFF PASS for `signoff/gelcol_column.toml`. In that run each frame corner took 11.8 to 12.3 minutes of one core with every core busy, and the 180 mismatch samples of the offset and threshold benches shared the other cores. Every drawn leaf was simulated from its extraction, and the sink, the bias and the standard cells from their netlists, which is why the sign-off labels the rows as schematic. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -124,7 +124,7 @@ The table comes from the clean-clone run of `.ci/run` at commit fc8bb61 on 2026-
 | follower current in the noise bench, so that a dead follower fails | at least 1.5, at most 2.5 | 2.0581 | uA | fast | 1.9859 | 2.0581 | met with the drawn leaves extracted |
 | level shifter pull-down current over the cross-coupled load it must overcome | at least 2 | 7.3279 | x | slow | 7.3279 | 15.382 | met with the drawn leaves extracted |
 | pixels whose last-reset index and reconstructed signal are as expected in a second frame with every light changed, bright to dark and dark to bright | at least 4 | 4 | pixels | typical | 4 | 4 | met with the drawn leaves extracted |
-| change of the held fourth sample between capture and the end of its conversion | at most 0.5 | 0.055 | mV | fast | 0.0416 | 0.055 | met with the drawn leaves extracted |
+| change of the held fourth sample between capture and the end of its conversion | at most 0.5 | 0.055 | mV | fast | 0.0415 | 0.055 | met with the drawn leaves extracted |
 | largest change of a dim pixel's drop when the other pixel of its column is reset never, once or at every compare | at most 1 | 0.002 | mV | typical | 0.001 | 0.002 | met with the drawn leaves extracted |
 | wrong decisions with the held sample 25 mV above and below Vref, the rest of the array dark, at the bottom of the swing and half at each, far end of the vref line | at most 0 | 0 | compares | typical sample 1 | 0 | 0 | met with the drawn leaves extracted |
 | latest decision of the threshold bench, counted from leaving power-down | at most 150 | 126.41 | ns | slow sample 11 | 121.03 | 126.41 | met with the drawn leaves extracted |
@@ -134,7 +134,7 @@ The table comes from the clean-clone run of `.ci/run` at commit fc8bb61 on 2026-
 
 The column's own configuration, `signoff run signoff/gelcol_column.toml`, ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck, an LVS match, 0 wrong decisions of the extracted column at every corner, and the planted layout fault caught.
 
-The frame reads every reconstructed signal within 2% of its prediction at every corner, in both frames. In the run of fc8bb61 the worst is the 1.5x pixel at fast (-1.38%), and the closest compare lies 39.4 mV from Vref. Each corner's per-pixel errors are in `build/signoff/gelcol/spec/frame/CORNER/post.log` of a run, and the design note "Photodiode charge lost at every select" tells how the select steps shaped them. Before the pixel's M4-M5 stack was redrawn and narrowed, the same frame on the extraction read no pixel within 2% at any corner (design note "Drawn pixel and the frame"). The schematic figures at the crossings of the supply and temperature ranges are in "Runs at the crossings".
+The frame reads every reconstructed signal within 2% of its prediction at every corner, in both frames. In the run of 33859af the worst is the 0.25x pixel of the second frame at slow (-1.50%), and the closest compare lies 39.3 mV from Vref. Each corner's per-pixel errors are in `build/signoff/gelcol/spec/frame/CORNER/post.log` of a run, and the design note "Photodiode charge lost at every select" tells how the select steps shaped them. Before the pixel's M4-M5 stack was redrawn and narrowed, the same frame on the extraction read no pixel within 2% at any corner (design note "Drawn pixel and the frame"). The schematic figures at the crossings of the supply and temperature ranges are in "Runs at the crossings".
 
 ## Blocks
 

@@ -24,3 +24,5 @@ The frame stayed on gear when the offset and threshold benches moved to the trap
 | trapezoidal, tolerance 20 | 3.5 mV | 570 s |
 
 Gear at the default tolerance read all but three of the 40 levels higher than the reference, by up to 1.5 mV, and the reference put the worst pixel of the typical frame at -1.31% where gear gave -1.18%. The trapezoidal method at the default tolerance is the nearer of the two and about 11% faster, so the frame now uses it. A tolerance of 20 was not usable: it put one pixel at +2.19%.
+
+In the clean-clone CI run of commit 33859af, the first with the trapezoidal frame, the three frame corners took 708 to 739 s of one core each, every pixel of both frames was read within 2% (worst -1.50%, the 0.25x pixel of the second frame at slow) with 0 index errors, and the whole run took 24.1 minutes.
