@@ -40,4 +40,4 @@ The first frame's lights must be set before its rows reset, at 4.3 us. They come
 
 The estimate lies within 1.2% of the calibrated value, so the first frame's lights read within 1.2% of 0.25, 0.8, 1.5 and 3 times saturation, well inside the ranges of their indices. Every pixel of both frames is read within 2% with the right index at every corner. At the crossing slow_high (`signoff sim crossings/gelcol_crossings.toml frame --corner slow_high`, same commit, schematic) the estimate was 2.7% low (242.1 against 248.9 pA), the worst pixel read -1.83% and the closest compare lay 34.1 mV from Vref, with 0 index errors.
 
-The frame's transient took 43,900 accepted time points and 202,000 Newton iterations at typical, against 53,000 and 244,000 before (copies of the typical deck with `rusage`). KLU took 674 s where the default solver took 765 s on the same deck, both run by hand with ngspice free to use a second thread, so only their ratio counts. On one core, `signoff sim signoff/gelcol.toml frame --corner typical` at commit fc8bb61 took 973 s alone on the machine, and in the clean-clone CI run of the same commit the three corners took 824 to 881 s each. That is still over the 10 minutes a corner that the frame was meant to reach.
+The frame's transient took 43,900 accepted time points and 202,000 Newton iterations at typical, against 53,000 and 244,000 before (copies of the typical deck with `rusage`). KLU took 674 s where the default solver took 765 s on the same deck, both run directly with ngspice, which was free to use a second thread, so only their ratio counts. On one core, `signoff sim signoff/gelcol.toml frame --corner typical` at commit fc8bb61 took 973 s alone on the machine, and in the clean-clone CI run of the same commit the three corners took 824 to 881 s each. That is still over the 10 minutes a corner that the frame was meant to reach.

@@ -14,7 +14,7 @@ The frame bench has 45 minutes a corner (commit cd16d46). The clean-clone run of
 
 ## Integration method
 
-The frame stayed on gear when the offset and threshold benches moved to the trapezoidal method, because the two methods put the held samples up to about 1 mV apart and it was not known which was nearer. Copies of the typical deck of commit fc8bb61 (calibration beside the first frame, KLU), each run by hand on one core, settle it. Against the trapezoidal method at a truncation tolerance of 1, the 40 held samples and reset levels of both frames lay:
+The frame stayed on gear when the offset and threshold benches moved to the trapezoidal method, because the two methods put the held samples up to about 1 mV apart and it was not known which was nearer. Copies of the typical deck of commit fc8bb61 (calibration beside the first frame, KLU), each run directly with ngspice pinned to one core, settle it. Against the trapezoidal method at a truncation tolerance of 1, the 40 held samples and reset levels of both frames lay:
 
 | Run | Largest difference | Time on one core |
 |---|---|---|
