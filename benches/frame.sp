@@ -44,7 +44,7 @@ bshunt01 0 pd01 i=v(pd01)*1e-12
 bshunt10 0 pd10 i=v(pd10)*1e-12
 bshunt11 0 pd11 i=v(pd11)*1e-12
 
-* Sequencer clock, reset and the three starts
+* Sequencer clock, reset and the two starts
 * The 20 MHz clock stays digital because it only reaches the co-simulated logic,
 * and analog edges every 25 ns would set the time step of the whole frame.
 * Two measured frames follow each other, each after its own start pulse.

@@ -28,7 +28,7 @@ You need the tools of a chip machine: ngspice 45 with `d_cosim` and Icarus Veril
 | `make sim BENCH=offset CORNER=slow` | runs one bench at one corner |
 | `make test` | runs the project's tests, draws the layout, then signs off `signoff/gelcol.toml` and `signoff/gelcol_column.toml` |
 | `make crossings` | runs the block benches at the crossings of the supply and temperature ranges, outside CI |
-| `make reconstruct CORNER=slow` | splits the fourth sample's error into reset, select steps, integration, follower, comparator kick and hold, outside CI (about 10 to 18 minutes of one core) |
+| `make reconstruct CORNER=slow` | splits the fourth sample's error into reset, select steps, integration, follower, comparator kick and hold, outside CI (1089 s of one core at slow on a busy machine, commit 46bcd75) |
 
 `make frame` prints one line a pixel for both measured frames in `build/signoff/gelcol.sim.frame/spec/frame/typical/post.log`: the recorded and expected index, the drop, the reconstructed signal against its prediction, and the distance of the closest compare from Vref. The tests print `N passed, N failed` before the sign-off starts.
 
@@ -89,7 +89,7 @@ The sequencer runs on a 20 MHz clock (50 ns ticks). Every operation of a row ope
 
 The conversion windows are the parameters `CONVERT_TICKS` and `RESET_CONVERT_TICKS` (20 ticks each by default). The integration windows are Tk = (4 - k) Ts - D after a conditional reset and T0 = 4 Ts - D0 after a row reset, with D = 22 and D0 = 41 ticks at the default windows.
 
-The frame bench compresses the frame to Ts = 10 us and reads two frames, each after its own start pulse. The first has photocurrents of 0.25, 0.8, 1.5 and 3 times saturation (expected indices 0, 3, 2 and 3), and the second exchanges them so that every pixel changes from bright to dark or from dark to bright. The saturation level, the photocurrent that moves the column by 0.4 V in T0, comes from a calibration column beside the first frame: a row 0 pixel on the slice's own lines that is never reset, whose holds at row 0's first and second compare give its rate. The first frame's lights are set before its rows reset from a quick estimate on a pixel of its own, and are reported in units of the calibrated level, within 1.2% of their nominal values. Vref is set half the swing below the column level read at the end of row 0's reset.
+The frame bench compresses the frame to Ts = 10 us and reads two frames, each after its own start pulse. The first has photocurrents of 0.25, 0.8, 1.5 and 3 times saturation (expected indices 0, 3, 2 and 3), and the second exchanges them so that every pixel changes from bright to dark or from dark to bright. The saturation level, the photocurrent that moves the column by 0.4 V in T0, comes from a calibration column beside the first frame: a row 0 pixel on the slice's own lines that is never reset, whose holds at row 0's first and second compare give its rate. The first frame's lights are set before its rows reset from a quick estimate on a pixel of its own, and are reported in units of the calibrated level, within 1.2% of their nominal values at typical, slow and fast (runs of a555489, design note "Frame calibration from two samples"). Vref is set half the swing below the column level read at the end of row 0's reset.
 
 ## Layout
 
