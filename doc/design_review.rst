@@ -204,7 +204,8 @@ belong to its rework with the index store and are still open.
        and the reconstruction bench, which gates no row, runs outside CI.
      - The whole CI run, with its time in the README: 24.1 minutes on 8
        cores for the clean-clone run of 33859af, each frame corner 11.8 to
-       12.3 minutes of one core in it.
+       12.3 minutes of one core in it, and 22.5 minutes for the run of
+       30a954a.
 
    * - R15
      - The sequencer hangs for some schedule parameters.

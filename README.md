@@ -99,7 +99,7 @@ The frame bench compresses the frame to Ts = 10 us and reads two frames, each af
 
 ## Results
 
-The table comes from the clean-clone run of `.ci/run` at commit 33859af on 2026-12-21 (`build/signoff/gelcol/spec/table.md`), which took 24.1 minutes (1443 s) on 8 cores and ended SIGNOFF OPEN for `signoff/gelcol.toml`, where only the pending rows are open, and SIGNOFF PASS for `signoff/gelcol_column.toml`. In that run each frame corner took 11.8 to 12.3 minutes of one core with every core busy, and the 180 mismatch samples of the offset and threshold benches shared the other cores. Every drawn leaf was simulated from its extraction, and the sink, the bias and the standard cells from their netlists, which is why the sign-off labels the rows as schematic. Rows that are not met stand in `signoff/pending` with their reasons.
+The table comes from the clean-clone run of `.ci/run` at commit 33859af on 2026-12-21 (`build/signoff/gelcol/spec/table.md`), which took 24.1 minutes (1443 s) on 8 cores and ended SIGNOFF OPEN for `signoff/gelcol.toml`, where only the pending rows are open, and SIGNOFF PASS for `signoff/gelcol_column.toml`. In that run each frame corner took 11.8 to 12.3 minutes of one core with every core busy, and the 180 mismatch samples of the offset and threshold benches shared the other cores. Every drawn leaf was simulated from its extraction, and the sink, the bias and the standard cells from their netlists, which is why the sign-off labels the rows as schematic. Rows that are not met stand in `signoff/pending` with their reasons. The last whole run, a clone of 30a954a in /tmp with nothing beside it (so the lock comparison had nothing to compare), took 22.5 minutes (1350 s), ended the same way and gave the same table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
