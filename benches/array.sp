@@ -63,3 +63,39 @@ xcomparator2 hold2 tap2 vbp comp_en comp_en_b comp_clk decision2 vdda_rest vddl 
 xsample3 vrest_b hold3 sample sample_b vdda_rest vss gelcol_sample m=160
 xcomparator3 hold3 tap3 vbp comp_en comp_en_b comp_clk decision3 vdda_rest vddl vss gelcol_comparator m=160
 .ends gelcol_vref_line
+
+* The vbn and vbc lines run along 640 columns from the bias block at one end
+* to the column under test at the other. The other columns sit in four
+* sections of 160, each a replica pixel follower on select_rest, a replica
+* sink and its column load, so their columns fall to the floor between
+* operations and rise at every select as the array's do.
+.subckt gelcol_sink_line vbn_edge vbc_edge vbn_far vbc_far select_rest pd_rest vdda_rest vss
+
+* vbn line
+xvbn0 vbn_edge vbn0 vss rppd w=2u l=0.9u $ 150 Ohm, an eighth of 12.8 mm of 1 um Metal2
+xvbn1 vbn0 vbn1 vss rppd w=2u l=2u $ 300 Ohm, a quarter of the line
+xvbn2 vbn1 vbn2 vss rppd w=2u l=2u $ 300 Ohm, a quarter of the line
+xvbn3 vbn2 vbn3 vss rppd w=2u l=2u $ 300 Ohm, a quarter of the line
+xvbn4 vbn3 vbn_far vss rppd w=2u l=0.9u $ 150 Ohm, an eighth of the line
+
+* vbc line
+xvbc0 vbc_edge vbc0 vss rppd w=2u l=0.9u $ 150 Ohm, an eighth of 12.8 mm of 1 um Metal2
+xvbc1 vbc0 vbc1 vss rppd w=2u l=2u $ 300 Ohm, a quarter of the line
+xvbc2 vbc1 vbc2 vss rppd w=2u l=2u $ 300 Ohm, a quarter of the line
+xvbc3 vbc2 vbc3 vss rppd w=2u l=2u $ 300 Ohm, a quarter of the line
+xvbc4 vbc3 vbc_far vss rppd w=2u l=0.9u $ 150 Ohm, an eighth of the line
+
+* sections
+xpixel0 pd_rest col0 select_rest 0 0 vdda_rest vdda_rest vss gelcol_pixel m=160
+xsink0 col0 vbn0 vbc0 vss gelcol_sink m=160
+ccol0 col0 vss {160*2.2p}
+xpixel1 pd_rest col1 select_rest 0 0 vdda_rest vdda_rest vss gelcol_pixel m=160
+xsink1 col1 vbn1 vbc1 vss gelcol_sink m=160
+ccol1 col1 vss {160*2.2p}
+xpixel2 pd_rest col2 select_rest 0 0 vdda_rest vdda_rest vss gelcol_pixel m=160
+xsink2 col2 vbn2 vbc2 vss gelcol_sink m=160
+ccol2 col2 vss {160*2.2p}
+xpixel3 pd_rest col3 select_rest 0 0 vdda_rest vdda_rest vss gelcol_pixel m=160
+xsink3 col3 vbn3 vbc3 vss gelcol_sink m=160
+ccol3 col3 vss {160*2.2p}
+.ends gelcol_sink_line

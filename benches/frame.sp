@@ -89,13 +89,22 @@ xbuf_decision1 decision1_logic decision1 vddl 0 sg13g2_buf_1
 xslice pd00 pd01 pd10 pd11 col0 col1 hold0 hold1 decision0 decision1
 + row0_in row1_in rdrain0_in rdrain1_in grst_in sample_in comp_en_in comp_clk_in bias_en_in
 + creset0_in creset1_in row0 row1 rdrain0 rdrain1 grst sample sample_b comp_en comp_en_b comp_clk
-+ creset0 creset1 iref vref vbp vdda vddl 0 gelcol_slice
++ creset0 creset1 iref vref vbp vbn vbc vdda vddl 0 gelcol_slice
 * The other columns are one replica at the slice's end of the vref line, which
 * keeps the frame's device count down. The threshold bench runs the line with
 * the other columns in four sections along it.
 xvref_wire vref_host vref 0 rppd w=2u l=8.6u $ 1.2 kOhm, 12.8 mm of 1 um Metal2
 xarray col0 col1 row0 row1 rdrain0 rdrain1 grst sample sample_b comp_en comp_en_b comp_clk
 + creset0 creset1 vref vbp vrest vdda_rest vddl 0 gelcol_array
+
+* The other columns' sinks on vbn and vbc, split along the lines, rise with
+* whichever row is selected and fall to the floor between operations. The
+* monitor sink at the far end reads the current that a far column carries.
+vpd_rest pd_rest 0 {vdd-1.1}
+bselect_rest select_rest 0 v=max(v(row0),v(row1))
+xsink_line vbn vbc vbn_far vbc_far select_rest pd_rest vdda_rest 0 gelcol_sink_line
+vmonitor monitor 0 {vref_guess}
+xsink_monitor monitor vbn_far vbc_far 0 gelcol_sink
 
 * Bench bias for the two calibration columns below, nominal like the slice's
 iiref_bench vdda iref_bench dc 1u
@@ -143,6 +152,7 @@ xsample_calibration col_calibration hold_calibration sample sample_b vdda 0 gelc
 
 .control
 save v(hold0) v(hold1) v(vref) v(col0) v(col1) v(comp_clk_in) v(sample_in) v(comp_en_in) v(row0_in)
++ v(vbn) v(vbc) v(vbn_far) v(vbc_far) i(vmonitor)
 + v(col_estimate) v(hold_calibration)
 + v(index0) v(index1) v(index2) v(index3) v(index4) v(index5) v(index6) v(index7)
 + v(upper0) v(upper1) v(upper2) v(upper3) v(busy)
@@ -289,6 +299,19 @@ foreach frame 0 1
     echo "{$prefix}sample_01_$&operation = $&level01"
     echo "{$prefix}sample_10_$&operation = $&level10"
     echo "{$prefix}sample_11_$&operation = $&level11"
+
+    * Read the sink lines at both holds
+    let held0 = capture0 - 150n
+    let held1 = capture1 - 150n
+    foreach held $&held0 $&held1
+      meas tran vbn_held find v(vbn) at=$held
+      meas tran vbc_held find v(vbc) at=$held
+      meas tran vbn_far_held find v(vbn_far) at=$held
+      meas tran vbc_far_held find v(vbc_far) at=$held
+      meas tran monitor_held find i(vmonitor) at=$held
+      let monitor_ua = -1e6 * monitor_held
+      echo "frame: hold at $held s, vbn $&vbn_held V ($&vbn_far_held V far), vbc $&vbc_held V ($&vbc_far_held V far), far sink $&monitor_ua uA"
+    end
     if operation eq 4
       let enable_fall = first_enable
       meas tran convert0 when v(comp_en_in)=0.6 fall=$&enable_fall

@@ -9,9 +9,10 @@ vvddl vddl 0 {vddl}
 vvdda_lines vdda_lines 0 {vdd}
 vvddl_lines vddl_lines 0 {vddl}
 vvdda_rest vdda_rest 0 {vdd}
+vvdda_bias vdda_bias 0 {vdd}
 
 * Bias and threshold
-iiref vdda iref dc 1u
+iiref vdda_bias iref dc 1u
 vvref vref 0 dc 1.2
 vbias_en bias_en_in 0 dc {vddl}
 
@@ -45,7 +46,9 @@ xbias_shift bias_en_in bias_en bias_en_b vddl_lines vdda_lines 0 gelcol_level_sh
 xcolumn pd0 pd1 row 0 rdrain vdda 0 col sample sample_b comp_en comp_en_b comp_clk vref vbp
 + creset_in creset decision hold vdda vddl 0 gelcol_column
 xsink col vbn vbc 0 gelcol_sink
-xbias iref bias_en bias_en_b vbn vbc vbp vdda 0 gelcol_bias
+* The bias block at the array edge serves all 640 columns, and its sink line
+* drive alone takes about 60 uA, so the column is charged a 640th of it.
+xbias iref bias_en bias_en_b vbn vbc vbp vdda_bias 0 gelcol_bias
 xpd0 pd0 0 gelcol_photodiode
 xpd1 pd1 0 gelcol_photodiode
 ipd0 pd0 0 dc 100p
@@ -65,7 +68,7 @@ xdecision decision_logic decision vddl_lines 0 sg13g2_buf_1
 .option method=gear reltol=1e-4 rshunt=1e12 klu
 
 .control
-save i(vvdda) i(vvddl) v(vbp)
+save i(vvdda) i(vvddl) i(vvdda_bias) v(vbp)
 tran 5n 15u
 
 * vbp before the fifth enable and at its strobe
@@ -79,11 +82,16 @@ echo "vbp_droop_mv = $&vbp_droop"
 * Average over four operations once the bias has settled
 meas tran analog_avg avg i(vvdda) from=5u to=15u
 meas tran logic_avg avg i(vvddl) from=5u to=15u
+meas tran bias_avg avg i(vvdda_bias) from=5u to=15u
 let analog = -1e6 * analog_avg
 let logic = -1e6 * logic_avg
-let column = analog + logic
+let bias = -1e6 * bias_avg
+let bias_share = bias / 640
+let column = analog + logic + bias_share
 echo "analog_ua = $&analog"
 echo "logic_ua = $&logic"
+echo "bias_ua = $&bias"
+echo "bias_share_ua = $&bias_share"
 echo "column_ua = $&column"
 .endc
 .end

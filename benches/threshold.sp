@@ -54,7 +54,8 @@ xbias iref bias_en bias_en_b vbn vbc vbp vdda 0 gelcol_bias
 * only gives the photodiode a start level for the operating point.
 xpixel pd pixel_col pixel_row pixel_creset pixel_flush pixel_rdrain vdda 0 gelcol_pixel
 xphotodiode pd 0 gelcol_photodiode
-xsink pixel_col vbn vbc 0 gelcol_sink
+vsense pixel_col pixel_sink 0
+xsink pixel_sink vbn_far vbc_far 0 gelcol_sink
 xpixel_load pixel_col 0 cap_cmim w=38.3u l=38.3u $ 2.2 pF, 478 pixels and wire
 vpixel_flush pixel_flush 0 pwl(0 {vdd} {pixel_delay+tick} {vdd} {pixel_delay+tick+edge} 0)
 vpixel_row pixel_row 0 {vdd}
@@ -113,6 +114,15 @@ xloads col 0 0 0 0 0 0 sample sample_b comp_en comp_en_b comp_clk 0 0 0 gelcol_a
 xline vref_host vref vbp sample sample_b comp_en comp_en_b comp_clk vrest_a vrest_b vdda_rest vddl 0
 + gelcol_vref_line
 
+* The other columns' sinks, split along the vbn and vbc lines, with the
+* pixel's sink at the far end. Their columns are selected through the first
+* operation and fall to the floor between the two, for the one tick that the
+* shortest spacing leaves.
+vpd_rest pd_rest 0 {vdd-1.1}
+vselect_rest select_rest 0 pwl(0 {vdd} {op0+48*tick} {vdd} {op0+48*tick+edge} 0
++ {op1+4*tick} 0 {op1+4*tick+edge} {vdd})
+xsink_line vbn vbc vbn_far vbc_far select_rest pd_rest vdda_rest 0 gelcol_sink_line
+
 * ngspice has no step limit that changes during a run, but it cuts the step
 * at every corner of a source. A corner every 4 ns from 10 ns before each
 * enable to past its decision keeps the step within 2 ns there, and the idle
@@ -139,7 +149,7 @@ vsteps steps 0 pwl(0 0 4n 0 8n 0 12n 0 16n 0 20n 0 24n 0 28n 0 32n 0 36n 0
 .ic v(xline.xcomparator3.below)={vdd} v(xline.xcomparator3.below_b)=0
 
 .control
-save v(decision) v(pixel_col) v(vref) v(vref_host) v(hold) v(vbp)
+save v(decision) v(pixel_col) v(vref) v(vref_host) v(hold) v(vbp) v(vbn_far) v(vbc_far) i(vsense)
 let half = @vvddl[dc]/2
 
 * measure the reset level
@@ -214,6 +224,11 @@ while scene lt 3
     meas tran host_strobe find v(vref_host) at=$&strobe_at
     meas tran hold_strobe find v(hold) at=$&strobe_at
     meas tran vbp_strobe find v(vbp) at=$&strobe_at
+    let held_at = enable_at + 50n
+    meas tran vbn_held find v(vbn_far) at=$&held_at
+    meas tran vbc_held find v(vbc_far) at=$&held_at
+    meas tran sink_held find i(vsense) at=$&held_at
+    let sink_ua = sink_held * 1e6
     let right = 0
     if (compare eq 0) and (after lt half)
       let right = 1
@@ -244,6 +259,7 @@ while scene lt 3
       let worst_droop = droop_mv
     end
     echo "threshold: $scene_name compare $&compare, vref $&far_mv mV off at the strobe ($&host_mv mV at the host), hold $&hold_mv mV, vbp $&droop_mv mV down, decision $&after V after $&time_ns ns"
+    echo "threshold: $scene_name compare $&compare, at the hold vbn $&vbn_held V, vbc $&vbc_held V, sink $&sink_ua uA"
     let compare = compare + 1
   end
   set wrong_total = "$&wrong_total"

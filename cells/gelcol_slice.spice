@@ -2,7 +2,7 @@
 .subckt gelcol_slice pd00 pd01 pd10 pd11 col0 col1 hold0 hold1 decision0 decision1
 + row0_in row1_in rdrain0_in rdrain1_in grst_in sample_in comp_en_in comp_clk_in bias_en_in
 + creset0_in creset1_in row0 row1 rdrain0 rdrain1 grst sample sample_b comp_en comp_en_b comp_clk
-+ creset0 creset1 iref vref vbp vdda vddl vss
++ creset0 creset1 iref vref vbp vbn vbc vdda vddl vss
 
 * Columns
 xcolumn0 pd00 pd10 row0 row1 rdrain0 rdrain1 grst col0 sample sample_b comp_en comp_en_b
