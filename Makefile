@@ -5,6 +5,7 @@ CORNER ?= typical
 BENCH ?= frame
 RTL := rtl/gelcol_sequencer.sv
 COSIM := benches/gelcol_sequencer_cosim.sv
+GDS := build/gds/gelcol_column.gds
 
 .PHONY: all rtl layout sim frame crossings reconstruct test clean
 
@@ -17,20 +18,24 @@ build/rtl/gelcol_sequencer.vvp: $(RTL) $(COSIM)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL) $(COSIM)
 
+# Draw the leaves once before the first simulation
+$(GDS): layout/gelcol_column.tcl
+	$(MAKE) layout
+
 # Run one bench at one corner
-sim: rtl
+sim: rtl $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run the frame at the typical corner
-frame: rtl
+frame: rtl $(GDS)
 	signoff sim $(CONFIG) frame --corner typical
 
 # Run the block benches at the crossings, outside CI
-crossings: rtl
+crossings: rtl $(GDS)
 	signoff run crossings/gelcol_crossings.toml
 
 # Split the fourth sample's error into its parts at one corner, outside CI
-reconstruct: layout
+reconstruct: rtl $(GDS)
 	signoff sim diagnostics/gelcol_diagnostics.toml reconstruct --corner $(CORNER)
 
 # Run the project's own tests, then the whole sign-off

@@ -21,3 +21,7 @@ The vbp diode carries 1 uA, and the 638 tail gates (w=24u l=2u each) add about 6
 ## Fix
 
 None in the bias, which has no loop and no start-up circuit and must draw 2 uA in all. A speed-up path would be a start-up circuit in all but name. Instead, `bias_en` must be high for about 100 us before the first row operation, or already high in the operating point of a bench, so that vbp and vbc start settled. The step at `comp_en` belongs to the comparator and its array load. It cannot be absorbed by a decoupling capacitor of practical size on vbp, because it would need several hundred picofarads.
+
+## Later change
+
+Since the sink lines got their own drive (design note "Sink lines kicked by a select of the whole array"), `vbc` comes from that mirror and no longer waits for `vbp`, and the bias draws about 64 uA for the whole array. The wait for `vbp` before the first compare stands.
