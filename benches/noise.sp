@@ -66,9 +66,14 @@ noise v(hold) vpd dec 20 10 1g
 setplot noise2
 let noise_circuit_uv = 1e6 * onoise_total
 let kelvin = $temp + 273.15
+* Add kT/C of the nominal hold capacitor
+* The .noise run has the sampler closed, so its total already holds the
+* noise within the tracking bandwidth, and adding the sampled kT/C on top
+* counts part of it twice. The estimate is high by that part, and the drawn
+* capacitor's own value is not read from the extraction.
 let noise_ktc_uv = 1e6 * sqrt(1.380649e-23 * kelvin / 500f)
 let noise_uv = sqrt(noise_circuit_uv^2 + noise_ktc_uv^2)
-echo "noise: this is an estimate from .noise plus kT/C of the 500 fF hold capacitor"
+echo "noise: this is an estimate from .noise with the sampler closed plus kT/C of the nominal 500 fF hold capacitor, which counts part of the tracking noise twice"
 echo "noise_uv = $&noise_uv"
 echo "noise_circuit_uv = $&noise_circuit_uv"
 echo "noise_ktc_uv = $&noise_ktc_uv"

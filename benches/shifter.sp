@@ -3,9 +3,6 @@
 .include $ROOT/cells/gelcol_line_driver.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Set mismatch to 1 for one mismatch sample a run.
-.param mismatch=0
-.param mc_mm_switch={mismatch}
 .option method=gear reltol=1e-4
 
 * set the supplies

@@ -13,4 +13,4 @@ xmn2 out in_b vss vss sg13_hv_nmos w=2u l=0.45u $ same as xmn1
 xmp1 out_b out vdda vdda sg13_hv_pmos w=0.3u l=3u $ long and narrow so that xmn1 wins the contention
 xmp2 out out_b vdda vdda sg13_hv_pmos w=0.3u l=3u $ same as xmp1
 
-.ends
+.ends gelcol_level_shifter

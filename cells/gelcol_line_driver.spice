@@ -15,4 +15,4 @@ xmp3 n3 n2 vdda vdda sg13_hv_pmos w=8u l=0.4u ng=2 $ taper 3
 xmn4 out n3 vss vss sg13_hv_nmos w=10u l=0.45u ng=4 $ 6 ns fall into 9 pF at the slow corner
 xmp4 out n3 vdda vdda sg13_hv_pmos w=26u l=0.4u ng=8 $ 2.6x the NMOS, 7 ns rise into 9 pF at the slow corner
 
-.ends
+.ends gelcol_line_driver

@@ -3,7 +3,7 @@
 .subckt gelcol_pixel pd col row creset grst rdrain vdda vss
 
 * array flush
-xm1 vdda grst pd vss sg13_hv_nmos w=0.5u l=0.5u $ power-up flush only, small to keep pd capacitance low
+xm1 vdda grst pd vss sg13_hv_nmos w=0.5u l=0.5u $ array flush at the start of every frame, small to keep pd capacitance low
 
 * follower and row select
 xm2 vdda pd src vss sg13_hv_nmos w=1u l=0.5u $ follower, small gate area so its Cgs lifts pd little during reset (lag), 1/f still within budget

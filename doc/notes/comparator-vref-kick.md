@@ -14,4 +14,4 @@ Every column switches its preamp on at the same edge, so vref takes 638 times th
 
 The loads are now NMOS held in triode, so the preamp outputs start at vss and move only to about 0.6 V. Cascodes with their gate at vss keep even that swing, and the later latch kickback, off the input pair. Each side of the pair is 7 um2. The input capacitance dropped to 18 fF and the kick to about 4 fC. The offset bench now gives +1.25 mV at typical, +1.66 mV at slow and +0.45 mV at fast, and vref is within 0.6 mV (typical) and 0.7 mV (slow) of its final value at the strobe in the decision bench. At fast it is 1.9 mV away.
 
-The smaller pair costs matching, because its sigma is 2.4 mV instead of 2.0 mV. The cascoded stage has a gain near 8, which makes the latch contribution small enough to keep the total within the limit.
+The smaller pair costs matching, because its sigma is 2.4 mV instead of 2.0 mV. The cascoded stage's gain keeps the latch contribution small enough for the total to stay within the limit. This note's revision had a gain near 8, and the preamplifier's loads have changed since, so the offset rows, not that figure, show it.
