@@ -1,0 +1,68 @@
+#!/usr/bin/env tclsh
+# Bench core-seconds of a sign-off run
+
+namespace eval bench_seconds {}
+
+# Time one run folder from its deck to the last line of its log
+# Every run is one single-threaded ngspice or one command, so its wall time
+# is its core time.
+proc bench_seconds::run_seconds {folder} {
+    set deck [file join $folder run.sp]
+    set log [file join $folder run.log]
+    if {![file exists $log]} {
+        error "bench_seconds: $folder has no run.log"
+    }
+    if {![file exists $deck]} {
+        set deck [file join $folder run.log.cmd]
+    }
+    if {![file exists $deck]} {
+        error "bench_seconds: $folder has neither run.sp nor run.log.cmd"
+    }
+    set seconds [expr {[file mtime $log] - [file mtime $deck]}]
+    if {$seconds < 0} {
+        error "bench_seconds: $folder ends before it starts"
+    }
+    return $seconds
+}
+
+# Sum every run folder of every bench under a spec folder
+proc bench_seconds::tally {spec} {
+    if {![file isdirectory $spec]} {
+        error "bench_seconds: no folder $spec"
+    }
+    set totals [dict create]
+    foreach bench [lsort [glob -nocomplain -type d -directory $spec *]] {
+        set runs [glob -nocomplain -type d -directory $bench *]
+        if {[llength $runs] == 0} {
+            continue
+        }
+        set seconds 0
+        foreach run $runs {
+            incr seconds [run_seconds $run]
+        }
+        dict set totals [file tail $bench] [list [llength $runs] $seconds]
+    }
+    if {[dict size $totals] == 0} {
+        error "bench_seconds: no run folder under $spec"
+    }
+    return $totals
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: bench_seconds.tcl SPEC_FOLDER"
+        exit 2
+    }
+    if {[catch {bench_seconds::tally [lindex $argv 0]} totals]} {
+        puts stderr $totals
+        exit 1
+    }
+    set all 0
+    puts [format "%-12s %5s %8s" bench runs seconds]
+    dict for {bench entry} $totals {
+        lassign $entry runs seconds
+        puts [format "%-12s %5d %8d" $bench $runs $seconds]
+        incr all $seconds
+    }
+    puts [format "%-12s %5s %8d" total "" $all]
+}
