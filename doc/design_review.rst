@@ -261,3 +261,96 @@ belong to its rework with the index store and are still open.
      - The calibration frame is gone, the calibration runs beside the first
        frame, and the frame's time is measured.
      - The CI run's recorded time in the README (24.1 minutes, 33859af).
+
+Review of the drawn column
+--------------------------
+
+The drawn column, with every row met at every corner on the extracted leaves,
+was reviewed by reading its cells, layout script, benches and configurations,
+by a clean-clone CI run on another machine, by listing its GDS and extraction,
+and by short runs. R25 was a suspicion that a run cleared. Faults still open
+are listed in ``signoff/pending`` under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R24
+     - The drawn column does not abut: no shape reaches its left or right
+       edge, so 640 columns do not connect, and no clock-like line crosses
+       ``hold``, ``vref``, ``pd`` or the latch in the extraction.
+     - serious
+     - Open. Every array line is to cross the column edge to edge on its own
+       track in the leaf it passes.
+     - Listed (``array_tile``): a two-column cell with DRC and LVS, and the
+       binding rows on the re-extracted leaves.
+   * - R25
+     - The offset search was suspected of pairing each trial with its
+       kindest scene.
+     - none
+     - None. With the pairing swapped at fast, same 30 seeds, the 3-sigma
+       band narrowed from -10.82..+6.94 to -10.49..+6.73 mV, so the pairing
+       as landed reads the worse band.
+     - The run with the pairing swapped.
+   * - R26
+     - The column bench drives the drawn column from ideal sources, without
+       the 3 nF, the ``vref`` line or the array, with an ideal load on
+       ``decision`` and no mismatch.
+     - moderate
+     - Open.
+     - Listed (``column_bench``).
+   * - R27
+     - The converter's load on ``hold`` is unspecified and no bench loads it.
+     - moderate
+     - Open. The host requirements are to state at most 20 fF and 0.25 fC.
+     - Listed (``converter_load``).
+   * - R28
+     - The README's results table did not keep the run's status words.
+     - moderate
+     - The README's table is the run's ``spec/table.md`` as written, and a
+       sentence beside it names the leaves that each bench simulates from
+       their extraction. Drawing the sink and the bias, and taking the
+       standard cells from the kit's layouts, is open.
+     - The README's table. Listed (``drawn_sink_bias``).
+   * - R29
+     - A pixel far above saturation forward-biases its photodiode into the
+       substrate, because nothing holds ``pd`` above ground between flushes.
+     - serious (product)
+     - Open. ``grst`` is to rest at an anti-blooming level between flushes.
+     - Listed (``blooming``).
+   * - R30
+     - The latch pair sits off the comparator's axis, and the ``vddl`` trunk
+       runs beside one half only.
+     - minor
+     - Open.
+     - Listed (``latch_symmetry``).
+   * - R31
+     - CI outgrows its aim on a slower machine.
+     - moderate
+     - CI is budgeted in core-seconds, and the README records each bench's
+       core-seconds from the last whole run beside its wall time.
+     - The README's record of the last whole run.
+   * - R32
+     - At each select 640 columns rise from the floor together and kick
+       ``vbn`` and ``vbc`` through the sinks' gate-drain capacitance. A
+       column sat 54 mV low at the hold at typical.
+     - serious
+     - ``vbn`` and ``vbc`` are driven by their own diodes at about 30 uA from
+       a mirror of the reference (design note "Sink lines kicked by a select
+       of the whole array"). The column now moves 0.04 to 0.15 mV.
+     - ``select`` bench and row ``select_move`` (1 mV) at every corner. The
+       frame and threshold benches carry the other columns' sinks along the
+       lines and print ``vbn``, ``vbc`` and the sink current at each hold.
+   * - R33
+     - A planted fault on a leaf stops being caught once the leaf is drawn,
+       because the sign-off simulates the extraction of the unchanged GDS.
+     - moderate
+     - The sink is still a netlist, so its fault still takes effect. A fault
+       on a drawn leaf must patch the layout script and rebuild the layout.
+     - The sign-off's faults check. Listed with the drawn sink
+       (``drawn_sink_bias``).
