@@ -34,6 +34,8 @@ You need the tools of a chip machine: ngspice 45 with `d_cosim` and Icarus Veril
 
 ## Host requirements
 
+The bias block at the array edge draws about 64 uA from `vdda` for the whole array, because the sink lines `vbn` and `vbc` are held by diodes stiff enough that 640 columns rising together at a select move a column by less than 0.15 mV at the hold (design note "Sink lines kicked by a select of the whole array"). The supply figure charges each column a 640th of it.
+
 The host drives `vref` from a source of 1.5 kOhm or less and decouples it with 3 nF at the array end. All 640 preamplifiers switch on at one edge and lift `vref` by about 300 mV without the decoupling, and by 1 to 2 mV with it. The host sets Vref half the design swing (0.2 V) below the column reset level, supplies the 1 uA reference `iref`, and asserts `bias_en` long enough before the first compare for `vbp` to settle.
 
 ## Ports
@@ -69,6 +71,7 @@ The host drives `vref` from a source of 1.5 kOhm or less and decouples it with 3
 | `iref` | in | 1 uA | reference current from the host |
 | `vref` | in | analog | threshold from the host |
 | `vbp` | out | analog | preamplifier bias, for the rest of the array |
+| `vbn`, `vbc` | out | analog | sink biases, for the rest of the array |
 
 ## Timing
 
@@ -142,7 +145,7 @@ The frame reads every reconstructed signal within 2% of its prediction at every 
 |---|---|---|
 | `gelcol_pixel` | `cells/gelcol_pixel.spice` | flush M1, follower M2, row select M3, reset path M4 (row) and M5 (creset) to the `rdrain` line |
 | `gelcol_sink` | `cells/gelcol_sink.spice` | cascoded NMOS sink, 2 uA |
-| `gelcol_bias` | `cells/gelcol_bias.spice` | mirrors of the host's 1 uA reference for `vbn`, `vbc` and `vbp`, power-gated |
+| `gelcol_bias` | `cells/gelcol_bias.spice` | mirrors of the host's 1 uA reference for `vbn`, `vbc` and `vbp`, power-gated, with `vbn` and `vbc` held by 30 uA diodes |
 | `gelcol_sample` | `cells/gelcol_sample.spice` | transmission gate and 500 fF `cap_cmim` |
 | `gelcol_comparator` | `cells/gelcol_comparator.spice` | PMOS-input preamplifier, StrongARM latch, output inverter on `vddl` |
 | `gelcol_level_shifter` | `cells/gelcol_level_shifter.spice` | cross-coupled 1.2 V to 3.3 V shifter |
