@@ -25,11 +25,14 @@ Every figure except the reset rows comes from one run, `signoff run crossings/ge
 | pixel, sink | column output swing | at least 0.4 V | 1.22 V | fast_low | 1.22 V | 1.43 V | met |
 | pixel, sink | deviation from a straight line over 0.4 V | at most 1% | 0.058% | passives_bcs | 0.054% | 0.058% | met |
 | pixel | crosstalk through `creset` | at most 1 mV | 0.001 mV | fast_low | 0 mV | 0.001 mV | met |
+| sink lines | move of the column at the hold when the other 638 columns rise at the same select | at most 1 mV | 0.136 mV | fast_low | 0.042 mV | 0.136 mV | met (commit 6708e46) |
 | level shifter | pull-down current over the load, nominal | at least 2 | 4.92 | slow_high | 4.92 | 12.32 | met |
 | level shifter | the same with mismatch, 30 samples | at least 2 | 4.47 | slow_high, sample 19 | 4.47 | 5.44 | met |
 | whole slice | frame, pixels within 2% with the right index | 4 | 4 | slow_high | 4 | 4 | met (commit a555489) |
 | whole slice | the same in the frame with every light changed | 4 | 4 | slow_high | 4 | 4 | met (commit a555489) |
 | whole slice | wrong indices 25 mV or more from Vref | 0 | 0 | slow_high | 0 | 0 | met (commit a555489) |
+
+The sink-line row comes from `signoff sim crossings/gelcol_crossings.toml select --corner CORNER` at each crossing, one run each, with the bias and the bench of commit 6708e46 (Sink lines kicked by a select of the whole array). The shifter's mismatch row no longer sets a `mismatch` parameter, which no kit model read; its 30 samples take their mismatch from the sign-off's seeds as before.
 
 The frame runs at slow_high only, where the level shifters are weakest (1.08 V in, 3.63 V out, ss and -20 C), because one frame takes 12 to 20 minutes of one core. Its rows come from `signoff sim crossings/gelcol_crossings.toml frame --corner slow_high`, one run in a clean clone of commit a555489, where the frame calibrates beside its first frame (Frame calibration from two samples, Calibration beside the first frame): the worst pixel read -1.83% and the closest compare lay 34.1 mV from Vref.
 
