@@ -35,5 +35,6 @@ xm18 vbn bias_en_b vss vss sg13_hv_nmos w=1u l=0.5u $ pulls vbn down when off
 xc1 vbn vss cap_cmim w=20u l=20u $ 0.6 pF
 xc2 vbc vss cap_cmim w=20u l=20u $ 0.6 pF
 xc3 vbp vdda cap_cmim w=26u l=26u $ 1 pF to vdda, where the preamp tails have their sources
+xc4 ref vss cap_cmim w=20u l=20u $ 0.6 pF, so the reference node is not left with only three gates, where the trapezoidal method rang and stopped
 
 .ends gelcol_bias
