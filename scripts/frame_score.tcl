@@ -26,12 +26,14 @@ proc frame::read_log {path} {
 }
 
 # Fetch one number, refusing a missing or garbled value
+# Only plain decimal numbers pass, because Tcl also reads Inf, NaN and
+# hexadecimal, octal and binary integers as numbers.
 proc frame::number {values name} {
     if {![dict exists $values $name]} {
         error "frame: $name is missing from the run"
     }
     set value [dict get $values $name]
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         error "frame: $name is not a number: $value"
     }
     return $value
@@ -71,10 +73,16 @@ proc frame::reconstruct {drop index ts row_ticks conditional_ticks reset_ticks} 
     return [expr {$drop * $full / $span}]
 }
 
+# Read vref at the strobes of one row
+proc frame::thresholds {values frame row} {
+    lmap op {1 2 3 4} {number $values ${frame}vref_${row}_$op}
+}
+
 # Index that an ideal comparator gives on the held samples
-proc frame::ideal_index {samples vref} {
+# Each compare is judged against vref at its own strobe.
+proc frame::ideal_index {samples vrefs} {
     set index 0
-    foreach op {1 2 3} level [lrange $samples 0 2] {
+    foreach op {1 2 3} level [lrange $samples 0 2] vref [lrange $vrefs 0 2] {
         if {$level < $vref} {
             set index $op
         }
@@ -82,16 +90,28 @@ proc frame::ideal_index {samples vref} {
     return $index
 }
 
-# Smallest distance of the compared samples from the threshold
-proc frame::margin {samples vref} {
+# Smallest distance of the compared samples from vref at their strobes
+proc frame::margin {samples vrefs} {
     set smallest Inf
-    foreach level [lrange $samples 0 2] {
+    foreach level [lrange $samples 0 2] vref [lrange $vrefs 0 2] {
         set distance [expr {abs($level - $vref)}]
         if {$distance < $smallest} {
             set smallest $distance
         }
     }
     return $smallest
+}
+
+# Largest distance of vref at the strobes from its set value
+proc frame::offset {vrefs vref_set} {
+    set largest 0.0
+    foreach vref $vrefs {
+        set distance [expr {abs($vref - $vref_set)}]
+        if {$distance > $largest} {
+            set largest $distance
+        }
+    }
+    return $largest
 }
 
 # Score one frame of a run
@@ -108,7 +128,7 @@ proc frame::score {values {frame {}}} {
     set conditional_ticks [number $values conditional_ticks]
     set reset_ticks [number $values reset_sample_ticks]
     set vswing [number $values vswing_v]
-    set vref [number $values vref_v]
+    set vref_set [number $values vref_v]
     if {$ts <= 0 || $vswing <= 0} {
         error "frame: schedule or swing is not positive"
     }
@@ -119,8 +139,18 @@ proc frame::score {values {frame {}}} {
     set correct 0
     set errors 0
     set worst_margin Inf
+    set worst_offset 0.0
+    set strobes [dict create]
     set report {}
+    foreach row {0 1} {
+        set vrefs [thresholds $values $frame $row]
+        dict set strobes $row $vrefs
+        set worst_offset [expr {max($worst_offset, [offset $vrefs $vref_set])}]
+        lappend report [format "%srow %s vref at the strobes %s mV from %.4f V" $frame $row \
+            [join [lmap vref $vrefs {format %+.2f [expr {1000.0 * ($vref - $vref_set)}]}]] $vref_set]
+    }
     foreach pixel $pixels {
+        set vrefs [dict get $strobes [string index $pixel 0]]
         set light [number $values ${frame}light_$pixel]
         set samples {}
         foreach op {1 2 3 4} {
@@ -143,8 +173,8 @@ proc frame::score {values {frame {}}} {
         set good [expr {$index == $want && abs($signal - $ideal_signal) <= $tolerance}]
         incr correct $good
 
-        set margin [margin $samples $vref]
-        set ideal [ideal_index $samples $vref]
+        set margin [margin $samples $vrefs]
+        set ideal [ideal_index $samples $vrefs]
         set wrong [expr {$margin >= $index_margin && $ideal != $index}]
         incr errors $wrong
         if {$margin < $worst_margin} {
@@ -154,12 +184,14 @@ proc frame::score {values {frame {}}} {
             $frame $pixel $light $index $want $ideal $drop $signal $ideal_signal $error_pct [expr {1000.0 * $margin}] [expr {$good ? "correct" : "WRONG"}]]
     }
     return [dict create pixels_correct $correct index_errors $errors \
-        index_margin_mv [expr {1000.0 * $worst_margin}] report $report]
+        index_margin_mv [expr {1000.0 * $worst_margin}] \
+        vref_offset_mv [expr {1000.0 * $worst_offset}] report $report]
 }
 
 # Score both frames of a run
 # The second frame has every pixel's light changed, so it is reported as its
-# own figure. Index errors and the closest compare cover both frames.
+# own figure. Index errors, the closest compare and the largest offset of vref
+# at a strobe cover both frames.
 proc frame::score_run {values} {
     variable frames
     lassign [lmap frame $frames {score $values $frame}] first second
@@ -168,6 +200,7 @@ proc frame::score_run {values} {
         light_change_correct [dict get $second pixels_correct] \
         index_errors [expr {[dict get $first index_errors] + [dict get $second index_errors]}] \
         index_margin_mv [expr {min([dict get $first index_margin_mv], [dict get $second index_margin_mv])}] \
+        vref_offset_mv [expr {max([dict get $first vref_offset_mv], [dict get $second vref_offset_mv])}] \
         report [concat [dict get $first report] [dict get $second report]]]
 }
 
@@ -191,4 +224,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts "light_change_correct = [dict get $result light_change_correct]"
     puts "index_errors = [dict get $result index_errors]"
     puts [format "index_margin_mv = %.2f" [dict get $result index_margin_mv]]
+    puts [format "vref_offset_mv = %.2f" [dict get $result vref_offset_mv]]
 }

@@ -94,8 +94,59 @@ test frame-second-missing {a missing value of the second frame fails} -body {
 } -returnCodes error -result {frame: changed_sample_10_3 is missing from the run}
 
 test frame-margin-order {the smallest margin is found in either order} -body {
-    list [frame::margin {1.35 1.31 1.40 1.0} 1.3] [frame::margin {1.31 1.35 1.40 1.0} 1.3]
+    set vrefs {1.3 1.3 1.3 1.3}
+    list [frame::margin {1.35 1.31 1.40 1.0} $vrefs] [frame::margin {1.31 1.35 1.40 1.0} $vrefs]
 } -match glob -result {0.0100000000000* 0.0100000000000*}
+
+test frame-margin-strobe {each compare's margin is taken from vref at its own strobe} -body {
+    list [format %.4f [frame::margin {1.35 1.31 1.40 1.0} {1.345 1.3 1.3 1.3}]] \
+        [format %.4f [frame::margin {1.35 1.31 1.40 1.0} {1.3 1.3 1.3 1.345}]] \
+        [frame::ideal_index {1.35 1.31 1.40 1.0} {1.3 1.32 1.3 1.3}]
+} -result {0.0050 0.0100 2}
+
+test frame-strobe-index {an index is judged against vref at its row's strobes, not the set value} -body {
+    set row0 [frame::score [edited $ideal vref_0_1 1.52]]
+    set row1 [frame::score [edited $ideal vref_1_3 1.40]]
+    set set_only [frame::score [edited $ideal vref_v 1.52]]
+    lmap result [list $row0 $row1 $set_only] {
+        list [dict get $result pixels_correct] [dict get $result index_errors]
+    }
+} -result {{4 1} {4 1} {4 0}}
+
+test frame-strobe-margin {the closest compare is measured from vref at its strobe} -body {
+    set row0 [frame::score_run [edited $ideal vref_0_2 1.34]]
+    set changed [frame::score_run [edited $ideal changed_vref_0_1 1.28]]
+    set other_row [frame::score_run [edited $ideal changed_vref_1_1 1.28]]
+    lmap result [list $row0 $changed $other_row] {format %.4f [dict get $result index_margin_mv]}
+} -result {13.6770 3.0660 23.0660}
+
+test frame-vref-offset {the largest offset of vref at a strobe is found in either order} -body {
+    set first [frame::score_run [edited $ideal vref_0_4 1.3042 vref_1_1 1.2985]]
+    set second [frame::score_run [edited $ideal vref_0_4 1.2985 changed_vref_1_1 1.3042]]
+    set none [frame::score_run $ideal]
+    lmap result [list $first $second $none] {format %.4f [dict get $result vref_offset_mv]}
+} -result {4.2000 4.2000 0.0000}
+
+test frame-strobe-missing {a missing vref at a strobe fails in either frame} -body {
+    list [catch {frame::score_run [without $ideal vref_1_2]} first] $first \
+        [catch {frame::score_run [without $ideal changed_vref_0_4]} second] $second
+} -result {1 {frame: vref_1_2 is missing from the run} 1 {frame: changed_vref_0_4 is missing from the run}}
+
+test frame-strobe-garbled {a garbled vref at a strobe fails} -body {
+    frame::score [edited $ideal vref_0_3 1.3.1]
+} -returnCodes error -result {frame: vref_0_3 is not a number: 1.3.1}
+
+test frame-refused {infinities, NaN, hexadecimal, octal and binary numbers fail} -body {
+    lmap value {Inf -inf infinity NaN 0x1F 0o17 0b11 1_3 1,3 {}} {
+        catch {frame::number [dict create vref_0_1 $value] vref_0_1}
+    }
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test frame-plain-numbers {plain decimal numbers pass} -body {
+    lmap value {1.3 -0.2 +1 .5 5. 1.25e-03 1E3} {
+        frame::number [dict create vref_0_1 $value] vref_0_1
+    }
+} -result {1.3 -0.2 +1 .5 5. 1.25e-03 1E3}
 
 test frame-late-reset-sample {a reset level held late shortens every measured window} -body {
     list [lindex [frame::expected 3 200 41 22 0 0.4] 1] [lindex [frame::expected 3 200 41 22 22 0.4] 1]
@@ -113,6 +164,14 @@ test frame-nan {a value that is not a number fails} -body {
     frame::score [edited $ideal sample_00_2 nan]
 } -returnCodes error -result {frame: sample_00_2 is not a number: nan}
 
+test frame-infinite {an infinite value fails} -body {
+    frame::score [edited $ideal sample_11_1 Inf]
+} -returnCodes error -result {frame: sample_11_1 is not a number: Inf}
+
+test frame-hexadecimal {a hexadecimal value fails} -body {
+    frame::score [edited $ideal reset_01 0x1]
+} -returnCodes error -result {frame: reset_01 is not a number: 0x1}
+
 test frame-unfinished {a frame that the sequencer had not finished fails} -body {
     frame::score [edited $ideal busy_at_end 1]
 } -returnCodes error -result {frame: the sequencer had not finished the frame}
@@ -121,9 +180,22 @@ test frame-no-log {a missing run log fails} -body {
     frame::read_log [file join $root tests cases no_such.log]
 } -returnCodes error -match glob -result {frame: cannot read *}
 
-test frame-command {the command prints the two figures} -body {
+test frame-command {the command prints the figures} -body {
     exec tclsh [file join $root scripts frame_score.tcl] [file join $root tests cases frame_ideal.log]
-} -match glob -result {*pixels_correct = 4
+} -match glob -result {*row 0 vref at the strobes +0.00 +0.00 +0.00 +0.00 mV from 1.3000 V*
+pixels_correct = 4
 light_change_correct = 4
 index_errors = 0
-index_margin_mv = *}
+index_margin_mv = 23.07
+vref_offset_mv = 0.00}
+
+test frame-command-infinite {the command fails on an infinite vref at a strobe} -body {
+    set handle [file tempfile path frame_infinite.log]
+    set log [read [set ideal_handle [open [file join $root tests cases frame_ideal.log]]]]
+    close $ideal_handle
+    puts $handle [string map {"vref_1_2 = 1.3" "vref_1_2 = inf"} $log]
+    close $handle
+    set code [catch {exec tclsh [file join $root scripts frame_score.tcl] $path} message]
+    file delete $path
+    list $code $message
+} -match glob -result {1 {frame: vref_1_2 is not a number: inf*}}

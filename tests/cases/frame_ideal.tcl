@@ -41,6 +41,11 @@ set lines [list \
 foreach {prefix lights} {{} {00 0.25 01 0.8 10 1.5 11 3.0}
                          changed_ {00 3.0 01 1.5 10 0.8 11 0.25}} {
     lappend lines "${prefix}busy_at_end = 0"
+    foreach row {0 1} {
+        foreach op {1 2 3 4} {
+            lappend lines "${prefix}vref_${row}_$op = $vref"
+        }
+    }
     foreach {pixel light} $lights {
         lappend lines {*}[pixel_lines $prefix $pixel $light]
     }
