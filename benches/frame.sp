@@ -21,6 +21,13 @@ vbias_en bias_enable 0 dc {vddl}
 xbuf_bias bias_en_in bias_enable vddl 0 sg13g2_buf_2
 vvref vref_source 0 dc {vref_guess}
 xrvref vref_source vref_host 0 rppd w=1u l=5.6u $ host source impedance, 1.5 kOhm
+* The compressed frame reaches its first compare 12 us after Vref is set,
+* under three time constants of the host's decoupling. The bench therefore
+* charges the decoupling through a switch until 2 us, well before the first
+* row reset, and every compare then sees the 1.5 kOhm source alone.
+sprecharge vref_source vref_host precharge 0 host_precharge
+vprecharge precharge 0 pwl(0 1 2u 1 2.01u 0)
+.model host_precharge sw vt=0.5 vh=0 ron=10 roff=1e12
 * The host's 3 nF is a bench capacitor. As 1500 kit MIM units in parallel it
 * puts 37 uOhm in series, and the operating point then fails at reltol 1e-4.
 cdecoupling vref_host 0 3n
@@ -112,6 +119,20 @@ vbias_bench_en bias_bench_en 0 {vdd}
 vbias_bench_en_b bias_bench_en_b 0 0
 xbias_bench iref_bench bias_bench_en bias_bench_en_b vbn_bench vbc_bench vbp_bench vdda 0 gelcol_bias
 
+* Dark pixel
+* Soft-reset once through M4-M5, with rdrain low for the first two ticks as
+* in every row reset, on the slice's own sink lines. Its column level after
+* the reset is the dark level that Vref is set from, so the threshold does
+* not follow the light of the frame's own pixels.
+vdark_flush dark_flush 0 pwl(0 {vdd} 50n {vdd} 52n 0)
+vdark_creset dark_creset 0 pwl(0 0 100n 0 102n {vdd} 1u {vdd} 1.002u 0)
+vdark_rdrain dark_rdrain 0 pwl(0 {vdd} 100n {vdd} 102n 0 200n 0 202n {vdd})
+xpixel_dark pd_dark col_dark vdda dark_creset dark_flush dark_rdrain vdda 0 gelcol_pixel
+xpd_dark pd_dark 0 gelcol_photodiode
+bshunt_dark 0 pd_dark i=v(pd_dark)*1e-12
+xsink_dark col_dark vbn vbc 0 gelcol_sink
+xload_dark col_dark 0 cap_cmim w=38.3u l=38.3u $ 2.2 pF, 478 pixels and wire
+
 * Photocurrent estimate
 * A pixel of its own, selected throughout, is flushed and then integrates a
 * known current. Its column slope between 1 and 3 us gives the saturation
@@ -152,6 +173,7 @@ xsample_calibration col_calibration hold_calibration sample sample_b vdda 0 gelc
 
 .control
 save v(hold0) v(hold1) v(vref) v(col0) v(col1) v(comp_clk_in) v(sample_in) v(comp_en_in) v(row0_in)
++ v(comp_clk) v(comp_en) v(col_dark)
 + v(vbn) v(vbc) v(vbn_far) v(vbc_far) i(vmonitor)
 + v(col_estimate) v(hold_calibration)
 + v(index0) v(index1) v(index2) v(index3) v(index4) v(index5) v(index6) v(index7)
@@ -164,6 +186,7 @@ let conditional_ticks = 22
 let row_ticks = 41
 let reset_sample_ticks = 22
 let vswing = 0.4
+let strobe_level = @vvdda[dc] / 2
 echo "ts_ticks = $&ts_ticks"
 echo "conditional_ticks = $&conditional_ticks"
 echo "row_ticks = $&row_ticks"
@@ -176,14 +199,28 @@ echo "vswing_v = $&vswing"
 * 0.3 mV, the same on every sample, in a 25 us comparison at typical.
 set xtrtol=7
 
+* Run the frame, pausing for Vref, the lights and the calibration
+stop when time = 1.3u
+stop when time = 3.2u
+stop when time = 53.2u
+tran 20n 106.3u
+
+* Set Vref from the dark level
+* The dark pixel's column is read 300 ns after its reset ends, as in the
+* threshold bench, and long before the first row reset. The other columns
+* sit at the same level.
+meas tran dark_level find v(col_dark) at=1.3u
+let vref_set = dark_level - vswing / 2
+echo "dark_level_v = $&dark_level"
+echo "vref_v = $&vref_set"
+alter vvref dc = $&vref_set
+alter vvrest dc = $&dark_level
+resume
+
 * Estimate the saturation photocurrent and set the first frame's lights
 * The rows of the first frame reset from 4.3 us on, so the lights are set
 * before that. The estimate's pixel then rests without light.
 let full_span = (4 * ts_ticks - row_ticks - reset_sample_ticks) * tick
-stop when time = 3.2u
-stop when time = 5.6u
-stop when time = 53.2u
-tran 20n 106.3u
 meas tran estimate_early find v(col_estimate) at=1u
 meas tran estimate_late find v(col_estimate) at=3u
 let estimate_rate = (estimate_early - estimate_late) / 2u
@@ -203,27 +240,11 @@ alter ipd_calibration dc = $&current_calibration
 alter ipd_estimate dc = 0
 resume
 
-* Set Vref from the column level at the end of row 0's reset
-* The column is read just before the row falls, one tick after the reset
-* ends, when it has not quite settled. The host's 3 nF settle with a 4.5 us
-* time constant, so Vref is set here, long before the first compare. The
-* other columns sit at the same level.
-meas tran row_fall when v(row0_in)=0.6 fall=1
-let reset_read_at = row_fall - 5n
-meas tran reset_column0 find v(col0) at=reset_read_at
-meas tran reset_column1 find v(col1) at=reset_read_at
-let column_level = (reset_column0 + reset_column1) / 2
-let vref_set = column_level - vswing / 2
-echo "column_reset_level_v = $&column_level"
-echo "vref_v = $&vref_set"
-alter vvref dc = $&vref_set
-alter vvrest dc = $&column_level
-resume
-
 * Calibrate on the calibration column
 * The rate comes from its two holds, so the hold step and the reset transient
 * cancel, and the reset level is taken back to the end of the reset, one tick
 * before the row falls, along that rate.
+meas tran row_fall when v(row0_in)=0.6 fall=1
 meas tran calibration_hold1 when v(sample_in)=0.6 fall=1
 meas tran calibration_capture1 when v(comp_clk_in)=0.6 fall=1
 meas tran calibration_hold2 when v(sample_in)=0.6 fall=3
@@ -266,8 +287,8 @@ echo "changed_light_11 = 0.25"
 resume
 
 * Read both frames
-* The first frame's compares are falls 1 to 8 of comp_clk and the second's
-* 9 to 16.
+* The first frame's compares are pulses 1 to 8 of comp_clk and the second's
+* 9 to 16, row 0 and row 1 in turn.
 let conversion_shift = 0
 foreach frame 0 1
   if $frame eq 0
@@ -284,6 +305,21 @@ foreach frame 0 1
     let busy_fall = 2
   end
 
+  * Check vref before the frame's first compare
+  * It is read a tick before the comparators' enable, because the edges of
+  * comp_en and comp_en_b already move it in the last 10 ns.
+  meas tran enable_first when v(comp_en)=$&strobe_level rise=$&first_clock
+  meas tran strobe_first when v(comp_clk)=$&strobe_level rise=$&first_clock
+  let enable_lead = strobe_first - enable_first
+  if (enable_lead lt 50n) or (enable_lead gt 150n)
+    echo "frame: the first enable is not 50 to 150 ns before the first strobe"
+    quit 1
+  end
+  let settle_at = enable_first - 50n
+  meas tran vref_before find v(vref) at=settle_at
+  let settle_mv = 1000 * (vref_before - vref_set)
+  echo "{$prefix}vref_settle_mv = $&settle_mv"
+
   * Read the held samples at each capture
   let operation = 1
   while operation le 4
@@ -299,6 +335,25 @@ foreach frame 0 1
     echo "{$prefix}sample_01_$&operation = $&level01"
     echo "{$prefix}sample_10_$&operation = $&level10"
     echo "{$prefix}sample_11_$&operation = $&level11"
+
+    * Read vref at each row's strobe, where comp_clk reaches the comparators
+    * A failed measure keeps its last value, so a strobe that is not found
+    * 50 to 100 ns before its capture stops the run.
+    meas tran strobe0 when v(comp_clk)=$&strobe_level rise=$&fall0
+    meas tran strobe1 when v(comp_clk)=$&strobe_level rise=$&fall1
+    let lead0 = capture0 - strobe0
+    let lead1 = capture1 - strobe1
+    if (lead0 lt 50n) or (lead0 gt 100n) or (lead1 lt 50n) or (lead1 gt 100n)
+      echo "frame: the strobes of operation $&operation are not 50 to 100 ns before their captures"
+      quit 1
+    end
+    meas tran vref0 find v(vref) at=strobe0
+    meas tran vref1 find v(vref) at=strobe1
+    echo "{$prefix}vref_0_$&operation = $&vref0"
+    echo "{$prefix}vref_1_$&operation = $&vref1"
+    let offset0 = 1000 * (vref0 - vref_set)
+    let offset1 = 1000 * (vref1 - vref_set)
+    echo "frame: strobes of operation $&operation at $&strobe0 s and $&strobe1 s, vref $&offset0 mV and $&offset1 mV from its set value"
 
     * Read the sink lines at both holds
     let held0 = capture0 - 150n
