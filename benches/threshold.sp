@@ -150,7 +150,9 @@ vsteps steps 0 pwl(0 0 4n 0 8n 0 12n 0 16n 0 20n 0 24n 0 28n 0 32n 0 36n 0
 
 .control
 save v(decision) v(pixel_col) v(vref) v(vref_host) v(hold) v(vbp) v(vbn_far) v(vbc_far) i(vsense)
++ v(comp_clk)
 let half = @vvddl[dc]/2
+let strobe_level = @vvdda[dc]/2
 
 * measure the reset level
 tran 1n 1.35u 0 10n
@@ -215,8 +217,16 @@ while scene lt 3
   let compare = 0
   while compare lt 2
     let enable_at = 20n + compare*45*50n + 1n
-    let strobe_at = enable_at + 100n
     let capture_at = enable_at + 200n
+
+    * Read vref and the hold where comp_clk reaches the comparator, about
+    * 10 ns after the sequencer's edge. A failed measure keeps its last
+    * value, so a strobe outside the compare stops the run.
+    meas tran strobe_at when v(comp_clk)=$&strobe_level rise=1 from=$&enable_at to=$&capture_at
+    if (strobe_at lt enable_at) or (strobe_at gt capture_at)
+      echo "threshold: no strobe found in compare $&compare of the $scene_name scene"
+      quit 1
+    end
     meas tran after find v(decision) at=$&capture_at
     meas tran lowest min v(decision) from=$&enable_at to=$&capture_at
     meas tran highest max v(decision) from=$&enable_at to=$&capture_at
