@@ -24,17 +24,17 @@ You need the tools of a chip machine: ngspice 45 with `d_cosim` and Icarus Veril
 | Command | What it does |
 |---|---|
 | `make layout` | draws the column and its leaves into `build/gds/` (about 5 s) |
-| `make frame` | runs the frame at the typical corner (about 12 to 15 minutes of one core at commit 33859af) |
+| `make frame` | runs the frame at the typical corner (1467 s of one core at commit 629c196, with the machine's other cores busy) |
 | `make sim BENCH=offset CORNER=slow` | runs one bench at one corner |
 | `make test` | runs the project's tests, draws the layout, then signs off `signoff/gelcol.toml` and `signoff/gelcol_column.toml` |
 | `make crossings` | runs the block benches at the crossings of the supply and temperature ranges, outside CI |
 | `make reconstruct CORNER=slow` | splits the fourth sample's error into reset, select steps, integration, follower, comparator kick and hold, outside CI (1089 s of one core at slow on a busy machine, commit 46bcd75) |
 
-`make frame` prints one line a pixel for both measured frames in `build/signoff/gelcol.sim.frame/spec/frame/typical/post.log`: the recorded and expected index, the drop, the reconstructed signal against its prediction, and the distance of the closest compare from Vref. The tests print `N passed, N failed` before the sign-off starts.
+`make frame` prints one line a pixel for both measured frames in `build/signoff/gelcol.sim.frame/spec/frame/typical/post.log`: the recorded and expected index, the drop, the reconstructed signal against its prediction, and the distance of the closest compare from `vref` at its strobe. A line a row gives how far `vref` was from its set value at each strobe. The tests print `N passed, N failed` before the sign-off starts.
 
 ## Host requirements
 
-The host drives `vref` from a source of 1.5 kOhm or less and decouples it with 3 nF at the array end. All 640 preamplifiers switch on at one edge and lift `vref` by about 300 mV without the decoupling, and by 1 to 2 mV with it. The host sets Vref half the design swing (0.2 V) below the column reset level, supplies the 1 uA reference `iref`, and asserts `bias_en` long enough before the first compare for `vbp` to settle.
+The host drives `vref` from a source of 1.5 kOhm or less and decouples it with 3 nF at the array end. All 640 preamplifiers switch on at one edge and lift `vref` by about 300 mV without the decoupling, and by 1 to 2 mV with it. The host sets Vref half the design swing (0.2 V) below the column reset level of a dark pixel, supplies the 1 uA reference `iref`, and asserts `bias_en` long enough before the first compare for `vbp` to settle.
 
 ## Ports
 
@@ -89,7 +89,7 @@ The sequencer runs on a 20 MHz clock (50 ns ticks). Every operation of a row ope
 
 The conversion windows are the parameters `CONVERT_TICKS` and `RESET_CONVERT_TICKS` (20 ticks each by default). The integration windows are Tk = (4 - k) Ts - D after a conditional reset and T0 = 4 Ts - D0 after a row reset, with D = 22 and D0 = 41 ticks at the default windows.
 
-The frame bench compresses the frame to Ts = 10 us and reads two frames, each after its own start pulse. The first has photocurrents of 0.25, 0.8, 1.5 and 3 times saturation (expected indices 0, 3, 2 and 3), and the second exchanges them so that every pixel changes from bright to dark or from dark to bright. The saturation level, the photocurrent that moves the column by 0.4 V in T0, comes from a calibration column beside the first frame: a row 0 pixel on the slice's own lines that is never reset, whose holds at row 0's first and second compare give its rate. The first frame's lights are set before its rows reset from a quick estimate on a pixel of its own, and are reported in units of the calibrated level, within 1.2% of their nominal values at typical, slow and fast (runs of a555489, design note "Frame calibration from two samples"). Vref is set half the swing below the column level read at the end of row 0's reset.
+The frame bench compresses the frame to Ts = 10 us and reads two frames, each after its own start pulse. The first has photocurrents of 0.25, 0.8, 1.5 and 3 times saturation (expected indices 0, 3, 2 and 3), and the second exchanges them so that every pixel changes from bright to dark or from dark to bright. The saturation level, the photocurrent that moves the column by 0.4 V in T0, comes from a calibration column beside the first frame: a row 0 pixel on the slice's own lines that is never reset, whose holds at row 0's first and second compare give its rate. The first frame's lights are set before its rows reset from a quick estimate on a pixel of its own, and are reported in units of the calibrated level, within 1.2% of their nominal values at typical, slow and fast (runs of a555489, design note "Frame calibration from two samples"). Vref is set half the swing below the column level of a dark pixel of the bench, which is soft-reset through M4-M5 in the first microsecond with `rdrain` low for its first two ticks, as every row reset is, and read 300 ns after its reset ends. It is set at 1.3 us, before the first row reset, so it does not follow the frame's lights. The compressed frame reaches its first compare 12 us later, under three time constants of the host's decoupling, so the bench closes a 10 Ohm switch across the host's source until 2 us. Every compare then sees the 1.5 kOhm source alone. The bench reads `vref` at each row's strobe, where `comp_clk` reaches the comparators, and the index row judges every compare against that value (design note "Vref in the frame").
 
 ## Layout
 
