@@ -354,3 +354,17 @@ are listed in ``signoff/pending`` under the key named.
        on a drawn leaf must patch the layout script and rebuild the layout.
      - The sign-off's faults check. Listed with the drawn sink
        (``drawn_sink_bias``).
+   * - R35
+     - The frame judged its first compares against a Vref that had not
+       settled: at row 0's first strobe ``vref`` was 9.4 mV low at typical,
+       48.7 mV low at slow and 16.4 mV high at fast against the scored
+       value, and it followed row 0's light by about 9 mV.
+     - serious
+     - Vref is set at 1.3 us from a dark pixel of the bench, before the
+       first row reset, and the host's decoupling is precharged until 2 us.
+       The bench reads ``vref`` at every strobe, and the score judges each
+       compare against it (design note "Vref in the frame"). ``vref`` was
+       within 0.05 mV of its set value before the first enable at every
+       corner (runs of 629c196).
+     - The frame's per-pixel report with ``vref`` at every strobe, and
+       ``reset_index`` judged against it, at every corner.
