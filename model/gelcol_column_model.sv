@@ -7,16 +7,22 @@ module gelcol_column_model #(
     parameter real CAPACITANCE_SLOPE = -3e-15,
     parameter real CAPACITANCE_CURVE = 1e-15,
     parameter real CAPACITANCE_AT = 1.5,
-    parameter real DARK_CURRENT = 0.0,
 
     // Soft reset and flush
     parameter real RESET_LEVEL = 2.2,
     parameter real RESET_SLOPE = 0.0,
     parameter real FLUSH_LEVEL = 2.5,
 
-    // Charge that one select cycle moves into the photodiode
-    parameter real SELECT_STEP = 0.0,
+    // Charge that each select cycle moves into the photodiode. The part that
+    // follows the signal is taken at the row fall and at the next rise. The
+    // rest is the dark drop, the reset sample less a dark sample taken one to
+    // four selects after the reset, at col.
+    parameter real DESELECT_SLOPE = 0.0,
     parameter real SELECT_SLOPE = 0.0,
+    parameter real DARK_DROP1 = 0.0,
+    parameter real DARK_DROP2 = 0.0,
+    parameter real DARK_DROP3 = 0.0,
+    parameter real DARK_DROP4 = 0.0,
 
     // Follower, col = gain pd + offset while a row is selected
     parameter real FOLLOWER_GAIN = 0.85,
@@ -58,11 +64,14 @@ module gelcol_column_model #(
 );
 
     real pd [2];
+    int selects [2];
     real kick;
 
     initial begin
         pd[0] = FLUSH_LEVEL;
         pd[1] = FLUSH_LEVEL;
+        selects[0] = 0;
+        selects[1] = 0;
         kick = 0.0;
         hold = FLOOR_LEVEL;
         decision = 1'b0;
@@ -76,6 +85,17 @@ module gelcol_column_model #(
 
     function automatic real reset_level(input real current);
         return RESET_LEVEL - RESET_SLOPE * current;
+    endfunction
+
+    // Dark drop after a number of selects, at col
+    function automatic real dark_drop(input int count);
+        case (count)
+            0: return 0.0;
+            1: return DARK_DROP1;
+            2: return DARK_DROP2;
+            3: return DARK_DROP3;
+            default: return DARK_DROP4;
+        endcase
     endfunction
 
     function automatic real photocurrent(input int pixel);
@@ -100,32 +120,38 @@ module gelcol_column_model #(
     // Integrate the photocurrent, reset or flush
     always #(TIME_STEP) begin
         for (int pixel = 0; pixel < 2; pixel++) begin
-            if (grst)
+            if (grst) begin
                 pd[pixel] = FLUSH_LEVEL;
-            else if (row[pixel] && creset)
+                selects[pixel] = 0;
+            end else if (row[pixel] && creset) begin
                 pd[pixel] = reset_level(photocurrent(pixel));
-            else
-                pd[pixel] -= (photocurrent(pixel) + DARK_CURRENT) * TIME_STEP * 1e-9
-                             / capacitance(pd[pixel]);
+                selects[pixel] = 0;
+            end else
+                pd[pixel] -= photocurrent(pixel) * TIME_STEP * 1e-9 / capacitance(pd[pixel]);
         end
         settle();
     end
 
-    // Apply one select cycle's charge at each row rise
-    always @(posedge row[0]) begin
-        if (!creset && !grst)
-            pd[0] += SELECT_STEP + SELECT_SLOPE * (RESET_LEVEL - pd[0]);
+    // Apply the select cycle's charge at each row fall and rise
+    task automatic select_pixel(input int pixel);
+        if (!creset && !grst) begin
+            selects[pixel]++;
+            pd[pixel] += SELECT_SLOPE * (RESET_LEVEL - pd[pixel])
+                         - (dark_drop(selects[pixel]) - dark_drop(selects[pixel] - 1)) / FOLLOWER_GAIN;
+        end
         settle();
-    end
+    endtask
 
-    always @(posedge row[1]) begin
+    task automatic deselect_pixel(input int pixel);
         if (!creset && !grst)
-            pd[1] += SELECT_STEP + SELECT_SLOPE * (RESET_LEVEL - pd[1]);
+            pd[pixel] += DESELECT_SLOPE * (RESET_LEVEL - pd[pixel]);
         settle();
-    end
+    endtask
 
-    always @(negedge row[0] or negedge row[1])
-        settle();
+    always @(posedge row[0]) select_pixel(0);
+    always @(posedge row[1]) select_pixel(1);
+    always @(negedge row[0]) deselect_pixel(0);
+    always @(negedge row[1]) deselect_pixel(1);
 
     // Move a deselected pixel at each conditional reset of its column
     always @(posedge creset)

@@ -124,25 +124,27 @@ meas tran reset_col find v(col_reset) at=1.05u
     return $text
 }
 
-# Photodiode capacitance against voltage, and the flush level
+# Photodiode capacitance against voltage
+# The pixel is flushed from a gate above the supply, so that the discharge
+# starts above the reset level without a select, whose follower transient
+# would move the photodiode for microseconds after the row falls.
 proc bench::junction_deck {} {
     set text [preamble "gelcol model photodiode capacitance"]
     append text {
-* Deselected pixel, flushed and then discharged by a known current
 xpixel pd col 0 0 grst vdda vdda 0 gelcol_pixel
 xsink col vbn vbc 0 gelcol_sink
 ccol col 0 2.2p
-vgrst grst 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
+vgrst grst 0 pwl(0 {vdd+1} 1u {vdd+1} 1.005u 0)
 }
     append text [photodiode pd 5n]
     append text {
 .control
-tran 5n 7u
-meas tran flush find v(pd) at=1.1u
+tran 5n 9u
+meas tran start find v(pd) at=1.1u
 let level = 0
-while level < 12
-  let target = flush - 0.05 - 0.1 * level
-  meas tran crossing when v(pd)=$&target fall=1
+while level < 17
+  let target = start - 0.05 - 0.1 * level
+  meas tran crossing when v(pd)=$&target td=1.1u fall=1
   echo "crossing_$&level = $&crossing"
   let level = level + 1
 end
@@ -390,20 +392,24 @@ proc bench::main {} {
         $gain $offset $reset_pd $reset_col]
 
     set values [dict get $first junction]
-    set flush [measure::number $values flush]
+    set start [measure::number $values start]
     set levels {}
     set capacitances {}
-    for {set level 0} {$level < 11} {incr level} {
+    for {set level 0} {$level < 16} {incr level} {
         set early [measure::number $values crossing_$level]
         set late [measure::number $values crossing_[expr {$level + 1}]]
-        lappend levels [expr {$flush - 0.1 - 0.1 * $level}]
+        set middle [expr {$start - 0.1 - 0.1 * $level}]
+        if {$middle > $reset_pd + 0.1 || $middle < $reset_pd - 0.8} {
+            continue
+        }
+        lappend levels $middle
         lappend capacitances [expr {5e-9 * ($late - $early) / 0.1}]
     }
     puts "model: capacitance [lmap level $levels value $capacitances {format {%.3f V %.2f fF} $level [expr {$value * 1e15}]}]"
     set at [expr {$reset_pd - 0.3}]
     lassign [measure::fit_quadratic $levels $capacitances $at] capacitance slope curve
-    puts [format "model: photodiode %.2f fF at %.3f V, slope %.3f fF/V, curve %.3f fF/V2, flush %.4f V" \
-        [expr {$capacitance * 1e15}] $at [expr {$slope * 1e15}] [expr {$curve * 1e15}] $flush]
+    puts [format "model: photodiode %.2f fF at %.3f V, slope %.3f fF/V, curve %.3f fF/V2" \
+        [expr {$capacitance * 1e15}] $at [expr {$slope * 1e15}] [expr {$curve * 1e15}]]
 
     # Saturation, the light that moves the column by the swing in the measured span
     set span [measure::span 0 $ts $row_ticks $conditional_ticks $reset_ticks]
@@ -480,7 +486,7 @@ proc bench::main {} {
         set count 0
         foreach time [measure::edge_times $edges creset$position 0] {
             set selected 0
-            foreach rise $rises fall [concat $falls Inf] {
+            foreach rise $rises fall $falls {
                 if {$time > $rise && $time < $fall} {
                     set selected 1
                 }
@@ -502,6 +508,8 @@ proc bench::main {} {
         }
         incr position
     }
+    lappend measures "meas tran floor find v(col_dark_k0) at=[expr {[lindex $rises 1] - 10e-9}]"
+    lappend measures "meas tran flush find v(pd_dark_k0) at=[expr {[lindex [measure::edge_times $edges grst 0] end] + 100e-9}]"
     set blocks [column_deck "gelcol model select charge and dark offsets" $columns $edges $stop $measures $vref 0]
 
     # Sampler and comparator, around the threshold
@@ -580,8 +588,10 @@ proc bench::main {} {
     set reset_slope [expr {-$reset_slope}]
     puts [format "model: reset level %.4f V, %.3f mV lower per nA" $reset_level [expr {$reset_slope * 1e-6}]]
 
-    # Charge of each select cycle against the signal at that select
-    set signals {}
+    # Charge of each select cycle beyond the dark one, against the signal at
+    # its fall and at its rise
+    set falling {}
+    set rising {}
     set steps {}
     foreach column $block_columns {
         lassign $column name light mask
@@ -598,20 +608,36 @@ proc bench::main {} {
             set u [expr {($before + $after) / 2 - $at}]
             set step [expr {$after - $before + $light * $saturation * ($rise + 20.5 * $tick - $fall + 10e-9)
                 / ($capacitance + $slope * $u + $curve * $u * $u)}]
-            lappend signals [expr {$own_reset - [measure::number $values ${name}_selected$cycle]}]
-            lappend steps $step
-            puts [format "model: %s select %d, signal %.4f V, step %.3f mV at pd" \
-                $name $cycle [lindex $signals end] [expr {$step * 1e3}]]
+            set falling_signal [expr {$own_reset - $before}]
+            set rising_signal [expr {$own_reset - [measure::number $values ${name}_selected$cycle]}]
+            if {$name eq "dark_k0"} {
+                dict set dark $cycle [list $falling_signal $rising_signal $step]
+            }
+            lassign [dict get $dark $cycle] dark_falling dark_rising dark_step
+            lappend falling [expr {$falling_signal - $dark_falling}]
+            lappend rising [expr {$rising_signal - $dark_rising}]
+            lappend steps [expr {$step - $dark_step}]
+            puts [format "model: %s select %d, signal %.4f V at the fall and %.4f V at the rise, step %.3f mV at pd" \
+                $name $cycle $falling_signal $rising_signal [expr {$step * 1e3}]]
         }
     }
-    lassign [measure::fit_line $signals $steps] select_slope select_step
-    puts [format "model: select step %.3f mV at pd and %.3f%% of the signal" \
-        [expr {$select_step * 1e3}] [expr {$select_slope * 100}]]
+    # The signals at the fall and at the rise of one cycle move together, so a
+    # fit on both is ill-conditioned. The first cycle after a reset, whose
+    # fall comes with no signal, shows the step to follow the signal at the fall.
+    lassign [measure::fit_line $falling $steps] deselect_slope unused
+    set select_slope 0.0
+    puts [format "model: select steps beyond the dark ones, %.3f%% of the signal at the fall and %.3f%% at the rise" \
+        [expr {$deselect_slope * 100}] [expr {$select_slope * 100}]]
+    set floor [measure::number $values floor]
+    set flush [measure::number $values flush]
 
-    # Dark drop of each index, less the turn-on kick that the blocks leave out
+    # Dark drop of each index, and the host's offset, which adds the turn-on
+    # kick that the blocks leave out
     set offsets {}
+    set drops {}
     foreach index {0 1 2 3} {
         set drop [expr {[measure::number $values dark_k${index}_reset] - [measure::number $values dark_k${index}_fourth]}]
+        lappend drops $drop
         set dark_offset [expr {$drop - ($kick + $kick_slope * ($reset_col - $vref))}]
         lappend offsets $dark_offset
         puts "offset_k${index}_mv = [format %.4f [expr {$dark_offset * 1e3}]]"
@@ -622,8 +648,10 @@ proc bench::main {} {
     set parameters [dict create \
         CAPACITANCE $capacitance CAPACITANCE_SLOPE $slope CAPACITANCE_CURVE $curve CAPACITANCE_AT $at \
         RESET_LEVEL $reset_level RESET_SLOPE $reset_slope FLUSH_LEVEL $flush \
-        SELECT_STEP $select_step SELECT_SLOPE $select_slope \
-        FOLLOWER_GAIN $gain FOLLOWER_OFFSET $offset \
+        DESELECT_SLOPE $deselect_slope SELECT_SLOPE $select_slope \
+        DARK_DROP1 [lindex $drops 3] DARK_DROP2 [lindex $drops 2] \
+        DARK_DROP3 [lindex $drops 1] DARK_DROP4 [lindex $drops 0] \
+        FOLLOWER_GAIN $gain FOLLOWER_OFFSET $offset FLOOR_LEVEL $floor \
         HOLD_STEP $hold_step HOLD_SLOPE $hold_slope HOLD_AT $vref \
         TURN_ON_KICK $kick TURN_ON_SLOPE $kick_slope TURN_OFF_KICK $turn_off \
         COMPARATOR_OFFSET $comparator_offset DECISION_DELAY [expr {$delay * 1e9}] \

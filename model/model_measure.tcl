@@ -98,6 +98,35 @@ proc measure::fit_quadratic {xs ys at} {
     return [list $a $b $c]
 }
 
+# Fit z = a + b x + c y by least squares
+proc measure::fit_plane {xs ys zs} {
+    set count [llength $xs]
+    if {$count < 3 || $count != [llength $ys] || $count != [llength $zs]} {
+        error "measure: a plane needs three or more points in triples"
+    }
+    lassign {0.0 0.0 0.0 0.0 0.0 0.0} n sx sy sxx sxy syy
+    lassign {0.0 0.0 0.0} sz sxz syz
+    foreach x $xs y $ys z $zs {
+        set n [expr {$n + 1}]
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+        set syy [expr {$syy + $y * $y}]
+        set sz [expr {$sz + $z}]
+        set sxz [expr {$sxz + $x * $z}]
+        set syz [expr {$syz + $y * $z}]
+    }
+    set det [determinant $n $sx $sy $sx $sxx $sxy $sy $sxy $syy]
+    if {abs($det) < 1e-12 * max(1.0, $sxx * $syy * $n)} {
+        error "measure: the points do not fix a plane"
+    }
+    set a [expr {[determinant $sz $sx $sy $sxz $sxx $sxy $syz $sxy $syy] / $det}]
+    set b [expr {[determinant $n $sz $sy $sx $sxz $sxy $sy $syz $syy] / $det}]
+    set c [expr {[determinant $n $sx $sz $sx $sxx $sxz $sy $sxy $syz] / $det}]
+    return [list $a $b $c]
+}
+
 proc measure::determinant {a b c d e f g h i} {
     return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
 }

@@ -123,3 +123,14 @@ test measure-log-errors {an error line or a failed measure voids a log} -body {
     list [llength [measure::log_errors $clean]] [llength [measure::log_errors $broken]] \
         [llength [measure::log_errors $failed]] [llength [measure::log_errors /nonexistent/run.log]]
 } -result {0 1 1 1}
+
+test measure-plane {a least-squares plane through exact points} -body {
+    set xs {0 1 0 1 2}
+    set ys {0 0 1 1 3}
+    set zs [lmap x $xs y $ys {expr {0.5 - 0.25 * $x + 2.0 * $y}}]
+    rounded [measure::fit_plane $xs $ys $zs]
+} -result {0.500000 -0.250000 2.000000}
+
+test measure-plane-flat {points on one line do not fix a plane} -body {
+    measure::fit_plane {0 1 2} {0 1 2} {1 2 3}
+} -returnCodes error -match glob -result {*do not fix a plane*}
