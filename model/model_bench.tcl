@@ -565,11 +565,18 @@ proc bench::main {} {
         error "model: the comparator's decisions do not bracket an offset"
     }
     set comparator_offset [expr {($below + $above) / 2}]
-    set delay 0.0
+    # Time only the compares whose decision changed, since the latch holds it
+    set delays {}
     foreach index {15 16 17} {
-        set strobe [lindex $strobes $index]
-        set delay [expr {max($delay, [measure::number $values delay_$index] - $strobe)}]
+        set previous [expr {[measure::number $values decided_[expr {$index - 1}]] > $half}]
+        if {([measure::number $values decided_$index] > $half) != $previous} {
+            lappend delays [expr {[measure::number $values delay_$index] - [lindex $strobes $index]}]
+        }
     }
+    if {[llength $delays] < 2} {
+        error "model: the comparator changed its decision [llength $delays] times at 20 mV either side"
+    }
+    set delay [tcl::mathfunc::max {*}$delays]
     puts [format "model: comparator offset %.3f mV, decision %.1f ns after the strobe" \
         [expr {$comparator_offset * 1e3}] [expr {$delay * 1e9}]]
 

@@ -2,13 +2,14 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model model_measure.tcl]
+set ::scratch_files {}
 
-# Write a scratch file and return its path
+# Write a scratch file outside the work tree and return its path
 proc scratch {name text} {
-    set path [file join [::tcltest::temporaryDirectory] $name]
-    set handle [open $path w]
+    set handle [file tempfile path $name]
     puts -nonewline $handle $text
     close $handle
+    lappend ::scratch_files $path
     return $path
 }
 
@@ -134,3 +135,8 @@ test measure-plane {a least-squares plane through exact points} -body {
 test measure-plane-flat {points on one line do not fix a plane} -body {
     measure::fit_plane {0 1 2} {0 1 2} {1 2 3}
 } -returnCodes error -match glob -result {*do not fix a plane*}
+
+# Remove the scratch files
+foreach path $::scratch_files {
+    file delete $path
+}
