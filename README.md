@@ -91,6 +91,94 @@ The conversion windows are the parameters `CONVERT_TICKS` and `RESET_CONVERT_TIC
 
 The frame bench compresses the frame to Ts = 10 us and reads two frames, each after its own start pulse. The first has photocurrents of 0.25, 0.8, 1.5 and 3 times saturation (expected indices 0, 3, 2 and 3), and the second exchanges them so that every pixel changes from bright to dark or from dark to bright. The saturation level, the photocurrent that moves the column by 0.4 V in T0, comes from a calibration column beside the first frame: a row 0 pixel on the slice's own lines that is never reset, whose holds at row 0's first and second compare give its rate. The first frame's lights are set before its rows reset from a quick estimate on a pixel of its own, and are reported in units of the calibrated level, within 1.2% of their nominal values at typical, slow and fast (runs of a555489, design note "Frame calibration from two samples"). Vref is set half the swing below the column level read at the end of row 0's reset.
 
+## Column model
+
+`model/gelcol_column_model.sv` is a real-number SystemVerilog model of `gelcol_column` for a host's chip-level simulation in Icarus Verilog (`iverilog -g2012`). Each photocurrent discharges its photodiode through the junction's capacitance against voltage. A soft reset sets the photodiode to a level that falls with the photocurrent, and a flush sets it to the flush level. Every row fall and rise moves the photodiode by the charge of the select cycle, and the follower puts the selected pixel on `col`. The sampler tracks `col`, takes the preamplifier's turn-on kick while it tracks, and adds its hold step when `sample` falls. The comparator decides at the strobe with its offset and delay, and keeps the decision until the next strobe. The model takes every time from the control lines, so its integration windows are exactly T0 = 4 Ts - D0 and Tk = (4 - k) Ts - D of the sequencer that drives it. A deselected pixel moves by the residual crosstalk at every conditional reset of the other pixel.
+
+### Ports
+
+The ports follow `gelcol_column`, with the photocurrents in place of the photodiode nodes. The complementary lines `sample_b` and `comp_en_b` and the supplies are left out.
+
+| Port | Type | Function |
+|---|---|---|
+| `row[1:0]`, `rdrain[1:0]` | logic in | row selects and reset drains of pixels 0 and 1 |
+| `grst` | logic in | array flush |
+| `creset` | logic in | the column's reset request (`creset_in`) |
+| `sample`, `comp_en`, `comp_clk` | logic in | track, comparator power and strobe |
+| `photocurrent0`, `photocurrent1` | real in | photocurrent of each pixel, in A |
+| `vref` | real in | threshold, in V |
+| `col` | real out | column line, in V, at `FLOOR_LEVEL` with no row selected |
+| `hold` | real out | held sample, in V |
+| `decision` | logic out | high when the held level is below `vref` |
+
+### Parameters
+
+Every parameter is a module parameter in SI units, except the decision delay and the time step in ns. The model bench measures each one at its corner on the netlists that the sign-off simulates.
+
+| Parameter | Meaning | Measured on |
+|---|---|---|
+| `CAPACITANCE`, `CAPACITANCE_SLOPE`, `CAPACITANCE_CURVE`, `CAPACITANCE_AT` | photodiode node capacitance C + slope (V - at) + curve (V - at)^2 | a deselected pixel discharged by 5 nA from a flush above the reset level |
+| `RESET_LEVEL`, `RESET_SLOPE` | photodiode level at the end of a soft reset, lower by the slope times the photocurrent | pixels reset at 0 to 3 times saturation on the sequencer's schedule |
+| `FLUSH_LEVEL` | photodiode level after the flush | the same run |
+| `DARK_DROP1` to `DARK_DROP4` | dark drop at `col` between the reset sample and a sample one to four selects after a reset, without the turn-on kick | dark pixels with indices 3 to 0 |
+| `DESELECT_SLOPE`, `SELECT_SLOPE` | select charge beyond the dark one, per volt of signal at the row fall and at the rise | never-reset pixels at 0.5 and 1 times saturation, every select; the bench fits the fall alone and sets `SELECT_SLOPE` to 0, because the two signals of one cycle move together |
+| `FOLLOWER_GAIN`, `FOLLOWER_OFFSET` | `col` = gain pd + offset | a DC sweep of a pixel with its photodiode driven, over the swing below the reset level |
+| `FLOOR_LEVEL` | `col` with no row selected | the dark pixel's column between operations |
+| `HOLD_STEP`, `HOLD_SLOPE`, `HOLD_AT` | hold step, step + slope (`col` - at) | sampler and comparator on a column driven through 20 kOhm |
+| `TURN_ON_KICK`, `TURN_ON_SLOPE` | preamplifier turn-on kick left on `hold`, kick + slope (`col` - at) | the same run, with and without the enable |
+| `TURN_OFF_KICK` | step of `hold` when the comparator is switched off while holding | the same run |
+| `COMPARATOR_OFFSET` | `decision` is `hold` < `vref` + offset | the same run, 0.75 to 6 mV either side |
+| `DECISION_DELAY` | strobe to `decision` | the same run, 20 mV either side |
+| `CROSSTALK_STEP` | step of a deselected pixel at each conditional reset of the other | never-selected pixels beside a pixel reset never and three times |
+| `TIME_STEP` | integration step, 10 ns | set by the host |
+
+### Using it in a host's simulation
+
+Run the model bench at the corner you need, for example `make sim BENCH=model CORNER=slow`. It writes `gelcol_model_parameters.svh` into its run folder, `build/signoff/gelcol.sim.model/spec/model/slow/`, which defines the parameter list `GELCOL_MODEL_PARAMETERS` and the threshold it used as `VREF`. Put that folder on the include path and instantiate one model per column:
+
+```systemverilog
+`include "gelcol_model_parameters.svh"
+
+gelcol_column_model `GELCOL_MODEL_PARAMETERS column (
+    .row(row), .rdrain(rdrain), .grst(grst), .creset(creset[c]),
+    .sample(sample), .comp_en(comp_en), .comp_clk(comp_clk),
+    .photocurrent0(light0[c]), .photocurrent1(light1[c]), .vref(vref),
+    .col(), .hold(hold[c]), .decision(decision[c])
+);
+```
+
+`model/gelcol_model_bench.sv` is a complete example: one row of columns under `gelcol_sequencer`, each column either deciding for itself or told which compares reset it.
+
+### Reconstruction with the offset by index
+
+The host converts `hold` at the fourth capture (V4) and again after the row reset of operation 4 (Vreset). A pixel with last-reset index k has integrated for Tk (T0 for k = 0), but the reset sample is held R = 22 ticks after its reset ends, so the drop covers R ticks less than the window. A dark pixel also reads a small drop of its own, the offset of its index. The host reconstructs
+
+S = (Vreset - V4 - offset(k)) (T0 - R) / (Tk - R)
+
+where offset(k) is the dark drop of index k at the same corner, turn-on kick included. The model bench prints it as `offset_k0_mv` to `offset_k3_mv`.
+
+The offsets of run 7fff968 (`signoff sim signoff/gelcol.toml model --corner CORNER`, one run each) are these, in mV at the column:
+
+| Index | Typical | Slow | Fast |
+|---|---|---|---|
+| 0 | 0.440 | 0.052 | 1.388 |
+| 1 | 0.313 | -0.051 | 1.144 |
+| 2 | -0.122 | -0.346 | 0.435 |
+| 3 | -0.566 | -0.645 | -0.284 |
+
+### The model bench
+
+`make sim BENCH=model CORNER=CORNER` runs `model/model_bench.tcl` at one corner on the netlists that the sign-off gives it, the drawn leaves from their extraction. It first simulates the blocks that set the parameters: the follower sweep, the photodiode discharge, the sampler and comparator around Vref, and a column run of dark and lit pixels on the sequencer's schedule with every decision forced, which gives the reset levels, the select charge, the dark drops and the crosstalk. Saturation, the photocurrent that moves the column by the 0.4 V swing over the drop of a never-reset pixel, comes from the measured capacitance and follower gain, and Vref lies half the swing below the dark reset level. The transistor reference is a short column run with 0.25, 0.8, 1.5 and 3 times saturation and 0.05 and 0.1 times saturation, one pixel a column with its sink, sampler, comparator and `creset` shifter and line driver, the bias block, and every other line from a source. Its schedule is the one that `gelcol_sequencer` drives in Icarus with the expected decisions forced, and the bench fails if the transistor comparator decides another index. The model then runs under the sequencer on the same lights, deciding for itself, and on 80 lights from 0.05 to 4 times saturation. Every signal is reconstructed as above.
+
+| Figure | Row | Typical | Slow | Fast |
+|---|---|---|---|---|
+| `error_pct`, largest difference from the transistors over the frame's four lights | `model_agreement`, at most 2% | 1.24 | 1.33 | 0.89 |
+| `linearity_pct`, largest deviation of the model's sweep from a straight line, of full scale | `model_linearity`, at most 1% | 0.45 | 0.49 | 0.43 |
+| `dim_error_mv`, largest difference from the transistors at 0.05 and 0.1 times saturation | `model_dim`, at most 0.5 mV | 0.81 | 0.94 | 0.46 |
+| `reference_dim_error_mv`, the transistors' dim signal against light times swing | none | 0.74 | 0.98 | 0.30 |
+
+The figures come from run 7fff968, one run a corner. The model reads the dim pixels low at typical and slow, so `model_dim` stands in `signoff/pending` (design note "Dim pixels and the select charge"). One corner took 250 s of one core (typical at 7fff968, 248 s user and 2 s system, 239 s on two cores with other runs on the machine), above the 150 s aimed at and within 300 s. The planted fault `sink_extra_digit` runs the bench again at every corner.
+
 ## Layout
 
 ![The drawn column, comparator at the left and the two pixels at the right](doc/gelcol_column.png)
@@ -150,6 +238,7 @@ The frame reads every reconstructed signal within 2% of its prediction at every 
 | `gelcol_column` | `cells/gelcol_column.spice` | two pixels, sampler, comparator, `creset` shifter and driver |
 | `gelcol_slice` | `cells/gelcol_slice.spice` | two columns, sinks, bias, row and global drivers |
 | `gelcol_sequencer` | `rtl/gelcol_sequencer.sv` | row schedule, compare, conditional reset and index store |
+| `gelcol_column_model` | `model/gelcol_column_model.sv` | real-number model of `gelcol_column` for a host's simulation |
 
 Each `rdrain` row line is pulled to vss for the first two ticks of every reset, so that every soft reset starts from far below the reset level and leaves no image lag.
 
