@@ -354,6 +354,21 @@ are listed in ``signoff/pending`` under the key named.
        on a drawn leaf must patch the layout script and rebuild the layout.
      - The sign-off's faults check. Listed with the drawn sink
        (``drawn_sink_bias``).
+   * - R34
+     - A pixel that is never reset read 1.1 to 1.9 mV high at 0.05 and 0.1
+       times saturation at typical and fast, and up to 1.1 mV low at slow.
+     - moderate
+     - Most of it was the simulator's charge tolerance, under which the
+       0.25 fF M4-M5 middle node wandered between selects. The rest is a
+       dark drop by index (-0.65 to +1.39 mV over the corners), which the
+       model carries and the host subtracts before it scales the drop
+       (design note "Dim pixels and the select charge"). The model still
+       reads dim pixels 0.8 to 0.9 mV low at typical and slow against its
+       own 0.5 mV row, and the frame still runs at the default charge
+       tolerance. Both are listed (``gelcol:spec:model_dim``,
+       ``frame_charge_tolerance``).
+     - The ``model`` bench's transistor points at 0.05 and 0.1 times
+       saturation, row ``model_dim``, at every corner.
    * - R35
      - The frame judged its first compares against a Vref that had not
        settled: at row 0's first strobe ``vref`` was 9.4 mV low at typical,
