@@ -2,32 +2,16 @@
 
 namespace eval measure {}
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts run_log.tcl]
+
 # Read every "name = number" line of a log
 proc measure::read_values {path} {
-    if {![file readable $path]} {
-        error "measure: cannot read $path"
-    }
-    set values [dict create]
-    set handle [open $path r]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
-    close $handle
-    return $values
+    return [run_log::read measure $path]
 }
 
 # Fetch one number, refusing a missing or garbled value
 proc measure::number {values name} {
-    if {![dict exists $values $name]} {
-        error "measure: $name is missing from the run"
-    }
-    set value [dict get $values $name]
-    if {![string is double -strict $value] || ![regexp {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$} $value]} {
-        error "measure: $name is not a number: $value"
-    }
-    return [expr {double($value)}]
+    return [expr {double([run_log::number measure $values $name])}]
 }
 
 # Find the lines of an ngspice log that void its results

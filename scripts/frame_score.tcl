@@ -9,34 +9,16 @@ namespace eval frame {
     variable index_margin 0.025
 }
 
+source [file join [file dirname [file normalize [info script]]] run_log.tcl]
+
 # Read every "name = number" line of a run log
 proc frame::read_log {path} {
-    if {![file readable $path]} {
-        error "frame: cannot read $path"
-    }
-    set values [dict create]
-    set handle [open $path r]
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
-    close $handle
-    return $values
+    return [run_log::read frame $path]
 }
 
 # Fetch one number, refusing a missing or garbled value
-# Only plain decimal numbers pass, because Tcl also reads Inf, NaN and
-# hexadecimal, octal and binary integers as numbers.
 proc frame::number {values name} {
-    if {![dict exists $values $name]} {
-        error "frame: $name is missing from the run"
-    }
-    set value [dict get $values $name]
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-        error "frame: $name is not a number: $value"
-    }
-    return $value
+    return [run_log::number frame $values $name]
 }
 
 # Walk an ideal pixel through the schedule
