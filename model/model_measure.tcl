@@ -140,19 +140,11 @@ proc measure::reconstruct {reset fourth index offset ts row_ticks conditional_ti
     return [expr {($reset - $fourth - $offset) * $full / $own}]
 }
 
-# Largest difference of a signal from its reference, in percent of the reference
-# Returns the signed difference of the worst pair and its position.
-proc measure::worst_percent {signals references} {
-    if {[llength $signals] == 0 || [llength $signals] != [llength $references]} {
-        error "measure: signals and references must pair up"
-    }
+# Pick the difference of largest magnitude and its position
+proc measure::worst_of {differences} {
     set worst 0.0
     set where -1
-    foreach signal $signals reference $references position [lsearch -all $signals *] {
-        if {$reference == 0} {
-            error "measure: a reference signal is zero"
-        }
-        set difference [expr {100.0 * ($signal - $reference) / abs($reference)}]
+    foreach difference $differences position [lsearch -all $differences *] {
         if {$where < 0 || abs($difference) > abs($worst)} {
             set worst $difference
             set where $position
@@ -161,21 +153,31 @@ proc measure::worst_percent {signals references} {
     return [list $worst $where]
 }
 
-# Largest difference of a signal from its reference, in its own unit
-proc measure::worst_difference {signals references} {
+# Check that signals and references pair up
+proc measure::paired {signals references} {
     if {[llength $signals] == 0 || [llength $signals] != [llength $references]} {
         error "measure: signals and references must pair up"
     }
-    set worst 0.0
-    set where -1
-    foreach signal $signals reference $references position [lsearch -all $signals *] {
-        set difference [expr {$signal - $reference}]
-        if {$where < 0 || abs($difference) > abs($worst)} {
-            set worst $difference
-            set where $position
+}
+
+# Largest difference of a signal from its reference, in percent of the reference
+# Returns the signed difference of the worst pair and its position.
+proc measure::worst_percent {signals references} {
+    paired $signals $references
+    set differences {}
+    foreach signal $signals reference $references {
+        if {$reference == 0} {
+            error "measure: a reference signal is zero"
         }
+        lappend differences [expr {100.0 * ($signal - $reference) / abs($reference)}]
     }
-    return [list $worst $where]
+    return [worst_of $differences]
+}
+
+# Largest difference of a signal from its reference, in its own unit
+proc measure::worst_difference {signals references} {
+    paired $signals $references
+    return [worst_of [lmap signal $signals reference $references {expr {$signal - $reference}}]]
 }
 
 # Largest deviation from the least-squares line, in percent of full scale
