@@ -35,19 +35,21 @@ proc bench::spice {name text} {
     return [list $deck $log]
 }
 
-# Start decks side by side, at most two at a time, and wait for them
+# Run decks one at a time
+# The sign-off counts a run as one core, so the bench never starts a second
+# ngspice beside the first.
 proc bench::run_decks {decks} {
     set results [dict create]
     while {[llength $decks] > 0} {
         set running {}
-        foreach {name text} [lrange $decks 0 3] {
+        foreach {name text} [lrange $decks 0 1] {
             lassign [spice $name $text] deck log
             puts "model: running $name"
             flush stdout
             set pipe [open "|ngspice -b -o [list $log] [list $deck] 2>@1" r]
             lappend running $name $pipe $log
         }
-        set decks [lrange $decks 4 end]
+        set decks [lrange $decks 2 end]
         foreach {name pipe log} $running {
             read $pipe
             if {[catch {close $pipe} message]} {

@@ -3,24 +3,28 @@
 
 namespace eval bench_seconds {}
 
-# Time one run folder from its deck to the last line of its log
-# Every run is one single-threaded ngspice or one command, so its wall time
-# is its core time.
+# Time one run folder, each deck from its file to the last line of its log
+# Every deck is one single-threaded ngspice, so its wall time is its core
+# time. A command bench leaves several decks in its folder.
 proc bench_seconds::run_seconds {folder} {
-    set deck [file join $folder run.sp]
-    set log [file join $folder run.log]
-    if {![file exists $log]} {
-        error "bench_seconds: $folder has no run.log"
+    set seconds 0
+    set decks [glob -nocomplain -type f -directory $folder *.sp]
+    if {[llength $decks] == 0} {
+        error "bench_seconds: $folder has no deck"
     }
-    if {![file exists $deck]} {
-        set deck [file join $folder run.log.cmd]
-    }
-    if {![file exists $deck]} {
-        error "bench_seconds: $folder has neither run.sp nor run.log.cmd"
-    }
-    set seconds [expr {[file mtime $log] - [file mtime $deck]}]
-    if {$seconds < 0} {
-        error "bench_seconds: $folder ends before it starts"
+    foreach deck $decks {
+        set log [file rootname $deck].log
+        if {[file tail $deck] eq "cells.sp"} {
+            continue
+        }
+        if {![file exists $log]} {
+            error "bench_seconds: $folder has no [file tail $log]"
+        }
+        set span [expr {[file mtime $log] - [file mtime $deck]}]
+        if {$span < 0} {
+            error "bench_seconds: [file tail $deck] in $folder ends before it starts"
+        }
+        incr seconds $span
     }
     return $seconds
 }

@@ -17,8 +17,11 @@ proc make_run {spec bench run start end} {
 
 set base 1800000000
 
+# Keep the scratch folders out of the work tree
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gelcol_seconds_[pid]]
+
 test seconds-one-run {a run counts from its deck to its log} -setup {
-    set spec [file join [::tcltest::temporaryDirectory] seconds_one]
+    set spec [file join $scratch seconds_one]
     make_run $spec frame typical $base [expr {$base + 750}]
 } -body {
     bench_seconds::tally $spec
@@ -27,7 +30,7 @@ test seconds-one-run {a run counts from its deck to its log} -setup {
 } -result {frame {1 750}}
 
 test seconds-sum {runs of one bench add up and benches stay apart} -setup {
-    set spec [file join [::tcltest::temporaryDirectory] seconds_sum]
+    set spec [file join $scratch seconds_sum]
     make_run $spec offset typical_sample_1 $base [expr {$base + 30}]
     make_run $spec offset typical_sample_2 $base [expr {$base + 45}]
     make_run $spec select slow [expr {$base + 100}] [expr {$base + 112}]
@@ -38,7 +41,7 @@ test seconds-sum {runs of one bench add up and benches stay apart} -setup {
 } -result {offset {2 75} select {1 12}}
 
 test seconds-missing-log {a run folder without its log fails} -setup {
-    set spec [file join [::tcltest::temporaryDirectory] seconds_missing]
+    set spec [file join $scratch seconds_missing]
     set folder [make_run $spec noise fast $base [expr {$base + 5}]]
     file delete [file join $folder run.log]
 } -body {
@@ -47,8 +50,32 @@ test seconds-missing-log {a run folder without its log fails} -setup {
     file delete -force $spec
 } -returnCodes error -match glob -result {*has no run.log}
 
+test seconds-no-deck {a run folder without a deck fails} -setup {
+    set spec [file join $scratch seconds_no_deck]
+    set folder [make_run $spec noise fast $base [expr {$base + 5}]]
+    file delete [file join $folder run.sp]
+} -body {
+    bench_seconds::tally $spec
+} -cleanup {
+    file delete -force $spec
+} -returnCodes error -match glob -result {*has no deck}
+
+test seconds-command {every deck of a command bench counts} -setup {
+    set spec [file join $scratch seconds_command]
+    set folder [make_run $spec model typical $base [expr {$base + 40}]]
+    foreach name {follower.sp follower.log} {
+        close [open [file join $folder $name] w]
+    }
+    file mtime [file join $folder follower.sp] $base
+    file mtime [file join $folder follower.log] [expr {$base + 25}]
+} -body {
+    bench_seconds::tally $spec
+} -cleanup {
+    file delete -force $spec
+} -result {model {1 65}}
+
 test seconds-backwards {a log older than its deck fails} -setup {
-    set spec [file join [::tcltest::temporaryDirectory] seconds_backwards]
+    set spec [file join $scratch seconds_backwards]
     make_run $spec noise fast $base [expr {$base - 5}]
 } -body {
     bench_seconds::tally $spec
@@ -57,7 +84,7 @@ test seconds-backwards {a log older than its deck fails} -setup {
 } -returnCodes error -match glob -result {*ends before it starts}
 
 test seconds-empty {a folder with no run fails} -setup {
-    set spec [file join [::tcltest::temporaryDirectory] seconds_empty]
+    set spec [file join $scratch seconds_empty]
     file mkdir $spec
 } -body {
     bench_seconds::tally $spec
