@@ -36,7 +36,10 @@ gelcol comparator threshold under the whole array
 * faster than the default solver. The trapezoidal method with a truncation
 * tolerance of 50 takes about half the Newton iterations of gear at the
 * default 7, with the same decisions, times to 0.1 ns and vref to 0.01 mV.
-.option method=trap reltol=1e-4 trtol=50 rshunt=1e12 klu
+* The plain method stopped with "Timestep too small" at the bias reference on
+* one sample (fast sample 20), so it is damped a little (xmu 0.45 instead of
+* 0.5), as in the offset bench.
+.option method=trap xmu=0.45 reltol=1e-4 trtol=50 rshunt=1e12 klu
 
 * supplies
 vvdda vdda 0 {vdd}
