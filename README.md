@@ -160,14 +160,14 @@ S = (Vreset - V4 - offset(k)) (T0 - R) / (Tk - R)
 
 where offset(k) is the dark drop of index k at the same corner, turn-on kick included. The model bench prints it as `offset_k0_mv` to `offset_k3_mv`.
 
-The offsets of run 7fff968 (`signoff sim signoff/gelcol.toml model --corner CORNER`, one run each) are these, in mV at the column:
+The offsets of the CI run of 6069c8a are these, in mV at the column:
 
 | Index | Typical | Slow | Fast |
 |---|---|---|---|
-| 0 | 0.440 | 0.052 | 1.388 |
-| 1 | 0.313 | -0.051 | 1.144 |
-| 2 | -0.122 | -0.346 | 0.435 |
-| 3 | -0.566 | -0.645 | -0.284 |
+| 0 | 0.472 | 0.069 | 1.439 |
+| 1 | 0.334 | -0.038 | 1.185 |
+| 2 | -0.101 | -0.333 | 0.478 |
+| 3 | -0.543 | -0.632 | -0.240 |
 
 ### The model bench
 
@@ -175,12 +175,12 @@ The offsets of run 7fff968 (`signoff sim signoff/gelcol.toml model --corner CORN
 
 | Figure | Row | Typical | Slow | Fast |
 |---|---|---|---|---|
-| `error_pct`, largest difference from the transistors over the frame's four lights | `model_agreement`, at most 2% | 1.24 | 1.33 | 0.89 |
+| `error_pct`, largest difference from the transistors over the frame's four lights | `model_agreement`, at most 2% | 1.17 | 1.28 | 0.88 |
 | `linearity_pct`, largest deviation of the model's sweep from a straight line, of full scale | `model_linearity`, at most 1% | 0.45 | 0.49 | 0.43 |
-| `dim_error_mv`, largest difference from the transistors at 0.05 and 0.1 times saturation | `model_dim`, at most 0.5 mV | 0.81 | 0.94 | 0.46 |
-| `reference_dim_error_mv`, the transistors' dim signal against light times swing | none | 0.74 | 0.98 | 0.30 |
+| `dim_error_mv`, largest difference from the transistors at 0.05 and 0.1 times saturation | `model_dim`, at most 0.5 mV | 0.74 | 0.89 | 0.38 |
+| `reference_dim_error_mv`, the transistors' dim signal against light times swing | none | 0.68 | 0.93 | 0.22 |
 
-The figures come from run 7fff968, one run a corner. The model reads the dim pixels low at typical and slow, so `model_dim` stands in `signoff/pending` (design note "Dim pixels and the select charge"). One corner took 250 s of one core (typical at 7fff968, 248 s user and 2 s system, 239 s on two cores with other runs on the machine), above the 150 s aimed at and within 300 s. The planted fault `sink_extra_digit` runs the bench again at every corner.
+The figures come from the CI run of 6069c8a. The model reads the dim pixels low at typical and slow, so `model_dim` stands in `signoff/pending` (design note "Dim pixels and the select charge"). One corner took 251 to 261 s of one core in that run, its decks one after another, above the 150 s aimed at and within 300 s. The planted faults `sink_extra_digit` and `sink_cascode_gate` run the bench again at every corner, and only the second is found, at slow. The first stands in `signoff/pending`.
 
 ## Layout
 
@@ -190,42 +190,71 @@ The figures come from run 7fff968, one run a corner. The model reads the dim pix
 
 ## Results
 
-The table comes from the clean-clone run of `.ci/run` at commit 33859af on 2026-12-21 (`build/signoff/gelcol/spec/table.md`), which took 24.1 minutes (1443 s) on 8 cores and ended SIGNOFF OPEN for `signoff/gelcol.toml`, where only the pending rows are open, and SIGNOFF PASS for `signoff/gelcol_column.toml`. In that run each frame corner took 11.8 to 12.3 minutes of one core with every core busy, and the 180 mismatch samples of the offset and threshold benches shared the other cores. Every drawn leaf was simulated from its extraction, and the sink, the bias and the standard cells from their netlists, which is why the sign-off labels the rows as schematic. Rows that are not met stand in `signoff/pending` with their reasons. The last whole run, a clone of 30a954a in /tmp with nothing beside it (so the lock comparison had nothing to compare), took 22.5 minutes (1350 s), ended the same way and gave the same table.
+The table is `build/signoff/gelcol/spec/table.md` of the clean-clone run of `.ci/run` at commit 6069c8a on 2026-12-21, as the sign-off wrote it. That run took 50.4 minutes (3021 s) on 8 cores and ended SIGNOFF OPEN for `signoff/gelcol.toml`, where only the items of `signoff/pending` are open, and SIGNOFF PASS for `signoff/gelcol_column.toml`. In every bench of `signoff/gelcol.toml` the pixel, the sample-and-hold, the comparator, the level shifter and the line driver are simulated from their extraction, and the sink, the bias and the kit's standard cells (`sg13g2_buf_1`, `sg13g2_buf_2`, `sg13g2_inv_1`) from their netlists. The sign-off labels a row extracted only when every cell of its bench comes from a layout, so every row reads "on the schematic". The model rows compare the model with transistor runs of the same leaves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| two-row, two-column slice reads a frame with four photocurrents; pixels whose last-reset index and final level are as expected | at least 4 | 4 | pixels | typical | 4 | 4 | met with the drawn leaves extracted |
-| the same frame at every corner | at least 4 | 4 | pixels | typical | 4 | 4 | met with the drawn leaves extracted |
-| pixels whose every compared sample lies 25 mV or more from Vref and whose recorded last-reset index is wrong, extracted column | at most 0 | 0 | pixels | typical | 0 | 0 | met with the drawn leaves extracted |
-| comparator input offset, mean plus and minus three sigma, fixed-seed mismatch, extracted column, untrimmed | at least -12, at most 12 | -9.843 | mV | typical, 3sigma of 30 samples | -9.843 | 7.3297 | met with the drawn leaves extracted |
-| correct decision at 20 mV overdrive, either sign, counted from leaving power-down, extracted column | at most 150 | 126.27 | ns | slow | 122.26 | 126.27 | met with the drawn leaves extracted |
-| column output swing on transistors | at least 0.4 | 0.925 | V | slow | 0.925 | 0.925 | met with the drawn leaves extracted |
-| largest deviation of the column output from a straight-line fit over the swing | at most 1 | 0.098557 | % of swing | slow | 0.098557 | 0.098557 | met with the drawn leaves extracted |
-| column output noise excluding pixel reset kTC, estimated from .noise plus the hold capacitor's kT/C | at most 300 | 180.68 | uV rms | fast | 147.71 | 180.68 | met with the drawn leaves extracted |
-| average column supply current with the comparator enabled for 10% of the frame | at most 12 | 9.3272 | uA | typical | 9.3272 | 9.3272 | met with the drawn leaves extracted |
-| largest difference between the signal the model reconstructs and the transistor result over the four photocurrents | at most 2 |  | % |  |  |  | not measured |
-| column current with sink, bias and comparator powered down, at 85 C | at most 100 | 1.0706 | nA | fast temp=85.0 | 0.082588 | 1.0706 | met with the drawn leaves extracted (stretch) |
+| two-row, two-column slice reads a frame with four photocurrents; pixels whose last-reset index and final level are as expected | at least 4 | 4 | pixels | typical | 4 | 4 | met on the schematic |
+| the same frame at every corner | at least 4 | 4 | pixels | typical | 4 | 4 | met on the schematic |
+| pixels whose every compared sample lies 25 mV or more from Vref and whose recorded last-reset index is wrong, extracted column | at most 0 | 0 | pixels | typical | 0 | 0 | met on the schematic |
+| comparator input offset, mean plus and minus three sigma, fixed-seed mismatch, extracted column, untrimmed | at least -12, at most 12 | -9.9855 | mV | typical, 3sigma of 30 samples | -9.9855 | 8.8789 | met on the schematic |
+| correct decision at 20 mV overdrive, either sign, counted from leaving power-down, extracted column | at most 150 | 126.27 | ns | slow | 122.26 | 126.27 | met on the schematic |
+| column output swing on transistors | at least 0.4 | 0.925 | V | slow | 0.925 | 0.925 | met on the schematic |
+| largest deviation of the column output from a straight-line fit over the swing | at most 1 | 0.098544 | % of swing | slow | 0.098544 | 0.098544 | met on the schematic |
+| column output noise excluding pixel reset kTC, estimated from .noise plus the hold capacitor's kT/C | at most 300 | 186.22 | uV rms | fast | 151.7 | 186.22 | met on the schematic |
+| average column supply current with the comparator enabled for 10% of the frame | at most 12 | 6.4167 | uA | typical | 6.4167 | 6.4167 | met on the schematic |
+| largest difference between the signal the model reconstructs and the transistor result over the four photocurrents | at most 2 | 1.2781 | % | slow | 0.8823 | 1.2781 | met on the schematic |
+| column current with sink, bias and comparator powered down, at 85 C | at most 100 | 2.5235 | nA | fast temp=85.0 | 0.13229 | 2.5235 | met on the schematic (stretch) |
 | failed checks of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack of the routed sequencer at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed sequencer at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing violations of the sequencer from the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| column level after a row reset against a conditional reset of the same pixel | at most 2 | 0.009 | mV | slow | 0.007 | 0.009 | met with the drawn leaves extracted |
-| change of the reset level between a reset from the dark level and one from 0.5 V lower | at most 2 | 1.287 | mV | fast | 0.78 | 1.287 | met with the drawn leaves extracted |
-| follower current in the noise bench, so that a dead follower fails | at least 1.5, at most 2.5 | 2.0581 | uA | fast | 1.9859 | 2.0581 | met with the drawn leaves extracted |
-| level shifter pull-down current over the cross-coupled load it must overcome | at least 2 | 7.3279 | x | slow | 7.3279 | 15.382 | met with the drawn leaves extracted |
-| pixels whose last-reset index and reconstructed signal are as expected in a second frame with every light changed, bright to dark and dark to bright | at least 4 | 4 | pixels | typical | 4 | 4 | met with the drawn leaves extracted |
-| change of the held fourth sample between capture and the end of its conversion | at most 0.5 | 0.055 | mV | fast | 0.0415 | 0.055 | met with the drawn leaves extracted |
-| largest change of a dim pixel's drop when the other pixel of its column is reset never, once or at every compare | at most 1 | 0.002 | mV | typical | 0.001 | 0.002 | met with the drawn leaves extracted |
-| wrong decisions with the held sample 25 mV above and below Vref, the rest of the array dark, at the bottom of the swing and half at each, far end of the vref line | at most 0 | 0 | compares | typical sample 1 | 0 | 0 | met with the drawn leaves extracted |
-| latest decision of the threshold bench, counted from leaving power-down | at most 150 | 126.41 | ns | slow sample 11 | 121.03 | 126.41 | met with the drawn leaves extracted |
-| largest move of vref at the far end of its line at the strobe, caused by the rest of the array, with the host source the datasheet requires | at most 3 | 1.1692 | mV | slow sample 25 | 0.715 | 1.1692 | met with the drawn leaves extracted |
-| comparator input offset at the slow corner, mean plus and minus three sigma, fixed-seed mismatch | at least -12, at most 12 | -9.0907 | mV | slow, 3sigma of 30 samples | -9.0907 | 8.1241 | met with the drawn leaves extracted |
-| comparator input offset at the fast corner, mean plus and minus three sigma, fixed-seed mismatch | at least -12, at most 12 | -10.818 | mV | fast, 3sigma of 30 samples | -10.818 | 6.9383 | met with the drawn leaves extracted |
+| column level after a row reset against a conditional reset of the same pixel | at most 2 | 0.015 | mV | slow | 0.004 | 0.015 | met on the schematic |
+| change of the reset level between a reset from the dark level and one from 0.5 V lower | at most 2 | 1.279 | mV | fast | 0.777 | 1.279 | met on the schematic |
+| follower current in the noise bench, so that a dead follower fails | at least 1.5, at most 2.5 | 2.0855 | uA | fast | 2.0019 | 2.0855 | met on the schematic |
+| level shifter pull-down current over the cross-coupled load it must overcome | at least 2 | 7.3279 | x | slow | 7.3279 | 15.382 | met on the schematic |
+| pixels whose last-reset index and reconstructed signal are as expected in a second frame with every light changed, bright to dark and dark to bright | at least 4 | 4 | pixels | typical | 4 | 4 | met on the schematic |
+| change of the held fourth sample between capture and the end of its conversion | at most 0.5 | 0.055 | mV | fast | 0.0416 | 0.055 | met on the schematic |
+| largest change of a dim pixel's drop when the other pixel of its column is reset never, once or at every compare | at most 1 | 0.002 | mV | typical | 0.001 | 0.002 | met on the schematic |
+| wrong decisions with the held sample 25 mV above and below Vref, the rest of the array dark, at the bottom of the swing and half at each, far end of the vref line | at most 0 | 0 | compares | typical sample 1 | 0 | 0 | met on the schematic |
+| latest decision of the threshold bench, counted from leaving power-down | at most 150 | 126.33 | ns | slow sample 17 | 121.22 | 126.33 | met on the schematic |
+| largest move of vref at the far end of its line at the strobe, caused by the rest of the array, with the host source the datasheet requires | at most 3 | 1.968 | mV | fast sample 13 | 0.719 | 1.968 | met on the schematic |
+| comparator input offset at the slow corner, mean plus and minus three sigma, fixed-seed mismatch | at least -12, at most 12 | 9.6084 | mV | slow, 3sigma of 30 samples | -9.0951 | 9.6084 | met on the schematic |
+| comparator input offset at the fast corner, mean plus and minus three sigma, fixed-seed mismatch | at least -12, at most 12 | -11.158 | mV | fast, 3sigma of 30 samples | -11.158 | 8.7647 | met on the schematic |
+| move of the column at the hold when the other 638 columns rise from the floor at the same select, against the settled level, far end of the sink lines | at most 1 | 0.147 | mV | fast | 0.0407 | 0.147 | met on the schematic |
+| largest deviation of the model's reconstructed signal from a straight line, 0.05 to 4 times saturation | at most 1 | 0.4866 | % of full scale | slow | 0.4294 | 0.4866 | met on the schematic |
+| largest difference between the model's reconstructed signal and the transistor result at 0.05 and 0.1 times saturation, at the column | at most 0.5 | 0.8914 | mV | slow | 0.381 | 0.8914 | missed on the schematic |
 
 The column's own configuration, `signoff run signoff/gelcol_column.toml`, ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck, an LVS match, 0 wrong decisions of the extracted column at every corner, and the planted layout fault caught.
 
-The frame reads every reconstructed signal within 2% of its prediction at every corner, in both frames. In the run of 33859af the worst is the 0.25x pixel of the second frame at slow (-1.50%), and the closest compare lies 39.3 mV from Vref. Each corner's per-pixel errors are in `build/signoff/gelcol/spec/frame/CORNER/post.log` of a run, and the design note "Photodiode charge lost at every select" tells how the select steps shaped them. Before the pixel's M4-M5 stack was redrawn and narrowed, the same frame on the extraction read no pixel within 2% at any corner (design note "Drawn pixel and the frame"). The schematic figures at the crossings of the supply and temperature ranges are in "Runs at the crossings".
+The frame reads every reconstructed signal within 2% of its prediction at every corner, in both frames. In the run of 6069c8a the worst is the 1.5x pixel of the second frame at fast (-1.47%), the closest compare lies 39.5 mV from `vref` read at its strobe (fast), and `vref` at the strobes lies within 1.91 mV of its set value. Each corner's per-pixel errors are in `build/signoff/gelcol/spec/frame/CORNER/post.log` of a run, and the design note "Photodiode charge lost at every select" tells how the select steps shaped them. Before the pixel's M4-M5 stack was redrawn and narrowed, the same frame on the extraction read no pixel within 2% at any corner (design note "Drawn pixel and the frame"). The schematic figures at the crossings of the supply and temperature ranges are in "Runs at the crossings".
+
+### CI time
+
+Each bench's core-seconds below come from `tclsh scripts/bench_seconds.tcl build/signoff/gelcol/spec` on the run of 6069c8a, which counts every deck of a run folder from its file to the last line of its log. Every run is one single-threaded ngspice, so its wall time is its core time. The faults' runs are counted the same way in their own folders. `signoff/gelcol_column.toml` took about 2 minutes of the run's wall time and is not in the table.
+
+| Bench | Runs | Core-seconds |
+|---|---|---|
+| threshold | 90 | 8630 |
+| offset | 90 | 4678 |
+| frame | 3 | 3894 |
+| crosstalk | 3 | 769 |
+| model | 3 | 739 |
+| decision | 3 | 454 |
+| supply | 1 | 228 |
+| shifter | 3 | 69 |
+| reset | 3 | 47 |
+| select | 3 | 22 |
+| leakage | 3 | 16 |
+| linearity | 1 | 5 |
+| noise | 3 | 3 |
+| fault `sink_extra_digit` | 3 | 679 |
+| fault `sink_cascode_gate` | 3 | 631 |
+| fault `sink_swapped_digits` | 3 | 3 |
+| all of `signoff/gelcol.toml` | | 20867 |
+
+That is over the 30 minutes that CI aims at, and more than the landed drawn column (commit 8a0209c) would take on the same machine. That run was not repeated here. Single benches run side by side on this machine, with nominal devices, took 87 s a threshold sample at 8a0209c against 106 s at 6708e46, and 59 s against 63 s an offset sample, and the frame's first 25 us took 256 s without the other columns' sinks on `vbn` and `vbc` and 283 s with them (6708e46). Scaled by those ratios, and without the model, the select bench and the model's faults, the landed revision would take about 16,500 core-seconds here, so this run takes about a quarter more. The item stands in `signoff/pending` (`ci_budget`).
 
 ## Blocks
 
