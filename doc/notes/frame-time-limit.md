@@ -6,7 +6,7 @@ The clean-clone run of `.ci/run` at commit d0d1333 ended SIGNOFF FAIL because th
 
 ## Cause
 
-A whole run keeps every core busy with the 180 mismatch samples of the offset and threshold benches, and in that run a helper's threshold runs shared the machine as well. A frame corner then takes 18 to 25 minutes and more of one core, against 10 to 16 minutes on a quiet machine. A maximum step of 100 ns instead of 20 ns was tried at typical and stopped the co-simulation with a time reversal in the Icarus interface.
+A whole run keeps every core busy with the 180 mismatch samples of the offset and threshold benches, and in that run other threshold runs shared the machine as well. A frame corner then takes 18 to 25 minutes and more of one core, against 10 to 16 minutes on a quiet machine. A maximum step of 100 ns instead of 20 ns was tried at typical and stopped the co-simulation with a time reversal in the Icarus interface.
 
 ## Fix
 
