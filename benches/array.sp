@@ -88,14 +88,14 @@ xvbc4 vbc3 vbc_far vss rppd w=2u l=0.9u $ 150 Ohm, an eighth of the line
 * sections
 xpixel0 pd_rest col0 select_rest 0 0 vdda_rest vdda_rest vss gelcol_pixel m=160
 xsink0 col0 vbn0 vbc0 vss gelcol_sink m=160
-ccol0 col0 vss {160*2.2p}
+ccol0 col0 vss {160*2.2p} $ 160 columns of 478 pixels and wire
 xpixel1 pd_rest col1 select_rest 0 0 vdda_rest vdda_rest vss gelcol_pixel m=160
 xsink1 col1 vbn1 vbc1 vss gelcol_sink m=160
-ccol1 col1 vss {160*2.2p}
+ccol1 col1 vss {160*2.2p} $ 160 columns of 478 pixels and wire
 xpixel2 pd_rest col2 select_rest 0 0 vdda_rest vdda_rest vss gelcol_pixel m=160
 xsink2 col2 vbn2 vbc2 vss gelcol_sink m=160
-ccol2 col2 vss {160*2.2p}
+ccol2 col2 vss {160*2.2p} $ 160 columns of 478 pixels and wire
 xpixel3 pd_rest col3 select_rest 0 0 vdda_rest vdda_rest vss gelcol_pixel m=160
 xsink3 col3 vbn3 vbc3 vss gelcol_sink m=160
-ccol3 col3 vss {160*2.2p}
+ccol3 col3 vss {160*2.2p} $ 160 columns of 478 pixels and wire
 .ends gelcol_sink_line

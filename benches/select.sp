@@ -18,8 +18,8 @@ vbias_en_b bias_en_b 0 0
 * tick 4 of the next, so every column falls to the floor in between.
 vselect select_src 0 pwl(0 0 {40*tick} 0 {40*tick+edge} {vdd} {84*tick} {vdd} {84*tick+edge} 0
 + {150*tick} 0 {150*tick+edge} {vdd} {194*tick} {vdd} {194*tick+edge} 0)
-rselect select_src select 1k
-cselect select 0 3.5p
+rselect select_src select 1k $ row driver output
+cselect select 0 3.5p $ row line of 638 columns
 
 * Array whose other columns rise at every select
 iref_rise vdda iref_rise 1u
@@ -28,7 +28,7 @@ xline_rise vbn_rise vbc_rise vbn_far_rise vbc_far_rise select pd vdda 0 gelcol_s
 xpixel_rise pd col_rise select 0 0 vdda vdda 0 gelcol_pixel
 vsense_rise col_rise sink_rise 0
 xsink_rise sink_rise vbn_far_rise vbc_far_rise 0 gelcol_sink
-ccol_rise col_rise 0 2.2p
+ccol_rise col_rise 0 2.2p $ 478 pixels and wire
 
 * Same array whose other columns stay selected and settled
 iref_settled vdda iref_settled 1u
@@ -37,7 +37,7 @@ xline_settled vbn_settled vbc_settled vbn_far_settled vbc_far_settled vdda pd vd
 xpixel_settled pd col_settled select 0 0 vdda vdda 0 gelcol_pixel
 vsense_settled col_settled sink_settled 0
 xsink_settled sink_settled vbn_far_settled vbc_far_settled 0 gelcol_sink
-ccol_settled col_settled 0 2.2p
+ccol_settled col_settled 0 2.2p $ 478 pixels and wire
 
 .control
 save v(col_rise) v(col_settled) v(vbn_far_rise) v(vbn_far_settled) v(vbc_far_rise) v(vbc_far_settled)

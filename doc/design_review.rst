@@ -347,7 +347,7 @@ are listed in ``signoff/pending`` under the key named.
      - ``vbn`` and ``vbc`` are driven by their own diodes at about 30 uA from
        a mirror of the reference (design note "Sink lines kicked by a select
        of the whole array"). The column now moves 0.04 to 0.15 mV. The
-       bias draws about 64 uA for the whole array, and the supply bench
+       bias draws about 61 uA for the whole array, and the supply bench
        charges the column a 640th of it, where it used to count the whole
        2 uA block and the 1 uA reference as the column's own.
      - ``select`` bench and row ``select_move`` (1 mV) at every corner. The

@@ -24,4 +24,4 @@ None in the bias, which has no loop and no start-up circuit and must draw 2 uA i
 
 ## Later change
 
-Since the sink lines got their own drive (design note "Sink lines kicked by a select of the whole array"), `vbc` comes from that mirror and no longer waits for `vbp`, and the bias draws about 64 uA for the whole array. The wait for `vbp` before the first compare stands.
+Since the sink lines got their own drive (design note "Sink lines kicked by a select of the whole array"), `vbc` comes from that mirror and no longer waits for `vbp`, and the bias draws about 61 uA for the whole array. The wait for `vbp` before the first compare stands.

@@ -19,7 +19,7 @@ The sinks' gate-drain capacitance couples every column's rise into `vbn` and `vb
 
 ## Fix
 
-`vbn` and `vbc` are driven by their own diodes at about 30 uA each, fed from the reference through a mirror with its own PMOS diode, so that the preamplifiers' turn-on kick on `vbp` does not reach the sinks. Each diode keeps the density of the one it replaces, so the sink current and the cascode's headroom stay where they were (2.00 to 2.09 uA, `vbc` 0.26 to 0.30 V above `vbn`). The 64 uA that the bias now draws serves the whole array, 0.1 uA a column, and the supply bench charges the column a 640th of it. Decoupling alone would have needed about 3 nF on each line (4 mm2 of MIM) for the same result.
+`vbn` and `vbc` are driven by their own diodes at about 30 uA each, fed from the reference through a mirror with its own PMOS diode, so that the preamplifiers' turn-on kick on `vbp` does not reach the sinks. Each diode keeps the density of the one it replaces, so the sink current and the cascode's headroom stay where they were (2.00 to 2.09 uA, `vbc` 0.26 to 0.30 V above `vbn`). The 61 uA that the bias now draws (supply bench at typical, 6708e46) serves the whole array, 0.1 uA a column, and the supply bench charges the column a 640th of it. Decoupling alone would have needed about 3 nF on each line (4 mm2 of MIM) for the same result.
 
 | Corner (runs of 6708e46) | Column move at the hold | `vbn` move | `vbc` move | Sink current |
 |---|---|---|---|---|
