@@ -65,6 +65,11 @@ proc bench::run_decks {decks} {
     return $results
 }
 
+# Control block of a deck: one transient, then its measures
+proc bench::control {step stop measures} {
+    return "\n.control\ntran $step $stop\n[join $measures \n]\n.endc\n.end\n"
+}
+
 # Common lines of every deck
 # The charge tolerance is cut from its default of 1e-14 C, which the 0.25 fF
 # middle node and the photodiode never reach, so that the time step follows
@@ -207,13 +212,8 @@ bsample_b sample_b 0 v={vdd}-v(sample)
 venable comp_en 0 pwl($enable)
 benable_b comp_en_b 0 v={vdd}-v(comp_en)
 vclock comp_clk 0 pwl($clock)
-
-.control
-tran 5n $stop
-[join $measures \n]
-.endc
-.end
 "
+    append text [control 5n $stop $measures]
     return $text
 }
 
@@ -291,13 +291,7 @@ proc bench::column_deck {title columns edges stop measures vref drivers} {
             append text "cdecision_$name decision_$name 0 5f\n"
         }
     }
-    append text "
-.control
-tran 50n $stop
-[join $measures \n]
-.endc
-.end
-"
+    append text [control 50n $stop $measures]
     return $text
 }
 
