@@ -52,7 +52,7 @@ layout:
 		-rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 		../../layout/gelcol_column.tcl
 	for cell in gelcol_pixel gelcol_sample gelcol_comparator gelcol_level_shifter \
-		gelcol_line_driver gelcol_column; do test -s build/gds/$$cell.gds || exit 1; done
+		gelcol_line_driver gelcol_creset_driver gelcol_column; do test -s build/gds/$$cell.gds || exit 1; done
 
 clean:
 	rm -rf build

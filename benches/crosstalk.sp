@@ -4,6 +4,7 @@ gelcol crosstalk through creset
 .include $ROOT/cells/gelcol_bias.spice
 .include $ROOT/cells/gelcol_level_shifter.spice
 .include $ROOT/cells/gelcol_line_driver.spice
+.include $ROOT/cells/gelcol_creset_driver.spice
 .include $ROOT/benches/photodiode.sp
 * KLU gave the same figures as the default solver at the slow corner, and
 * ran faster.
@@ -87,11 +88,11 @@ xdrive_rdrain1 rdrain1_shifted rdrain1 vdda 0 gelcol_line_driver
 xshift_grst grst_in grst_shifted grst_shifted_b vddl vdda 0 gelcol_level_shifter
 xdrive_grst grst_shifted grst vdda 0 gelcol_line_driver
 xshift_never creset_never_in creset_never_shifted creset_never_shifted_b vddl vdda 0 gelcol_level_shifter
-xdrive_never creset_never_shifted creset_never vdda 0 gelcol_line_driver
+xdrive_never creset_never_shifted creset_never vdda 0 gelcol_creset_driver
 xshift_once creset_once_in creset_once_shifted creset_once_shifted_b vddl vdda 0 gelcol_level_shifter
-xdrive_once creset_once_shifted creset_once vdda 0 gelcol_line_driver
+xdrive_once creset_once_shifted creset_once vdda 0 gelcol_creset_driver
 xshift_every creset_every_in creset_every_shifted creset_every_shifted_b vddl vdda 0 gelcol_level_shifter
-xdrive_every creset_every_shifted creset_every vdda 0 gelcol_line_driver
+xdrive_every creset_every_shifted creset_every vdda 0 gelcol_creset_driver
 
 * Power-up flush
 vgrst grst_in 0 pwl(0 {vddl} {at(19)} {vddl} {at(19)+edge} 0)

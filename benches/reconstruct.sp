@@ -6,6 +6,7 @@ gelcol fourth-sample error against an ideal linear pixel
 .include $ROOT/cells/gelcol_comparator.spice
 .include $ROOT/cells/gelcol_level_shifter.spice
 .include $ROOT/cells/gelcol_line_driver.spice
+.include $ROOT/cells/gelcol_creset_driver.spice
 .include $ROOT/benches/photodiode.sp
 .option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-15
 
@@ -126,15 +127,15 @@ xdrive_rdrain1 rdrain1_shifted rdrain1 vdda 0 gelcol_line_driver
 xshift_grst grst_in grst_shifted grst_shifted_b vddl vdda 0 gelcol_level_shifter
 xdrive_grst grst_shifted grst vdda 0 gelcol_line_driver
 xshift_creset_calibration creset_calibration_in creset_calibration_shifted creset_calibration_shifted_b vddl vdda 0 gelcol_level_shifter
-xdrive_creset_calibration creset_calibration_shifted creset_calibration vdda 0 gelcol_line_driver
+xdrive_creset_calibration creset_calibration_shifted creset_calibration vdda 0 gelcol_creset_driver
 xshift_creset_dim creset_dim_in creset_dim_shifted creset_dim_shifted_b vddl vdda 0 gelcol_level_shifter
-xdrive_creset_dim creset_dim_shifted creset_dim vdda 0 gelcol_line_driver
+xdrive_creset_dim creset_dim_shifted creset_dim vdda 0 gelcol_creset_driver
 xshift_creset_mid creset_mid_in creset_mid_shifted creset_mid_shifted_b vddl vdda 0 gelcol_level_shifter
-xdrive_creset_mid creset_mid_shifted creset_mid vdda 0 gelcol_line_driver
+xdrive_creset_mid creset_mid_shifted creset_mid vdda 0 gelcol_creset_driver
 xshift_creset_half creset_half_in creset_half_shifted creset_half_shifted_b vddl vdda 0 gelcol_level_shifter
-xdrive_creset_half creset_half_shifted creset_half vdda 0 gelcol_line_driver
+xdrive_creset_half creset_half_shifted creset_half vdda 0 gelcol_creset_driver
 xshift_creset_bright creset_bright_in creset_bright_shifted creset_bright_shifted_b vddl vdda 0 gelcol_level_shifter
-xdrive_creset_bright creset_bright_shifted creset_bright vdda 0 gelcol_line_driver
+xdrive_creset_bright creset_bright_shifted creset_bright vdda 0 gelcol_creset_driver
 xshift_sample sample_in sample_shifted sample_shifted_b vddl vdda 0 gelcol_level_shifter
 xdrive_sample sample_shifted sample vdda 0 gelcol_line_driver
 xdrive_sample_b sample_shifted_b sample_b vdda 0 gelcol_line_driver

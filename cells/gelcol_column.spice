@@ -12,5 +12,5 @@ xcomparator hold vref vbp comp_en comp_en_b comp_clk decision vdda vddl vss gelc
 
 * Conditional reset line
 xshift creset_in creset_shifted creset_shifted_b vddl vdda vss gelcol_level_shifter
-xdrive creset_shifted creset vdda vss gelcol_line_driver
+xdrive creset_shifted creset vdda vss gelcol_creset_driver
 .ends gelcol_column

@@ -390,3 +390,16 @@ are listed in ``signoff/pending`` under the key named.
        corner (runs of 629c196).
      - The frame's per-pixel report with ``vref`` at every strobe, and
        ``reset_index`` judged against it, at every corner.
+
+Minor points of the newest table
+--------------------------------
+
+Done in the files they name: the noise bench says that its estimate adds
+the hold capacitor's kT/C to a ``.noise`` run with the sampler closed; the
+frame scorer refuses Inf, NaN and hexadecimal numbers; the shifter bench no
+longer sets a mismatch switch that no kit model reads; the threshold bench
+reads ``vref`` where ``comp_clk`` reaches the comparator; the notes' "gain
+near 8" and "power-up flush only" follow the netlists; every ``.ends`` line
+names its cell. The ``creset`` line has its own driver, sized for its 1 pF
+(``gelcol_creset_driver``, design note "Line drivers in few fingers"), and
+the column is 0.8 um shorter.

@@ -735,19 +735,37 @@ set height [row {
 wire $height {vss full vdda full vddl full out {full 34} in local out_b local}
 finish $height
 
-# Line driver
+# Line driver of the row and global lines, at the array's edge, its wide
+# devices in few long fingers
 leaf gelcol_line_driver
 row {
     {xmn1 nmos 0.4 0.45 1 1.0 {D n1 G in S vss B vss}}
     {xmn2 nmos 1 0.45 1 3.5 {D n2 G n1 S vss B vss}}
-    {xmn3 nmos 3 0.45 2 6.0 {D n3 G n2 S vss B vss}}
-    {xmn4 nmos 10 0.45 4 9.5 {D out G n3 S vss B vss}}
+    {xmn3 nmos 3 0.45 1 6.0 {D n3 G n2 S vss B vss}}
+    {xmn4 nmos 10 0.45 2 8.5 {D out G n3 S vss B vss}}
 }
 set height [row {
     {xmp1 pmos 1 0.4 1 1.0 {D n1 G in S vdda B vdda}}
     {xmp2 pmos 2.6 0.4 1 3.5 {D n2 G n1 S vdda B vdda}}
-    {xmp3 pmos 8 0.4 2 6.0 {D n3 G n2 S vdda B vdda}}
-    {xmp4 pmos 26 0.4 8 9.5 {D out G n3 S vdda B vdda}}
+    {xmp3 pmos 8 0.4 1 6.0 {D n3 G n2 S vdda B vdda}}
+    {xmp4 pmos 26 0.4 2 8.5 {D out G n3 S vdda B vdda}}
+}]
+wire $height {vss full vdda full in {full 34} out {full 35}}
+finish $height
+
+# Conditional-reset driver of the column
+leaf gelcol_creset_driver
+row {
+    {xmn1 nmos 0.4 0.45 1 1.0 {D n1 G in S vss B vss}}
+    {xmn2 nmos 0.4 0.45 1 3.5 {D n2 G n1 S vss B vss}}
+    {xmn3 nmos 1 0.45 1 6.0 {D n3 G n2 S vss B vss}}
+    {xmn4 nmos 2.5 0.45 1 8.5 {D out G n3 S vss B vss}}
+}
+set height [row {
+    {xmp1 pmos 1 0.4 1 1.0 {D n1 G in S vdda B vdda}}
+    {xmp2 pmos 1 0.4 1 3.5 {D n2 G n1 S vdda B vdda}}
+    {xmp3 pmos 2.6 0.4 1 6.0 {D n3 G n2 S vdda B vdda}}
+    {xmp4 pmos 6.5 0.4 2 8.5 {D out G n3 S vdda B vdda}}
 }]
 wire $height {vss full vdda full in {full 34} out {full 35}}
 finish $height
@@ -760,7 +778,7 @@ foreach {instance cell} {
     xcomparator gelcol_comparator
     xsample gelcol_sample
     xshift gelcol_level_shifter
-    xdrive gelcol_line_driver
+    xdrive gelcol_creset_driver
     xpixel0 gelcol_pixel
     xpixel1 gelcol_pixel
 } {

@@ -259,7 +259,7 @@ proc bench::column_deck {title columns edges stop measures vref drivers} {
         if {$drivers && [string match creset_* $line]} {
             append text "v${line}_in ${line}_in 0 [measure::pwl $edges $edge_name {vddl} $edge]\n"
             append text "x${line}_shift ${line}_in ${line}_shifted ${line}_shifted_b vddl vdda 0 gelcol_level_shifter\n"
-            append text "x${line}_drive ${line}_shifted $line vdda 0 gelcol_line_driver\n"
+            append text "x${line}_drive ${line}_shifted $line vdda 0 gelcol_creset_driver\n"
         } else {
             append text "v$line $line 0 [measure::pwl $edges $edge_name {vdd} $edge]\n"
             if {$line in {sample comp_en}} {

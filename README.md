@@ -15,7 +15,7 @@ gelcol is the column readout of a high-dynamic-range CMOS image sensor on IHP SG
   driver)   +-------+             +------+<- iref, bias_en         upper-half bit
 ```
 
-The drawn column (`gelcol_column`) holds two pixels, the sample-and-hold, the comparator and the `creset` level shifter with its line driver. It is drawn by one Magic script from the kit's device generators, 20 um wide and 198.4 um tall. The two-by-two slice (`gelcol_slice`) adds the column sinks, the bias block and the row and global line drivers. Every device is `sg13_hv_nmos`, `sg13_hv_pmos` or `cap_cmim`. The photodiode is a bench model (`benches/photodiode.sp`), a junction with the kit's diode capacitance and a photocurrent source.
+The drawn column (`gelcol_column`) holds two pixels, the sample-and-hold, the comparator and the `creset` level shifter with its driver. It is drawn by one Magic script from the kit's device generators, 20 um wide and 197.6 um tall. The two-by-two slice (`gelcol_slice`) adds the column sinks, the bias block and the row and global line drivers. Every device is `sg13_hv_nmos`, `sg13_hv_pmos` or `cap_cmim`. The photodiode is a bench model (`benches/photodiode.sp`), a junction with the kit's diode capacitance and a photocurrent source.
 
 ## Using it
 
@@ -171,7 +171,7 @@ The offsets of the CI run of 6069c8a are these, in mV at the column:
 
 ### The model bench
 
-`make sim BENCH=model CORNER=CORNER` runs `model/model_bench.tcl` at one corner on the netlists that the sign-off gives it, the drawn leaves from their extraction. It first simulates the blocks that set the parameters: the follower sweep, the photodiode discharge, the sampler and comparator around Vref, and a column run of dark and lit pixels on the sequencer's schedule with every decision forced, which gives the reset levels, the select charge, the dark drops and the crosstalk. Saturation, the photocurrent that moves the column by the 0.4 V swing over the drop of a never-reset pixel, comes from the measured capacitance and follower gain, and Vref lies half the swing below the dark reset level. The transistor reference is a short column run with 0.25, 0.8, 1.5 and 3 times saturation and 0.05 and 0.1 times saturation, one pixel a column with its sink, sampler, comparator and `creset` shifter and line driver, the bias block, and every other line from a source. Its schedule is the one that `gelcol_sequencer` drives in Icarus with the expected decisions forced, and the bench fails if the transistor comparator decides another index. The model then runs under the sequencer on the same lights, deciding for itself, and on 80 lights from 0.05 to 4 times saturation. Every signal is reconstructed as above.
+`make sim BENCH=model CORNER=CORNER` runs `model/model_bench.tcl` at one corner on the netlists that the sign-off gives it, the drawn leaves from their extraction. It first simulates the blocks that set the parameters: the follower sweep, the photodiode discharge, the sampler and comparator around Vref, and a column run of dark and lit pixels on the sequencer's schedule with every decision forced, which gives the reset levels, the select charge, the dark drops and the crosstalk. Saturation, the photocurrent that moves the column by the 0.4 V swing over the drop of a never-reset pixel, comes from the measured capacitance and follower gain, and Vref lies half the swing below the dark reset level. The transistor reference is a short column run with 0.25, 0.8, 1.5 and 3 times saturation and 0.05 and 0.1 times saturation, one pixel a column with its sink, sampler, comparator and `creset` shifter and driver, the bias block, and every other line from a source. Its schedule is the one that `gelcol_sequencer` drives in Icarus with the expected decisions forced, and the bench fails if the transistor comparator decides another index. The model then runs under the sequencer on the same lights, deciding for itself, and on 80 lights from 0.05 to 4 times saturation. Every signal is reconstructed as above.
 
 | Figure | Row | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -186,7 +186,7 @@ The figures come from the CI run of 6069c8a. The model reads the dim pixels low 
 
 ![The drawn column, comparator at the left and the two pixels at the right](doc/gelcol_column.png)
 
-`gelcol_column` is 20 um wide and 198.4 um tall (3916.4 um2), drawn by `layout/gelcol_column.tcl` from the kit's device generators. From the bottom of the column up: the comparator (107.9 um), the sample-and-hold (34.4 um), the shifter (17.4 um), the line driver (21.5 um) and the two pixels (8.6 um each). The pixel's M4 and M5 are the one part that the script paints itself, as one stack whose gates share an uncontacted diffusion, so that their middle node carries no metal. The comparator's input pair is drawn as four halves in ABBA order between two dummies. The design note "Column layout" describes the floor plan, the routing lanes and how to check a leaf. The picture is made by `$PYTHON_EXE doc/layout_png.py` from the GDS.
+`gelcol_column` is 20 um wide and 197.6 um tall (3900.6 um2), drawn by `layout/gelcol_column.tcl` from the kit's device generators. From the bottom of the column up: the comparator (107.9 um), the sample-and-hold (34.4 um), the shifter (17.4 um), the `creset` driver (20.7 um) and the two pixels (8.6 um each). The pixel's M4 and M5 are the one part that the script paints itself, as one stack whose gates share an uncontacted diffusion, so that their middle node carries no metal. The comparator's input pair is drawn as four halves in ABBA order between two dummies. The design note "Column layout" describes the floor plan, the routing lanes and how to check a leaf. The picture is made by `$PYTHON_EXE doc/layout_png.py` from the GDS.
 
 ## Results
 
@@ -266,7 +266,8 @@ That is over the 30 minutes that CI aims at, and more than the landed drawn colu
 | `gelcol_sample` | `cells/gelcol_sample.spice` | transmission gate and 500 fF `cap_cmim` |
 | `gelcol_comparator` | `cells/gelcol_comparator.spice` | PMOS-input preamplifier, StrongARM latch, output inverter on `vddl` |
 | `gelcol_level_shifter` | `cells/gelcol_level_shifter.spice` | cross-coupled 1.2 V to 3.3 V shifter |
-| `gelcol_line_driver` | `cells/gelcol_line_driver.spice` | tapered 3.3 V chain for array lines |
+| `gelcol_line_driver` | `cells/gelcol_line_driver.spice` | tapered 3.3 V chain for the row and global lines, at the array's edge |
+| `gelcol_creset_driver` | `cells/gelcol_creset_driver.spice` | tapered 3.3 V chain for a column's `creset` line |
 | `gelcol_column` | `cells/gelcol_column.spice` | two pixels, sampler, comparator, `creset` shifter and driver |
 | `gelcol_slice` | `cells/gelcol_slice.spice` | two columns, sinks, bias, row and global drivers |
 | `gelcol_sequencer` | `rtl/gelcol_sequencer.sv` | row schedule, compare, conditional reset and index store |

@@ -1,0 +1,28 @@
+# Comparator benches stopped at the strobe
+
+## Seen
+
+After the line drivers were redrawn in few fingers (design note "Line drivers in few fingers"), copies of the offset and threshold decks at typical with mismatch stopped with "Timestep too small ... trouble with node iref". The offset bench stopped on samples 1, 2 and 3 of the first four, each at about 126.7 ns of its first trial, as `comp_clk` reached the comparators. The threshold bench stopped on sample 1 of six, at 225.8 ns, after the first capture. Both benches then ran the trapezoidal method with `xmu=0.45` and a truncation tolerance of 50.
+
+## Cause
+
+Not a fault of the bias. Forcing `iref` from a voltage source moved the failure to `vbp`, and an ideal 0.6 pF in place of the MIM on `iref`, or no capacitor there, stopped as often. The same decks ran through every failing sample with gear, with the charge tolerance at 1e-15 instead of 1e-14, or with a truncation tolerance of 30 or 20. Each of these holds the step tighter, or damps it, where the strobe of 639 comparators moves the small nodes of the bias and the latches, so the likely cause is the step that a truncation tolerance of 50, seven times the default, lets the trapezoidal method take there, with ringing that Newton then cannot follow at any step. Lower damping alone (`xmu=0.3`), a capacitive shunt of 0.1 fF on every node, a larger `itl4` or other values of `rshunt` did not help on every sample.
+
+With the old drivers the 90 samples of each bench had all run, but only because those draws missed it: the draws change with the number of devices in the netlists.
+
+## Fix
+
+Both benches keep the damped trapezoidal method and run at a truncation tolerance of 30. On the same sample at the same load (eight runs at once), the tolerances and methods compare as follows.
+
+| Setting | Offset, sample 4 | Threshold, sample 2 |
+|---|---|---|
+| trap, trtol 50 | 41.9 s, -1.45 mV | 76.1 s, 123.11 ns, vref 1.534 mV |
+| trap, trtol 30 | 50.2 s, -1.35 mV | 83.8 s, 123.21 ns, vref 1.532 mV |
+| trap, trtol 20 | 55.8 s, -1.35 mV | 89.0 s, 123.44 ns, vref 1.512 mV |
+| gear, trtol 7 | 54.6 s, -1.35 mV | 93.1 s, 123.46 ns, vref 1.543 mV |
+
+At 30 the offset search gives gear's result on all four samples compared, where 50 read 0.1 mV off on the one sample that ran, and the threshold figures stay within 0.3 ns and 0.03 mV of gear's.
+
+## Check
+
+With a tolerance of 30, offset samples 1 to 3 and threshold sample 1 at typical ran through, and the offsets of samples 1 to 4 equal gear's. The whole 30-sample runs at every corner are the sign-off's.
