@@ -33,13 +33,9 @@ gelcol comparator threshold under the whole array
 * Newton fails from the default start in every scene, and gmin stepping
 * finds the point. The default limit of 100 iterations hands over to it 900
 * iterations sooner than a limit of 1000. KLU solves this circuit 4 to 11%
-* faster than the default solver. The trapezoidal method, damped a little
-* (xmu 0.45 instead of 0.5), with a truncation tolerance of 30 takes about a
-* tenth less time than gear at the default 7, with decision times within
-* 0.3 ns and vref within 0.02 mV of gear's. At a tolerance of 50 one sample
-* in six at typical stopped at a capture with "Timestep too small ... node
-* iref" (design note "Comparator benches stopped at the strobe").
-.option method=trap xmu=0.45 reltol=1e-4 trtol=30 rshunt=1e12 klu
+* faster than the default solver. The bench integrates with gear, as the
+* offset bench does (design note "Comparator benches stopped at the strobe").
+.option method=gear reltol=1e-4 rshunt=1e12 klu
 
 * supplies
 vvdda vdda 0 {vdd}

@@ -12,7 +12,7 @@ With the old drivers the 90 samples of each bench had all run, but only because 
 
 ## Fix
 
-Both benches keep the damped trapezoidal method and run at a truncation tolerance of 30. On the same sample at the same load (eight runs at once), the tolerances and methods compare as follows.
+Both benches integrate with gear, as the decision bench already did. On the same sample at the same load (eight runs at once), the tolerances and methods compare as follows.
 
 | Setting | Offset, sample 4 | Threshold, sample 2 |
 |---|---|---|
@@ -21,8 +21,8 @@ Both benches keep the damped trapezoidal method and run at a truncation toleranc
 | trap, trtol 20 | 55.8 s, -1.35 mV | 89.0 s, 123.44 ns, vref 1.512 mV |
 | gear, trtol 7 | 54.6 s, -1.35 mV | 93.1 s, 123.46 ns, vref 1.543 mV |
 
-At 30 the offset search gives gear's result on all four samples compared, where 50 read 0.1 mV off on the one sample that ran, and the threshold figures stay within 0.3 ns and 0.03 mV of gear's.
+A truncation tolerance of 30 ran the failing samples above through and was tried first, but in a whole sign-off run at that tolerance typical offset sample 30 stopped at 125.5 ns with "Timestep too small ... trouble with xphotodiode:photodiode_area", the idle pixel's junction this time. Gear and a tolerance of 20 both ran that sample to the same -5.65 mV. Gear costs about as much as a tolerance of 20 and does not ring at all, so both benches take it. Against the tolerance of 50 it costs about 30% on an offset sample and 20% on a threshold sample.
 
 ## Check
 
-With a tolerance of 30, offset samples 1 to 3 and threshold sample 1 at typical ran through, and the offsets of samples 1 to 4 equal gear's. The whole 30-sample runs at every corner are the sign-off's.
+With gear, the offset samples 1 to 4 and threshold samples 1 and 2 at typical that stopped or ran above gave the figures of the table, and typical offset sample 30 of the whole run read -5.65 mV. The whole 30-sample runs at every corner are the sign-off's.
