@@ -3,7 +3,7 @@
 CONFIG := signoff/gelcol.toml
 CORNER ?= typical
 BENCH ?= frame
-RTL := rtl/gelcol_sequencer.sv
+RTL := rtl/gelcol_sequencer.sv rtl/gelcol_index_store.sv
 COSIM := benches/gelcol_sequencer_cosim.sv
 GDS := build/gds/gelcol_column.gds
 

@@ -26,11 +26,35 @@ module gelcol_model_bench #(
     int operation;
     int dump;
 
-    gelcol_sequencer #(.ROWS(1), .COLS(COLUMNS), .SAMPLE_TICKS(SAMPLE_TICKS)) sequencer (
-        .clk, .rst_n, .start, .decision,
-        .grst, .row, .rdrain, .creset, .sample, .comp_en, .comp_clk,
-        .last_reset, .upper_half, .busy
+    logic store_write, store_read, store_entry, store_word, result_valid, result_row, result_word;
+    logic [COLUMNS-1:0] store_mask, result_upper;
+    logic [2*COLUMNS-1:0] store_index, store_read_index, result_index;
+
+    gelcol_sequencer #(.ROWS(1), .COLS(COLUMNS), .SAMPLE_TICKS(SAMPLE_TICKS), .WORD_COLUMNS(COLUMNS)) sequencer (
+        .clk, .rst_n, .start, .frames(16'd1), .decision,
+        .grst, .row, .rdrain, .creset, .sample, .comp_en, .comp_clk, .busy,
+        .store_write, .store_read, .store_entry, .store_word, .store_mask, .store_index,
+        .store_read_index,
+        .result_valid, .result_row, .result_word, .result_index, .result_upper
     );
+
+    gelcol_index_store #(.ENTRIES(1), .WORDS(1), .WORD_COLUMNS(COLUMNS)) store (
+        .clk,
+        .write(store_write), .write_entry(store_entry), .write_word(store_word),
+        .write_mask(store_mask), .write_index(store_index),
+        .read(store_read), .read_entry(store_entry), .read_word(store_word),
+        .read_index(store_read_index)
+    );
+
+    // Keep the row's indices and upper-half bits from its operation 4
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            last_reset <= '0;
+            upper_half <= '0;
+        end else if (result_valid) begin
+            last_reset <= result_index;
+            upper_half <= result_upper;
+        end
 
     // Columns, each either modelled or told which compares reset it
     for (genvar column = 0; column < COLUMNS; column++) begin : columns

@@ -338,7 +338,7 @@ proc bench::run_model {name columns parameters vref} {
     exec iverilog -g2012 -I $folder -Pgelcol_model_bench.COLUMNS=[llength $columns] \
         -Pgelcol_model_bench.SAMPLE_TICKS=$ts -o $binary \
         [file join $root model gelcol_model_bench.sv] [file join $root model gelcol_column_model.sv] \
-        [file join $root rtl gelcol_sequencer.sv] 2>@1
+        [file join $root rtl gelcol_sequencer.sv] [file join $root rtl gelcol_index_store.sv] 2>@1
     set log [file join $folder $name.out]
     exec vvp -n $binary +columns=$list +controls=[file join $folder $name.controls] > $log 2>@1
     return [list [measure::read_columns $log [llength $columns]] \
