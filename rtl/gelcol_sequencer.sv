@@ -150,6 +150,8 @@ module gelcol_sequencer #(
     end
 
     // Print the schedule for the benches
+    // Yosys's read_slang defines SYNTHESIS and has no $test$plusargs.
+`ifndef SYNTHESIS
     initial
         if ($test$plusargs("gelcol_schedule")) begin
             $display("ts_ticks = %0d", SAMPLE_TICKS);
@@ -170,6 +172,7 @@ module gelcol_sequencer #(
                     $display("capture_row%0d_operation%0d = %0d", r, k,
                              FLUSH_TICKS + 2 + r * ROW_SPACING + k * SAMPLE_TICKS + CAPTURE);
         end
+`endif
 
     // Launch lanes, one per operation kind
     // Each kind keeps its own countdown, row, frame and store entry, since
