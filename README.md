@@ -94,6 +94,65 @@ The conversion windows are the parameters `CONVERT_TICKS` and `RESET_CONVERT_TIC
 
 The frame bench compresses the frame to Ts = 10 us and reads two frames, each after its own start pulse. The first has photocurrents of 0.25, 0.8, 1.5 and 3 times saturation (expected indices 0, 3, 2 and 3), and the second exchanges them so that every pixel changes from bright to dark or from dark to bright. The saturation level, the photocurrent that moves the column by 0.4 V in T0, comes from a calibration column beside the first frame: a row 0 pixel on the slice's own lines that is never reset, whose holds at row 0's first and second compare give its rate. The first frame's lights are set before its rows reset from a quick estimate on a pixel of its own, and are reported in units of the calibrated level, within 1.2% of their nominal values at typical, slow and fast (runs of a555489, design note "Frame calibration from two samples"). Vref is set half the swing below the column level of a dark pixel of the bench, which is soft-reset through M4-M5 in the first microsecond with `rdrain` low for its first two ticks, as every row reset is, and read 300 ns after its reset ends. It is set at 1.3 us, before the first row reset, so it does not follow the frame's lights. The compressed frame reaches its first compare 12 us later, under three time constants of the host's decoupling, so the bench closes a 10 Ohm switch across the host's source until 2 us. Every compare then sees the 1.5 kOhm source alone. The bench reads `vref` at each row's strobe, where `comp_clk` reaches the comparators, and the index row judges every compare against that value (design note "Vref in the frame").
 
+## Sequencer
+
+`rtl/gelcol_sequencer.sv` runs the schedule as five launch lanes, one for each operation kind (the row reset and operations 1 to 4). Each lane keeps its own countdown, row, frame and store entry, because every row passes the operations in the same order. Row r starts operation k of frame f at r ROW_SPACING + (4f + k) Ts after the row-reset pass starts. A `start` pulse while idle flushes the array (`grst` high for exactly `FLUSH_TICKS`), runs the row-reset pass, and then runs `frames` frames back to back, with `busy` high until the last operation 4 has ended. Operation 4's row reset is the next frame's row reset, so a frame lasts exactly 4 Ts and only the first frame after a flush has a row-reset pass. A `frames` of 0 runs until `rst_n` falls. The operation pattern is that of the timing table above.
+
+### Schedule rules
+
+Every parameter set is checked when the sequencer is elaborated, and a set that breaks a rule fails to build in Icarus and in Yosys's `read_slang`:
+
+- No two operations overlap, over their whole length from the preset to the tick after the row falls, checked modulo 4 Ts across the frame wrap. Operations 1 to 3 last 49 ticks, the row reset 68 and operation 4 69 ticks plus both conversion windows (109 at the defaults).
+- The row-reset pass overlaps neither itself nor any operation of the first frames.
+- The rows of one operation fit in 4 Ts (ROWS x ROW_SPACING at most 4 Ts).
+- The store words of a compare are written before its operation ends, and read back before operation 4 ends, so at most 20 words a row.
+- A store entry is handed out again only after its row's operation 4.
+
+Two rows at a spacing of 110 ticks therefore need Ts of at least 219 ticks, and one row needs 109.
+
+### Index store
+
+Each compare's decisions are registered at the capture and written into the index store one word a tick after it, through a narrow port: an entry, a column word, a mask of one bit a column and an index of two bits a column. Operation 1 writes every column (index 1 where it resets, 0 elsewhere), and operations 2 and 3 write only the columns that reset, so the store never needs clearing. Operation 4 reads its entry back word by word and presents each word with the upper-half bits of its own compare on the result port. The store holds min(ROWS, floor(3 Ts / ROW_SPACING) + 1) entries of ceil(COLS / WORD_COLUMNS) words, and entries are handed out by a running count of operations 1, never by row number. `rtl/gelcol_index_store.sv` is the store as flip-flops with one write and one read port and a read a tick after its address, as from an SRAM.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| `clk`, `rst_n` | in | 1 | 20 MHz clock, asynchronous reset |
+| `start` | in | 1 | flush and run, taken only while `busy` is low |
+| `frames` | in | `FRAME_BITS` | frames to run from `start`, 0 to run until reset |
+| `decision` | in | `COLS` | comparator outputs, sampled at each capture |
+| `grst`, `sample`, `comp_en`, `comp_clk` | out | 1 | global controls |
+| `row`, `rdrain` | out | `ROWS` | row selects and reset drains, `rdrain` high at rest |
+| `creset` | out | `COLS` | reset requests of the columns |
+| `busy` | out | 1 | high from `start` until the last operation has ended |
+| `store_write`, `store_read` | out | 1 | store strobes |
+| `store_entry`, `store_word` | out | entry and word bits | store address |
+| `store_mask` | out | `WORD_COLUMNS` | columns written |
+| `store_index` | out | 2 `WORD_COLUMNS` | indices written |
+| `store_read_index` | in | 2 `WORD_COLUMNS` | indices read, a tick after `store_read` |
+| `result_valid` | out | 1 | one tick for each word of operation 4 |
+| `result_row`, `result_word` | out | row and word bits | row and word presented |
+| `result_index` | out | 2 `WORD_COLUMNS` | last-reset indices of the word, column c in bits 2c and 2c + 1 |
+| `result_upper` | out | `WORD_COLUMNS` | upper-half bits of the word |
+
+### Product schedule
+
+A 480 x 640 array runs operations in slots of 340 ticks (17 us), rows 4 slots apart (`ROW_SPACING` = 1360) and Ts of 481 slots (`SAMPLE_TICKS` = 163540). The 1920 operations of a frame then fill 1924 slots, a frame lasts 32.7 ms (30.6 frames/s) and the store holds 361 entries of 20 words of 64 bits. In the product the store is four of the kit's 2048 x 64 SRAM macros, whose bit mask serves as the write mask, or the host's frame memory behind the same port.
+
+### Schedule constants
+
+Benches read the schedule from the sequencer instead of copying it. Build the printer with the parameters you need and run it with `+gelcol_schedule`:
+
+```
+iverilog -g2012 -Pgelcol_schedule.SAMPLE_TICKS=220 -o schedule.vvp rtl/gelcol_schedule.sv rtl/gelcol_sequencer.sv
+vvp -n schedule.vvp +gelcol_schedule
+```
+
+It prints "name = value" lines, among them `ts_ticks`, `conditional_ticks` (22), `row_ticks` (41), `reset_sample_ticks` (22), `store_depth`, `store_words`, and the capture of every row's operations 1 to 4 in the first frame (`capture_row0_operation1`), in ticks from the clock edge that takes `start`.
+
+The co-simulation wrapper `benches/gelcol_sequencer_cosim.sv` runs two rows and two columns at Ts = 220 ticks and a spacing of 110, two frames back to back from each `start`, and its outputs hold each pixel's index and upper-half bit from its row's latest operation 4. The frame bench still drives two start pulses on the 200-tick schedule and has not been run with it.
+
+`tests/sequencer.test` elaborates rejected and accepted parameter sets in Icarus and `read_slang`, the product's set among them, and runs `tests/cases/gelcol_sequencer_frames.sv` for three back-to-back frames at five sizes, one with eight rows on seven store entries. The bench checks every index and upper-half bit against its forced decisions, the length of `grst`, that no two rows are selected together, and that `busy` falls once within a limited number of ticks.
+
 ## Column model
 
 `model/gelcol_column_model.sv` is a real-number SystemVerilog model of `gelcol_column` for a host's chip-level simulation in Icarus Verilog (`iverilog -g2012`). Each photocurrent discharges its photodiode through the junction's capacitance against voltage. A soft reset sets the photodiode to a level that falls with the photocurrent, and a flush sets it to the flush level. Every row fall and rise moves the photodiode by the charge of the select cycle, and the follower puts the selected pixel on `col`. The sampler tracks `col`, takes the preamplifier's turn-on kick while it tracks, and adds its hold step when `sample` falls. The comparator decides at the strobe with its offset and delay, and keeps the decision until the next strobe. The model takes every time from the control lines, so its integration windows are exactly T0 = 4 Ts - D0 and Tk = (4 - k) Ts - D of the sequencer that drives it. A deselected pixel moves by the residual crosstalk at every conditional reset of the other pixel.
@@ -270,7 +329,8 @@ That is over the 30 minutes that CI aims at, and more than the landed drawn colu
 | `gelcol_creset_driver` | `cells/gelcol_creset_driver.spice` | tapered 3.3 V chain for a column's `creset` line |
 | `gelcol_column` | `cells/gelcol_column.spice` | two pixels, sampler, comparator, `creset` shifter and driver |
 | `gelcol_slice` | `cells/gelcol_slice.spice` | two columns, sinks, bias, row and global drivers |
-| `gelcol_sequencer` | `rtl/gelcol_sequencer.sv` | row schedule, compare, conditional reset and index store |
+| `gelcol_sequencer` | `rtl/gelcol_sequencer.sv` | row schedule, compare, conditional reset, index store port |
+| `gelcol_index_store` | `rtl/gelcol_index_store.sv` | last-reset indices of the rows in flight, as flip-flops |
 | `gelcol_column_model` | `model/gelcol_column_model.sv` | real-number model of `gelcol_column` for a host's simulation |
 
 Each `rdrain` row line is pulled to vss for the first two ticks of every reset, so that every soft reset starts from far below the reset level and leaves no image lag.
