@@ -79,7 +79,7 @@ module gelcol_sequencer #(
     localparam int PERIOD = 4 * SAMPLE_TICKS;
     localparam int TICK_BITS = $clog2(FLUSH_TICKS + PERIOD + 2) + 1;
 
-    // Lengths from the launch to the last tick, the next launch included
+    // Operation lengths, from the launch to the earliest next launch
     localparam int START_LENGTH = START_END + 1;
     localparam int COMPARE_LENGTH = COMPARE_END + 1;
     localparam int FINAL_LENGTH = FINAL_END + 1;
@@ -123,6 +123,8 @@ module gelcol_sequencer #(
     endfunction
 
     // Shortest time between two operations 1 that share a store entry
+    // Launches of one kind are at least ROW_SPACING apart, the frame wrap
+    // included, once the rows of an operation fit in 4 Ts.
     localparam int REUSE_TICKS = DEPTH < ROWS ? DEPTH * ROW_SPACING : PERIOD;
 
     // Check the schedule at elaboration
@@ -145,8 +147,8 @@ module gelcol_sequencer #(
     if (CAPTURE + WORDS + 1 > FINAL_END) begin : bad_reads
         $fatal(1, "gelcol_sequencer: the store words are not read back before operation 4 ends");
     end
-    if (REUSE_TICKS <= 3 * SAMPLE_TICKS) begin : bad_depth
-        $fatal(1, "gelcol_sequencer: a store entry is handed out again before its row's operation 4");
+    if (REUSE_TICKS + CAPTURE + 1 <= 3 * SAMPLE_TICKS + CAPTURE + WORDS) begin : bad_depth
+        $fatal(1, "gelcol_sequencer: a store entry is written again before its row's operation 4 has read it back");
     end
 
     // Print the schedule for the benches
