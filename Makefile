@@ -11,12 +11,15 @@ GDS := build/gds/gelcol_column.gds
 
 all: rtl
 
-# Build the sequencer for co-simulation
-rtl: build/rtl/gelcol_sequencer.vvp
+# Build the sequencer for co-simulation, and its schedule for the frame bench
+rtl: build/rtl/gelcol_sequencer.vvp build/rtl/gelcol_schedule.spice
 
 build/rtl/gelcol_sequencer.vvp: $(RTL) $(COSIM)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL) $(COSIM)
+
+build/rtl/gelcol_schedule.spice: build/rtl/gelcol_sequencer.vvp
+	tclsh scripts/schedule_params.tcl $< $@
 
 # Draw the leaves once before the first simulation
 $(GDS): layout/gelcol_column.tcl

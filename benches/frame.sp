@@ -3,6 +3,7 @@ gelcol frame on the two-by-two slice
 .include $ROOT/cells/gelcol_column.spice
 .include $ROOT/benches/array.sp
 .include $ROOT/benches/photodiode.sp
+.include $ROOT/build/rtl/gelcol_schedule.spice
 
 * Frame parameters
 .param vswing=0.4
@@ -54,14 +55,13 @@ bshunt11 0 pd11 i=v(pd11)*1e-12
 * Sequencer clock, reset and the two starts
 * The 20 MHz clock stays digital because it only reaches the co-simulated logic,
 * and analog edges every 25 ns would set the time step of the whole frame.
-* Two measured frames follow each other, each after its own start pulse.
+* One start pulse runs both measured frames back to back.
 vclock clock_control 0 dc 1
 aclock clock_control clk_d clock
 .model clock d_osc cntl_array=[0 2] freq_array=[20e6 20e6] duty_cycle=0.5 init_phase=0
 + rise_delay=100p fall_delay=100p
 vrst rst_n 0 pwl(0 0 200n 0 201n {vddl})
-vstart start 0 pwl(0 0 1u 0 1.001u {vddl} 1.1u {vddl} 1.101u 0
-+ 53.4u 0 53.401u {vddl} 53.5u {vddl} 53.501u 0)
+vstart start 0 pwl(0 0 1u 0 1.001u {vddl} 1.1u {vddl} 1.101u 0)
 * Sequencer
 aenter [rst_n start decision1_logic decision0_logic] [rst_d start_d decision1_d decision0_d] logic_in
 asequencer [clk_d rst_d start_d decision1_d decision0_d]
@@ -171,8 +171,18 @@ xsample_calibration col_calibration hold_calibration sample sample_b vdda 0 gelc
 * tolerance holds every sample within 0.19 mV of a run at a tolerance of 1,
 * where gear at the default tolerance was up to 1.5 mV off (typical).
 
+* Schedule of the sequencer, from its own printer, read in the control block
+vschedule_ts schedule_ts 0 {ts_ticks}
+vschedule_conditional schedule_conditional 0 {conditional_ticks}
+vschedule_row schedule_row 0 {row_ticks}
+vschedule_reset schedule_reset 0 {reset_sample_ticks}
+vschedule_capture schedule_capture 0 {capture_tick}
+vschedule_final schedule_final 0 {final_operation_ticks}
+vschedule_last0 schedule_last0 0 {capture_row0_operation4}
+vschedule_last1 schedule_last1 0 {capture_row1_operation4}
+
 .control
-save v(hold0) v(hold1) v(vref) v(col0) v(col1) v(comp_clk_in) v(sample_in) v(comp_en_in) v(row0_in)
+save v(hold0) v(hold1) v(vref) v(col0) v(col1) v(comp_clk_in) v(sample_in) v(comp_en_in) v(row0_in) v(grst_in)
 + v(comp_clk) v(comp_en) v(col_dark)
 + v(vbn) v(vbc) v(vbn_far) v(vbc_far) i(vmonitor)
 + v(col_estimate) v(hold_calibration)
@@ -181,10 +191,10 @@ save v(hold0) v(hold1) v(vref) v(col0) v(col1) v(comp_clk_in) v(sample_in) v(com
 
 * Schedule of the sequencer, in 50 ns ticks
 let tick = 50n
-let ts_ticks = 200
-let conditional_ticks = 22
-let row_ticks = 41
-let reset_sample_ticks = 22
+let ts_ticks = @vschedule_ts[dc]
+let conditional_ticks = @vschedule_conditional[dc]
+let row_ticks = @vschedule_row[dc]
+let reset_sample_ticks = @vschedule_reset[dc]
 let vswing = 0.4
 let strobe_level = @vvdda[dc] / 2
 echo "ts_ticks = $&ts_ticks"
@@ -200,10 +210,20 @@ echo "vswing_v = $&vswing"
 set xtrtol=7
 
 * Run the frame, pausing for Vref, the lights and the calibration
+* The sequencer takes the start pulse at the clock edge 28.5 ns after it, its
+* tick 0. Each row's lights change in the conversion window of its fourth
+* operation, 10 ticks after its capture and 10 before its row reset, so that
+* neither frame sees the other's light. The run ends 400 ns after row 1's
+* last operation of the second frame.
+let tick0 = 1.0285u
+let change0_at = tick0 + (@vschedule_last0[dc] + 10) * tick
+let change1_at = tick0 + (@vschedule_last1[dc] + 10) * tick
+let end_at = tick0 + (@vschedule_last1[dc] + 4 * ts_ticks - @vschedule_capture[dc] + @vschedule_final[dc]) * tick + 400n
 stop when time = 1.3u
 stop when time = 3.2u
-stop when time = 53.2u
-tran 20n 106.3u
+stop when time = $&change0_at
+stop when time = $&change1_at
+tran 20n $&end_at
 
 * Set Vref from the dark level
 * The dark pixel's column is read 300 ns after its reset ends, as in the
@@ -215,6 +235,16 @@ echo "dark_level_v = $&dark_level"
 echo "vref_v = $&vref_set"
 alter vvref dc = $&vref_set
 alter vvrest dc = $&dark_level
+
+* Check the start edge that the light changes count from
+* grst leaves its flip-flop one tick after the edge that takes the start.
+meas tran grst_rise when v(grst_in)=0.6 rise=1
+let start_error = grst_rise - tick - tick0
+echo "frame: grst rose at $&grst_rise s, $&start_error s after tick 1"
+if abs(start_error) gt 15n
+  echo "frame: the sequencer did not take the start pulse at the expected edge"
+  quit 1
+end
 resume
 
 * Estimate the saturation photocurrent and set the first frame's lights
@@ -270,7 +300,7 @@ echo "light_01 = $&light01"
 echo "light_10 = $&light10"
 echo "light_11 = $&light11"
 
-* Change every light for the second frame, now that the first is over
+* Change every light for the second frame, row by row as each first frame ends
 * Dark pixels turn bright and bright ones dark, each in its own column.
 let changed00 = 3 * isat
 let changed01 = 1.5 * isat
@@ -278,10 +308,11 @@ let changed10 = 0.8 * isat
 let changed11 = 0.25 * isat
 alter ipd00 dc = $&changed00
 alter ipd01 dc = $&changed01
-alter ipd10 dc = $&changed10
-alter ipd11 dc = $&changed11
 echo "changed_light_00 = 3"
 echo "changed_light_01 = 1.5"
+resume
+alter ipd10 dc = $&changed10
+alter ipd11 dc = $&changed11
 echo "changed_light_10 = 0.8"
 echo "changed_light_11 = 0.25"
 resume
@@ -296,13 +327,11 @@ foreach frame 0 1
     let first_clock = 1
     let first_track = 8
     let first_enable = 7
-    let busy_fall = 1
   else
     set prefix = "changed_"
     let first_clock = 9
     let first_track = 18
     let first_enable = 15
-    let busy_fall = 2
   end
 
   * Check vref before the frame's first compare
@@ -401,7 +430,15 @@ foreach frame 0 1
   echo "{$prefix}reset_11 = $&reset11"
 
   * Read the recorded indices when the frame is over
-  meas tran done when v(busy)=0.6 fall=$&busy_fall
+  * The first frame is read at the second frame's first strobe, where the
+  * sequencer runs on, and the second when busy falls after it.
+  if $frame eq 0
+    meas tran done when v(comp_clk_in)=0.6 rise=9
+    meas tran last_capture when v(comp_clk_in)=0.6 fall=8
+  else
+    meas tran done when v(busy)=0.6 fall=1
+    let last_capture = 0
+  end
   let done_at = done + 100n
   meas tran bit0 find v(index0) at=done_at
   meas tran bit1 find v(index1) at=done_at
@@ -425,6 +462,10 @@ foreach frame 0 1
   let upper10 = upper_bit2 gt 0.6
   let upper11 = upper_bit3 gt 0.6
   let running = busy_end gt 0.6
+  let complete = (running eq 0)
+  if $frame eq 0
+    let complete = running and (done_at gt last_capture)
+  end
   echo "{$prefix}index_00 = $&index00"
   echo "{$prefix}index_01 = $&index01"
   echo "{$prefix}index_10 = $&index10"
@@ -433,7 +474,7 @@ foreach frame 0 1
   echo "{$prefix}upper_01 = $&upper01"
   echo "{$prefix}upper_10 = $&upper10"
   echo "{$prefix}upper_11 = $&upper11"
-  echo "{$prefix}busy_at_end = $&running"
+  echo "{$prefix}frame_complete = $&complete"
 end
 
 * Check that each held fourth sample survives its conversion

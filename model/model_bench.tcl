@@ -8,9 +8,9 @@ namespace eval bench {
     variable root $::root
     variable tick 50e-9
     variable ts 200
-    variable row_ticks 41
-    variable conditional_ticks 22
-    variable reset_ticks 22
+    variable row_ticks
+    variable conditional_ticks
+    variable reset_ticks
     variable swing 0.4
     variable edge 5e-9
 
@@ -321,6 +321,30 @@ proc bench::write_parameters {path parameters vref} {
     close $handle
 }
 
+# Read the integration windows from the sequencer's own schedule printer
+proc bench::read_schedule {} {
+    variable root
+    variable ts
+    variable row_ticks
+    variable conditional_ticks
+    variable reset_ticks
+    set folder $::env(SIGNOFF_DIR)
+    set binary [file join $folder schedule_printer.vvp]
+    exec iverilog -g2012 -s gelcol_schedule -Pgelcol_schedule.ROWS=1 -Pgelcol_schedule.COLS=6 \
+        -Pgelcol_schedule.SAMPLE_TICKS=$ts -o $binary [file join $root rtl gelcol_schedule.sv] \
+        [file join $root rtl gelcol_sequencer.sv] [file join $root rtl gelcol_index_store.sv] 2>@1
+    set log [file join $folder schedule_printer.out]
+    exec vvp -n $binary +gelcol_schedule > $log 2>@1
+    set values [measure::read_values $log]
+    if {[measure::number $values ts_ticks] != $ts} {
+        error "model: the schedule printer ran at another Ts"
+    }
+    set row_ticks [expr {int([measure::number $values row_ticks])}]
+    set conditional_ticks [expr {int([measure::number $values conditional_ticks])}]
+    set reset_ticks [expr {int([measure::number $values reset_sample_ticks])}]
+    puts "model: schedule Ts $ts, row reset window $row_ticks, conditional window $conditional_ticks, reset sample $reset_ticks ticks"
+}
+
 # Run the model under the sequencer for a list of columns
 proc bench::run_model {name columns parameters vref} {
     variable root
@@ -364,6 +388,7 @@ proc bench::main {} {
         }
     }
     cd $::env(SIGNOFF_DIR)
+    read_schedule
 
     # Follower, reset level and photodiode
     set first [run_decks [list follower [follower_deck] junction [junction_deck]]]

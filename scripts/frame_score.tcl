@@ -114,7 +114,7 @@ proc frame::score {values {frame {}}} {
     if {$ts <= 0 || $vswing <= 0} {
         error "frame: schedule or swing is not positive"
     }
-    if {[number $values ${frame}busy_at_end] != 0} {
+    if {[number $values ${frame}frame_complete] != 1} {
         error "frame: the sequencer had not finished the frame"
     }
 

@@ -173,7 +173,7 @@ test frame-hexadecimal {a hexadecimal value fails} -body {
 } -returnCodes error -result {frame: reset_01 is not a number: 0x1}
 
 test frame-unfinished {a frame that the sequencer had not finished fails} -body {
-    frame::score [edited $ideal busy_at_end 1]
+    frame::score [edited $ideal frame_complete 0]
 } -returnCodes error -result {frame: the sequencer had not finished the frame}
 
 test frame-no-log {a missing run log fails} -body {

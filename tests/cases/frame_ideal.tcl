@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Ideal frame log
-# Writes frame_ideal.log beside this script. Run it again after a change of
-# schedule: tclsh tests/cases/frame_ideal.tcl
+# Writes frame_ideal.log beside this script, at its own schedule of Ts 200
+# ticks. Run it again after a change of the log's lines:
+# tclsh tests/cases/frame_ideal.tcl
 
 set ts 200
 set conditional_ticks 22
@@ -40,7 +41,7 @@ set lines [list \
     "reset_sample_ticks = $reset_ticks" "vswing_v = $vswing" "vref_v = $vref"]
 foreach {prefix lights} {{} {00 0.25 01 0.8 10 1.5 11 3.0}
                          changed_ {00 3.0 01 1.5 10 0.8 11 0.25}} {
-    lappend lines "${prefix}busy_at_end = 0"
+    lappend lines "${prefix}frame_complete = 1"
     foreach row {0 1} {
         foreach op {1 2 3 4} {
             lappend lines "${prefix}vref_${row}_$op = $vref"
