@@ -55,7 +55,7 @@ bshunt11 0 pd11 i=v(pd11)*1e-12
 * Sequencer clock, reset and the two starts
 * The 20 MHz clock stays digital because it only reaches the co-simulated logic,
 * and analog edges every 25 ns would set the time step of the whole frame.
-* One start pulse runs both measured frames back to back.
+* One start pulse runs three frames back to back.
 vclock clock_control 0 dc 1
 aclock clock_control clk_d clock
 .model clock d_osc cntl_array=[0 2] freq_array=[20e6 20e6] duty_cycle=0.5 init_phase=0
@@ -211,18 +211,19 @@ set xtrtol=7
 
 * Run the frame, pausing for Vref, the lights and the calibration
 * The sequencer takes the start pulse at the clock edge 28.5 ns after it, its
-* tick 0. Each row's lights change in the conversion window of its fourth
-* operation, 10 ticks after its capture and 10 before its row reset, so that
-* neither frame sees the other's light. The run ends 400 ns after row 1's
-* last operation of the second frame.
+* tick 0. Every light changes 10 ticks after row 0's second capture of the
+* second frame. Each frame's reference is the reset level sampled 22 ticks
+* into the next frame, and a soft reset level follows the light, so a change
+* at any time lands in the drop of one frame. At that instant it lands in the
+* second frame's alone, which the score judges on its indices only, and the
+* first and third frames each see one light. The run ends 400 ns after row
+* 1's last operation of the third frame.
 let tick0 = 1.0285u
-let change0_at = tick0 + (@vschedule_last0[dc] + 10) * tick
-let change1_at = tick0 + (@vschedule_last1[dc] + 10) * tick
-let end_at = tick0 + (@vschedule_last1[dc] + 4 * ts_ticks - @vschedule_capture[dc] + @vschedule_final[dc]) * tick + 400n
+let change_at = tick0 + (@vschedule_last0[dc] + 2 * ts_ticks + 10) * tick
+let end_at = tick0 + (@vschedule_last1[dc] + 8 * ts_ticks - @vschedule_capture[dc] + @vschedule_final[dc]) * tick + 400n
 stop when time = 1.3u
 stop when time = 3.2u
-stop when time = $&change0_at
-stop when time = $&change1_at
+stop when time = $&change_at
 tran 20n $&end_at
 
 * Set Vref from the dark level
@@ -300,7 +301,7 @@ echo "light_01 = $&light01"
 echo "light_10 = $&light10"
 echo "light_11 = $&light11"
 
-* Change every light for the second frame, row by row as each first frame ends
+* Change every light for the third frame
 * Dark pixels turn bright and bright ones dark, each in its own column.
 let changed00 = 3 * isat
 let changed01 = 1.5 * isat
@@ -308,30 +309,28 @@ let changed10 = 0.8 * isat
 let changed11 = 0.25 * isat
 alter ipd00 dc = $&changed00
 alter ipd01 dc = $&changed01
-echo "changed_light_00 = 3"
-echo "changed_light_01 = 1.5"
-resume
 alter ipd10 dc = $&changed10
 alter ipd11 dc = $&changed11
+echo "changed_light_00 = 3"
+echo "changed_light_01 = 1.5"
 echo "changed_light_10 = 0.8"
 echo "changed_light_11 = 0.25"
 resume
 
-* Read both frames
-* The first frame's compares are pulses 1 to 8 of comp_clk and the second's
-* 9 to 16, row 0 and row 1 in turn.
+* Read the three frames
+* Frame f's compares are pulses 8 f + 1 to 8 f + 8 of comp_clk, row 0 and
+* row 1 in turn.
 let conversion_shift = 0
-foreach frame 0 1
-  if $frame eq 0
-    set prefix = ""
-    let first_clock = 1
-    let first_track = 8
-    let first_enable = 7
-  else
+foreach frame 0 1 2
+  let first_clock = 1 + 8 * $frame
+  let first_track = 8 + 10 * $frame
+  let first_enable = 7 + 8 * $frame
+  set prefix = ""
+  if $frame eq 1
+    set prefix = "transition_"
+  end
+  if $frame eq 2
     set prefix = "changed_"
-    let first_clock = 9
-    let first_track = 18
-    let first_enable = 15
   end
 
   * Check vref before the frame's first compare
@@ -430,11 +429,13 @@ foreach frame 0 1
   echo "{$prefix}reset_11 = $&reset11"
 
   * Read the recorded indices when the frame is over
-  * The first frame is read at the second frame's first strobe, where the
-  * sequencer runs on, and the second when busy falls after it.
-  if $frame eq 0
-    meas tran done when v(comp_clk_in)=0.6 rise=9
-    meas tran last_capture when v(comp_clk_in)=0.6 fall=8
+  * The first two frames are read at the next frame's first strobe, where the
+  * sequencer runs on, and the last when busy falls after it.
+  let next_clock = first_clock + 8
+  let last_clock = first_clock + 7
+  if $frame lt 2
+    meas tran done when v(comp_clk_in)=0.6 rise=$&next_clock
+    meas tran last_capture when v(comp_clk_in)=0.6 fall=$&last_clock
   else
     meas tran done when v(busy)=0.6 fall=1
     let last_capture = 0
@@ -463,7 +464,7 @@ foreach frame 0 1
   let upper11 = upper_bit3 gt 0.6
   let running = busy_end gt 0.6
   let complete = (running eq 0)
-  if $frame eq 0
+  if $frame lt 2
     let complete = running and (done_at gt last_capture)
   end
   echo "{$prefix}index_00 = $&index00"

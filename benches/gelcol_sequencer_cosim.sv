@@ -8,7 +8,7 @@
 module gelcol_sequencer_cosim #(
     parameter int SAMPLE_TICKS = 220,
     parameter int ROW_SPACING = 110,
-    parameter int FRAMES = 2
+    parameter int FRAMES = 3
 ) (
     input  logic [4:0]  inputs,
     output logic [22:0] outputs

@@ -3,7 +3,7 @@
 
 namespace eval frame {
     variable pixels {00 01 10 11}
-    variable frames {{} changed_}
+    variable frames {{} transition_ changed_}
     variable final_fraction 0.02
     variable final_floor 0.001
     variable index_margin 0.025
@@ -100,7 +100,7 @@ proc frame::offset {vrefs vref_set} {
 # A pixel is correct when its index is the expected one and its reconstructed
 # signal lies within final_fraction of the prediction, or within final_floor
 # at the column where that is larger.
-proc frame::score {values {frame {}}} {
+proc frame::score {values {frame {}} {judged 1}} {
     variable pixels
     variable final_fraction
     variable final_floor
@@ -133,7 +133,6 @@ proc frame::score {values {frame {}}} {
     }
     foreach pixel $pixels {
         set vrefs [dict get $strobes [string index $pixel 0]]
-        set light [number $values ${frame}light_$pixel]
         set samples {}
         foreach op {1 2 3 4} {
             lappend samples [number $values ${frame}sample_${pixel}_$op]
@@ -144,17 +143,7 @@ proc frame::score {values {frame {}}} {
             error "frame: ${frame}index_$pixel is not an index: $index"
         }
         set index [expr {int($index)}]
-
-        lassign [expected $light $ts $row_ticks $conditional_ticks $reset_ticks $vswing] want predicted
         set drop [expr {$reset - [lindex $samples 3]}]
-        set signal [reconstruct $drop $want $ts $row_ticks $conditional_ticks $reset_ticks]
-        set ideal_signal [reconstruct $predicted $want $ts $row_ticks $conditional_ticks $reset_ticks]
-        set floor [reconstruct $final_floor $want $ts $row_ticks $conditional_ticks $reset_ticks]
-        set tolerance [expr {max($final_fraction * $ideal_signal, $floor)}]
-        set error_pct [expr {100.0 * ($signal - $ideal_signal) / $ideal_signal}]
-        set good [expr {$index == $want && abs($signal - $ideal_signal) <= $tolerance}]
-        incr correct $good
-
         set margin [margin $samples $vrefs]
         set ideal [ideal_index $samples $vrefs]
         set wrong [expr {$margin >= $index_margin && $ideal != $index}]
@@ -162,6 +151,21 @@ proc frame::score {values {frame {}}} {
         if {$margin < $worst_margin} {
             set worst_margin $margin
         }
+        if {!$judged} {
+            lappend report [format "%spixel %s index %d ideal %d drop %.4f V margin %.1f mV, light changed within the frame" \
+                $frame $pixel $index $ideal $drop [expr {1000.0 * $margin}]]
+            continue
+        }
+
+        set light [number $values ${frame}light_$pixel]
+        lassign [expected $light $ts $row_ticks $conditional_ticks $reset_ticks $vswing] want predicted
+        set signal [reconstruct $drop $want $ts $row_ticks $conditional_ticks $reset_ticks]
+        set ideal_signal [reconstruct $predicted $want $ts $row_ticks $conditional_ticks $reset_ticks]
+        set floor [reconstruct $final_floor $want $ts $row_ticks $conditional_ticks $reset_ticks]
+        set tolerance [expr {max($final_fraction * $ideal_signal, $floor)}]
+        set error_pct [expr {100.0 * ($signal - $ideal_signal) / $ideal_signal}]
+        set good [expr {$index == $want && abs($signal - $ideal_signal) <= $tolerance}]
+        incr correct $good
         lappend report [format "%spixel %s light %.2f index %d expected %d ideal %d drop %.4f V signal %.4f V predicted %.4f V error %+.2f%% margin %.1f mV %s" \
             $frame $pixel $light $index $want $ideal $drop $signal $ideal_signal $error_pct [expr {1000.0 * $margin}] [expr {$good ? "correct" : "WRONG"}]]
     }
@@ -170,20 +174,25 @@ proc frame::score {values {frame {}}} {
         vref_offset_mv [expr {1000.0 * $worst_offset}] report $report]
 }
 
-# Score both frames of a run
-# The second frame has every pixel's light changed, so it is reported as its
-# own figure. Index errors, the closest compare and the largest offset of vref
-# at a strobe cover both frames.
+# Score the three frames of a run
+# Every light changes within the second frame, which therefore carries the
+# change in its drop and is judged on its indices alone. The third frame has
+# every light changed, so it is reported as its own figure. Index errors, the
+# closest compare and the largest offset of vref at a strobe cover all three.
 proc frame::score_run {values} {
     variable frames
-    lassign [lmap frame $frames {score $values $frame}] first second
+    lassign $frames before during after
+    set first [score $values $before]
+    set second [score $values $during 0]
+    set third [score $values $after]
+    set all [list $first $second $third]
     return [dict create \
         pixels_correct [dict get $first pixels_correct] \
-        light_change_correct [dict get $second pixels_correct] \
-        index_errors [expr {[dict get $first index_errors] + [dict get $second index_errors]}] \
-        index_margin_mv [expr {min([dict get $first index_margin_mv], [dict get $second index_margin_mv])}] \
-        vref_offset_mv [expr {max([dict get $first vref_offset_mv], [dict get $second vref_offset_mv])}] \
-        report [concat [dict get $first report] [dict get $second report]]]
+        light_change_correct [dict get $third pixels_correct] \
+        index_errors [tcl::mathop::+ {*}[lmap frame $all {dict get $frame index_errors}]] \
+        index_margin_mv [tcl::mathfunc::min {*}[lmap frame $all {dict get $frame index_margin_mv}]] \
+        vref_offset_mv [tcl::mathfunc::max {*}[lmap frame $all {dict get $frame vref_offset_mv}]] \
+        report [concat {*}[lmap frame $all {dict get $frame report}]]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

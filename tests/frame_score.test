@@ -93,6 +93,17 @@ test frame-second-missing {a missing value of the second frame fails} -body {
     frame::score_run [without $ideal changed_sample_10_3]
 } -returnCodes error -result {frame: changed_sample_10_3 is missing from the run}
 
+test frame-transition-index {a wrong index in the frame whose light changes counts, and its drop is not judged} -body {
+    set wrong [frame::score_run [edited $ideal transition_index_10 3]]
+    set drop [frame::score_run [edited $ideal transition_reset_10 2.0]]
+    list [dict get $wrong index_errors] [dict get $wrong pixels_correct] \
+        [dict get $drop index_errors] [dict get $drop light_change_correct]
+} -result {1 4 0 4}
+
+test frame-transition-missing {a missing value of the frame whose light changes fails} -body {
+    frame::score_run [without $ideal transition_index_01]
+} -returnCodes error -result {frame: transition_index_01 is missing from the run}
+
 test frame-margin-order {the smallest margin is found in either order} -body {
     set vrefs {1.3 1.3 1.3 1.3}
     list [frame::margin {1.35 1.31 1.40 1.0} $vrefs] [frame::margin {1.31 1.35 1.40 1.0} $vrefs]
