@@ -92,7 +92,7 @@ The sequencer runs on a 20 MHz clock (50 ns ticks). Every operation of a row ope
 
 The conversion windows are the parameters `CONVERT_TICKS` and `RESET_CONVERT_TICKS` (20 ticks each by default). The integration windows are Tk = (4 - k) Ts - D after a conditional reset and T0 = 4 Ts - D0 after a row reset, with D = 22 and D0 = 41 ticks at the default windows.
 
-The frame bench compresses the frame to Ts = 10 us and reads two frames, each after its own start pulse. The first has photocurrents of 0.25, 0.8, 1.5 and 3 times saturation (expected indices 0, 3, 2 and 3), and the second exchanges them so that every pixel changes from bright to dark or from dark to bright. The saturation level, the photocurrent that moves the column by 0.4 V in T0, comes from a calibration column beside the first frame: a row 0 pixel on the slice's own lines that is never reset, whose holds at row 0's first and second compare give its rate. The first frame's lights are set before its rows reset from a quick estimate on a pixel of its own, and are reported in units of the calibrated level, within 1.2% of their nominal values at typical, slow and fast (runs of a555489, design note "Frame calibration from two samples"). Vref is set half the swing below the column level of a dark pixel of the bench, which is soft-reset through M4-M5 in the first microsecond with `rdrain` low for its first two ticks, as every row reset is, and read 300 ns after its reset ends. It is set at 1.3 us, before the first row reset, so it does not follow the frame's lights. The compressed frame reaches its first compare 12 us later, under three time constants of the host's decoupling, so the bench closes a 10 Ohm switch across the host's source until 2 us. Every compare then sees the 1.5 kOhm source alone. The bench reads `vref` at each row's strobe, where `comp_clk` reaches the comparators, and the index row judges every compare against that value (design note "Vref in the frame").
+The frame bench compresses the frame to Ts = 11 us (220 ticks, the shortest multiple of ten ticks that two rows 110 ticks apart allow) and reads three frames back to back from one start pulse. The first has photocurrents of 0.25, 0.8, 1.5 and 3 times saturation (expected indices 0, 3, 2 and 3), and the third exchanges them so that every pixel changes from bright to dark or from dark to bright. The lights change within the second frame, at row 0's second capture. Each frame's reference is the reset level sampled 22 ticks into the next frame, and a soft reset level follows the light (about 11 mV at the column between 0.25 and 3 times saturation at typical), so a change of light lands in the drop of one frame whenever it comes. The second frame carries it, and the score judges that frame on its indices alone (design note "Light changes between back-to-back frames"). The bench takes its schedule (Ts, D, D0 and the captures) from the co-simulated sequencer's own printer, through `build/rtl/gelcol_schedule.spice`, which `make rtl` writes. The saturation level, the photocurrent that moves the column by 0.4 V in T0, comes from a calibration column beside the first frame: a row 0 pixel on the slice's own lines that is never reset, whose holds at row 0's first and second compare give its rate. The first frame's lights are set before its rows reset from a quick estimate on a pixel of its own, and are reported in units of the calibrated level, within 1.2% of their nominal values at typical, slow and fast (runs of a555489, design note "Frame calibration from two samples"). Vref is set half the swing below the column level of a dark pixel of the bench, which is soft-reset through M4-M5 in the first microsecond with `rdrain` low for its first two ticks, as every row reset is, and read 300 ns after its reset ends. It is set at 1.3 us, before the first row reset, so it does not follow the frame's lights. The compressed frame reaches its first compare 12 us later, under three time constants of the host's decoupling, so the bench closes a 10 Ohm switch across the host's source until 2 us. Every compare then sees the 1.5 kOhm source alone. The bench reads `vref` at each row's strobe, where `comp_clk` reaches the comparators, and the index row judges every compare against that value (design note "Vref in the frame").
 
 ## Sequencer
 
@@ -149,7 +149,7 @@ vvp -n schedule.vvp +gelcol_schedule
 
 It prints "name = value" lines, among them `ts_ticks`, `conditional_ticks` (22), `row_ticks` (41), `reset_sample_ticks` (22), `store_depth`, `store_words`, and the capture of every row's operations 1 to 4 in the first frame (`capture_row0_operation1`), in ticks from the clock edge that takes `start`.
 
-The co-simulation wrapper `benches/gelcol_sequencer_cosim.sv` runs two rows and two columns at Ts = 220 ticks and a spacing of 110, two frames back to back from each `start`, and its outputs hold each pixel's index and upper-half bit from its row's latest operation 4. The frame bench still drives two start pulses on the 200-tick schedule and has not been run with it.
+The co-simulation wrapper `benches/gelcol_sequencer_cosim.sv` runs two rows and two columns at Ts = 220 ticks and a spacing of 110, three frames back to back from each `start`, and its outputs hold each pixel's index and upper-half bit from its row's latest operation 4.
 
 `tests/sequencer.test` elaborates rejected and accepted parameter sets in Icarus and `read_slang`, the product's set among them, and runs `tests/cases/gelcol_sequencer_frames.sv` for three back-to-back frames at five sizes, one with eight rows on seven store entries. The bench checks every index and upper-half bit against its forced decisions, the length of `grst`, that no two rows are selected together, and that `busy` falls once within a limited number of ticks.
 
