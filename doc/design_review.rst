@@ -127,7 +127,7 @@ Review of the first circuit
 The first circuit, the whole slice on the schematic, was reviewed again by
 reading its cells, benches and logic and by short runs of single benches. The
 faults below were found. The sequencer's faults (R15 to R17 and R19 to R21)
-belong to its rework with the index store and are still open.
+were mended by its rework with the index store.
 
 .. list-table::
    :header-rows: 1
@@ -210,18 +210,28 @@ belong to its rework with the index store and are still open.
    * - R15
      - The sequencer hangs for some schedule parameters.
      - serious
-     - Open, with the sequencer's rework.
-     - Listed in ``signoff/pending`` (``sequencer_bench``).
+     - The schedule runs in lanes of slots, rows and operations, and every
+       rule (no overlap modulo 4 Ts, the row-reset pass, the store's words)
+       is checked at elaboration, so a set that breaks one fails to build
+       in Icarus and in ``read_slang``.
+     - ``tests/sequencer.test``: long conversion windows and three rows at
+       Ts 220 fail to elaborate. The ``logic`` bench's long windows and
+       more rows than entries.
    * - R16
      - The index store does not scale to 480 x 640.
      - serious
-     - Open, with the sequencer's rework.
-     - Listed in ``signoff/pending`` (``sequencer_bench``).
+     - An index store behind a narrow port (entry, column word, mask,
+       index), flip-flops in the slice, four 2048 x 64 SRAM macros or the
+       host's memory in the product (361 entries of 20 words of 64 bits).
+     - ``tests/sequencer.test`` with eight rows on seven entries and the
+       product's set, and the ``flow`` bench at the slice's size.
    * - R17
      - A frame lasts 5 Ts.
      - moderate
-     - Open, with the sequencer's rework.
-     - Listed in ``signoff/pending`` (``sequencer_bench``).
+     - Operation 4's row reset starts the next frame, and only the first
+       frame after a flush has a row-reset pass. A product frame lasts
+       32.7 ms (30.6 frames/s).
+     - The frame bench's three back-to-back frames at every corner.
    * - R18
      - A conditional reset moved the other pixel of its column: the 0.25x
        pixel whose neighbour was reset once dropped 9% more.
@@ -235,18 +245,28 @@ belong to its rework with the index store and are still open.
      - Back-to-back frames clash at the bench's schedule across the frame
        wrap.
      - serious
-     - Open, with the sequencer's rework.
-     - Listed in ``signoff/pending`` (``sequencer_bench``).
+     - Overlaps are checked modulo 4 Ts. Operation 4 lasts 109 ticks from
+       its preset, so two rows 110 ticks apart need Ts of at least 219
+       ticks, not 210, and the slice runs at 220.
+     - ``tests/sequencer.test`` rejects Ts 200, 210 and 218 and accepts
+       219. The frame bench's three back-to-back frames, and the ``logic``
+       bench's frames across the wrap.
    * - R20
      - The index store loses indices without a write mask.
      - serious
-     - Open, with the sequencer's rework.
-     - Listed in ``signoff/pending`` (``sequencer_bench``).
+     - Operation 1 writes every column, and operations 2 and 3 only the
+       columns that reset, through the store's mask.
+     - The ``logic`` bench's mixed indices in a row word and bright frame
+       before a dark one, the frame's third frame with every light
+       changed, and the planted fault ``first_compare_mask``.
    * - R21
      - The product's store is one row short.
      - serious
-     - Open, with the sequencer's rework.
-     - Listed in ``signoff/pending`` (``sequencer_bench``).
+     - min(rows, floor(3 Ts / spacing) + 1) entries, 361 for the product,
+       handed out by a running count of operations 1.
+     - ``tests/sequencer.test`` (the product's set elaborates with 361
+       entries, eight rows share seven) and the ``logic`` bench's size
+       with more rows than entries.
    * - R22
      - Decoupling at the array edge leaves the far columns 5 to 7 mV off
        when current still flows in the ``vref`` line at the strobe.
