@@ -27,8 +27,8 @@ test logic-scene {the committed scene reads into its runs, every entry with elev
         }
         lappend sizes $run [llength $entries]
     }
-    expr {[llength $sizes] > 0}
-} -result 1
+    set sizes
+} -result {slice 28 sweep 16 long 8 deep 20}
 
 test logic-scene-dashes {a dash reads as -1 for the index and bit and 0 for the tolerance} -body {
     set path [logic_scratch "# comment\n\nsweep reconstruction 0 1 2 0.5 0 0 - - 0 -\n"]
@@ -84,5 +84,17 @@ test logic-reset-missing {a reset test that printed no count fails} -body {
 test logic-reset-empty {a reset test that checked no bits fails} -body {
     logic::reset_unknowns "reset test: 0 unknown of 0 output bits\n"
 } -returnCodes error -match glob -result {*no output bits*}
+
+test logic-span {the row reset span is 4 Ts less the row reset delay and the reset sample delay} -body {
+    logic::row_span "ts_ticks = 220\nspacing_ticks = 110\nrow_ticks = 41\nreset_sample_ticks = 22\n"
+} -result 817
+
+test logic-span-missing {a schedule without its reset sample delay fails} -body {
+    logic::row_span "ts_ticks = 220\nrow_ticks = 41\n"
+} -returnCodes error -match glob -result {*no reset_sample_ticks*}
+
+test logic-span-garbled {a delay that is not a count fails} -body {
+    logic::row_span "ts_ticks = 220\nrow_ticks = 4x1\nreset_sample_ticks = 22\n"
+} -returnCodes error -match glob -result {*row_ticks is not a count*}
 
 file delete {*}$::logic_scratch_files

@@ -4,7 +4,8 @@
 module gelcol_logic_bench #(
     parameter int ROWS = 2,
     parameter int COLUMNS = 4,
-    parameter int SAMPLE_TICKS = 200,
+    parameter int WORD_COLUMNS = COLUMNS < 32 ? COLUMNS : 32,
+    parameter int SAMPLE_TICKS = 220,
     parameter int ROW_SPACING = 110,
     parameter int CONVERT_TICKS = 20,
     parameter int RESET_CONVERT_TICKS = 20,
@@ -17,25 +18,48 @@ module gelcol_logic_bench #(
     localparam real TICK = 50.0;
     localparam real SWING = 0.4;
     localparam int PAIRS = (ROWS + 1) / 2;
-    localparam int WORD = COLUMNS;
+    localparam int WORDS = (COLUMNS + WORD_COLUMNS - 1) / WORD_COLUMNS;
+    localparam int DEPTH = ROWS < 3 * SAMPLE_TICKS / ROW_SPACING + 1 ? ROWS : 3 * SAMPLE_TICKS / ROW_SPACING + 1;
+    localparam int ENTRY_BITS = $clog2(DEPTH > 1 ? DEPTH : 2);
+    localparam int WORD_BITS = $clog2(WORDS > 1 ? WORDS : 2);
+    localparam int ROW_BITS = $clog2(ROWS > 1 ? ROWS : 2);
 
     logic clk = 1'b0;
     logic rst_n = 1'b1;
     logic start = 1'b0;
+    logic [15:0] frame_count = '0;
     logic [COLUMNS-1:0] decision;
     logic grst, sample, comp_en, comp_clk, busy;
     logic [ROWS-1:0] row, rdrain;
     logic [COLUMNS-1:0] creset;
-    logic [2*ROWS*COLUMNS-1:0] last_reset;
-    logic [ROWS*COLUMNS-1:0] upper_half;
+    logic store_write, store_read;
+    logic [ENTRY_BITS-1:0] store_entry;
+    logic [WORD_BITS-1:0] store_word;
+    logic [WORD_COLUMNS-1:0] store_mask;
+    logic [2*WORD_COLUMNS-1:0] store_index, store_read_index;
+    logic result_valid;
+    logic [ROW_BITS-1:0] result_row;
+    logic [WORD_BITS-1:0] result_word;
+    logic [2*WORD_COLUMNS-1:0] result_index;
+    logic [WORD_COLUMNS-1:0] result_upper;
 
     gelcol_sequencer #(
-        .ROWS(ROWS), .COLS(COLUMNS), .SAMPLE_TICKS(SAMPLE_TICKS), .ROW_SPACING(ROW_SPACING),
-        .CONVERT_TICKS(CONVERT_TICKS), .RESET_CONVERT_TICKS(RESET_CONVERT_TICKS)
+        .ROWS(ROWS), .COLS(COLUMNS), .WORD_COLUMNS(WORD_COLUMNS), .SAMPLE_TICKS(SAMPLE_TICKS),
+        .ROW_SPACING(ROW_SPACING), .CONVERT_TICKS(CONVERT_TICKS), .RESET_CONVERT_TICKS(RESET_CONVERT_TICKS)
     ) sequencer (
-        .clk, .rst_n, .start, .decision,
-        .grst, .row, .rdrain, .creset, .sample, .comp_en, .comp_clk,
-        .last_reset, .upper_half, .busy
+        .clk, .rst_n, .start, .frames(frame_count), .decision,
+        .grst, .row, .rdrain, .creset, .sample, .comp_en, .comp_clk, .busy,
+        .store_write, .store_read, .store_entry, .store_word, .store_mask, .store_index,
+        .store_read_index,
+        .result_valid, .result_row, .result_word, .result_index, .result_upper
+    );
+
+    gelcol_index_store #(.ENTRIES(DEPTH), .WORDS(WORDS), .WORD_COLUMNS(WORD_COLUMNS)) store (
+        .clk,
+        .write(store_write), .write_entry(store_entry), .write_word(store_word),
+        .write_mask(store_mask), .write_index(store_index),
+        .read(store_read), .read_entry(store_entry), .read_word(store_word),
+        .read_index(store_read_index)
     );
 
     always #(TICK / 2) clk = ~clk;
@@ -57,6 +81,8 @@ module gelcol_logic_bench #(
     int frames = 0;
     int failures = 0;
     int passes = 0;
+    int row_span = 0;
+    real light_scale = 0.0;
 
     // Photocurrent of every pixel, and what each column model holds and decides
     real light [ROWS][COLUMNS];
@@ -72,6 +98,8 @@ module gelcol_logic_bench #(
         localparam int LOW = 2 * pair;
         localparam int HIGH = 2 * pair + 1;
         logic [1:0] pair_row, pair_rdrain;
+        // The last pair of an odd row count has no second row. Its index is
+        // clamped because the unused branch is still elaborated.
         assign pair_row = {HIGH < ROWS ? row[HIGH < ROWS ? HIGH : LOW] : 1'b0, row[LOW]};
         assign pair_rdrain = {HIGH < ROWS ? rdrain[HIGH < ROWS ? HIGH : LOW] : 1'b1, rdrain[LOW]};
         for (genvar column = 0; column < COLUMNS; column++) begin : columns
@@ -130,8 +158,8 @@ module gelcol_logic_bench #(
             end
         end
         $fclose(file);
-        $display("logic bench: %0d rows, %0d columns, Ts %0d ticks, %0d entries over %0d frames",
-                 ROWS, COLUMNS, SAMPLE_TICKS, entries, frames);
+        $display("logic bench: %0d rows, %0d columns in %0d words, Ts %0d ticks, spacing %0d, %0d store entries, %0d entries over %0d frames",
+                 ROWS, COLUMNS, WORDS, SAMPLE_TICKS, ROW_SPACING, DEPTH, entries, frames);
     end
 
     function automatic int find_entry(input int frame, input int r, input int c);
@@ -169,7 +197,7 @@ module gelcol_logic_bench #(
     logic observed_upper [ROWS][COLUMNS][8];
     real near_distance [ROWS][COLUMNS][8][1:4];
     bit reported [ROWS][COLUMNS][8];
-    int reported_index [ROWS][COLUMNS][8];
+    logic [1:0] reported_index [ROWS][COLUMNS][8];
     logic reported_upper [ROWS][COLUMNS][8];
 
     initial
@@ -209,7 +237,7 @@ module gelcol_logic_bench #(
         int entry;
         entry = find_entry(frame, r, c);
         if (entry >= 0)
-            light[r][c] = entry_light[entry] * `SATURATION;
+            light[r][c] = entry_light[entry] * light_scale;
     endtask
 
     // Note each reset of a selected pixel as it ends
@@ -218,7 +246,7 @@ module gelcol_logic_bench #(
             for (int r = 0; r < ROWS; r++)
                 if (row[r] && !grst) begin
                     reset_end[r][c] = $realtime;
-                    reset_op[r][c] = operation[r];
+                    reset_op[r][c] = operation[r] == 4 ? 0 : operation[r];
                     if (operation[r] == 4) begin
                         row_reset_end[r] = $realtime;
                         pixel_frame[r][c]++;
@@ -239,7 +267,7 @@ module gelcol_logic_bench #(
                         fourth_decision[r][c] = pair_decision[r / 2][c];
                         set_light(r, c, pixel_frame[r][c] + 1);
                     end else if (entry >= 0 && entry_step_op[entry] == operation[r])
-                        light[r][c] = entry_step_light[entry] * `SATURATION;
+                        light[r][c] = entry_step_light[entry] * light_scale;
                 end
 
     // Start each window at the fourth hold, and close it at the reset sample
@@ -278,26 +306,31 @@ module gelcol_logic_bench #(
         judge();
     endtask
 
-    // Take the indices and upper-half bits at the end of each frame
-    always @(negedge busy)
-        for (int r = 0; r < ROWS; r++)
-            for (int c = 0; c < COLUMNS; c++) begin
-                int frame;
-                frame = pixel_frame[r][c] - 1;
-                if (frame < 0 || frame >= 8)
+    // Take each word of indices and upper-half bits as operation 4 reads it back
+    always @(posedge clk)
+        if (result_valid) begin
+            for (int bit_index = 0; bit_index < WORD_COLUMNS; bit_index++) begin
+                int r, c, frame;
+                r = result_row;
+                c = result_word * WORD_COLUMNS + bit_index;
+                if (c >= COLUMNS || r >= ROWS)
                     continue;
-                reported_index[r][c][frame] = last_reset[2*(r*COLUMNS + c) +: 2];
-                reported_upper[r][c][frame] = upper_half[r*COLUMNS + c];
+                frame = pixel_frame[r][c];
+                if (frame >= 8)
+                    continue;
+                reported_index[r][c][frame] = result_index[2*bit_index +: 2];
+                reported_upper[r][c][frame] = result_upper[bit_index];
                 reported[r][c][frame] = 1;
             end
-
-    always @(negedge busy) judge();
+            judge();
+        end
 
     // Judge every entry whose frame is measured and reported
     task automatic judge();
         real offsets [4] = `DARK_OFFSETS;
         for (int entry = 0; entry < entries; entry++) begin
-            int r, c, f, index;
+            int r, c, f;
+            logic [1:0] index;
             bit pass;
             real expected, error, distance;
             string line;
@@ -308,10 +341,10 @@ module gelcol_logic_bench #(
                 continue;
             entry_done[entry] = 1;
             index = reported_index[r][c][f];
-            pass = index === observed_op[r][c][f] && reported_upper[r][c][f] === observed_upper[r][c][f];
-            if (entry_index[entry] >= 0 && index !== entry_index[entry])
+            pass = index === 2'(observed_op[r][c][f]) && reported_upper[r][c][f] === observed_upper[r][c][f];
+            if (entry_index[entry] >= 0 && index !== 2'(entry_index[entry]))
                 pass = 0;
-            if (entry_upper[entry] >= 0 && reported_upper[r][c][f] !== entry_upper[entry])
+            if (entry_upper[entry] >= 0 && reported_upper[r][c][f] !== 1'(entry_upper[entry]))
                 pass = 0;
             line = $sformatf("check %s frame %0d row %0d column %0d: index %0d (reset at %0d, expected %0d) upper %0b (decided %0b, expected %0d)",
                              check_name[entry], f, r, c, index, observed_op[r][c][f], entry_index[entry],
@@ -324,8 +357,8 @@ module gelcol_logic_bench #(
                 line = {line, $sformatf(" compare %0d %.1f mV from Vref", entry_near[entry],
                                         1e3 * near_distance[r][c][f][entry_near[entry]])};
             end
-            if (entry_tolerance[entry] > 0) begin
-                expected = SWING * span_light[r][c][f] / `SATURATION * span[r][c][f] / `SATURATION_SPAN;
+            if (entry_tolerance[entry] > 0 && !$isunknown(index)) begin
+                expected = SWING * span_light[r][c][f] / light_scale * span[r][c][f] / row_span;
                 error = 100.0 * (drop[r][c][f] - offsets[index & 3] - expected) / expected;
                 if (error > entry_tolerance[entry] || error < -entry_tolerance[entry])
                     pass = 0;
@@ -346,26 +379,29 @@ module gelcol_logic_bench #(
         if (!$onehot0(row))
             overlaps++;
 
-    // Run the frames, each from a start, and stop at a count of clocks
+    // Run the frames back to back from one start, and stop at a count of clocks
     int clocks = 0;
     always @(posedge clk) clocks++;
 
     initial begin
         int limit;
         #1;
+        if ($test$plusargs("schedule_only"))
+            $finish;
+        if (!$value$plusargs("row_span=%d", row_span)) begin
+            $display("logic bench: no +row_span");
+            $fatal(1);
+        end
+        light_scale = `SATURATION * `SATURATION_SPAN / row_span;
         #100 rst_n = 1'b0;
         #200 rst_n = 1'b1;
-        limit = (frames + 1) * (5 * SAMPLE_TICKS + ROWS * ROW_SPACING + 400);
-        for (int frame = 0; frame < frames; frame++) begin
-            @(negedge clk) start = 1'b1;
-            @(negedge clk) start = 1'b0;
-            wait (busy == 1'b1 || clocks > limit);
-            wait (busy == 1'b0 || clocks > limit);
-            #400;
-            if (clocks > limit)
-                break;
-        end
-        #400;
+        limit = (frames + 1) * 4 * SAMPLE_TICKS + ROWS * ROW_SPACING + 400;
+        frame_count = 16'(frames);
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        wait (busy == 1'b1 || clocks > limit);
+        wait (busy == 1'b0 || clocks > limit);
+        #1000;
 
         for (int entry = 0; entry < entries; entry++)
             if (!entry_done[entry]) begin

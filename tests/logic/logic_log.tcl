@@ -121,3 +121,29 @@ proc logic::reset_unknowns {text} {
     }
     return $unknown
 }
+
+# Span of a never-reset pixel's drop, from the sequencer's printed schedule
+# The drop runs from the row reset's end to the fourth hold, less the ticks
+# by which the reset sample trails the next row reset.
+proc logic::row_span {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    foreach name {ts_ticks row_ticks reset_sample_ticks} {
+        if {![dict exists $values $name]} {
+            error "logic: the sequencer's schedule has no $name"
+        }
+        if {![string is digit -strict [dict get $values $name]]} {
+            error "logic: the sequencer's $name is not a count: [dict get $values $name]"
+        }
+    }
+    set span [expr {4 * [dict get $values ts_ticks] - [dict get $values row_ticks]
+        - [dict get $values reset_sample_ticks]}]
+    if {$span <= 0} {
+        error "logic: the sequencer's schedule gives a row reset span of $span ticks"
+    }
+    return $span
+}
