@@ -7,7 +7,7 @@ RTL := rtl/gelcol_sequencer.sv rtl/gelcol_index_store.sv
 COSIM := benches/gelcol_sequencer_cosim.sv
 GDS := build/gds/gelcol_column.gds
 
-.PHONY: all rtl layout sim frame crossings reconstruct test clean
+.PHONY: all rtl layout sim frame logic crossings reconstruct test clean
 
 all: rtl
 
@@ -29,6 +29,12 @@ sim: rtl $(GDS)
 # Run the frame at the typical corner
 frame: rtl $(GDS)
 	signoff sim $(CONFIG) frame --corner typical
+
+# Run the sequencer's logic bench and reset test in Icarus
+logic:
+	rm -rf build/logic
+	mkdir -p build/logic
+	SIGNOFF_DIR=$(CURDIR)/build/logic tclsh tests/logic/logic_bench.tcl
 
 # Run the block benches at the crossings, outside CI
 crossings: rtl $(GDS)

@@ -27,6 +27,7 @@ You need the tools of a chip machine: ngspice 45 with `d_cosim` and Icarus Veril
 | `make frame` | runs the frame at the typical corner (1467 s of one core at commit 629c196, with the machine's other cores busy) |
 | `make sim BENCH=offset CORNER=slow` | runs one bench at one corner |
 | `make test` | runs the project's tests, draws the layout, then signs off `signoff/gelcol.toml` and `signoff/gelcol_column.toml` |
+| `make logic` | runs the sequencer's logic bench and reset test in Icarus into `build/logic/` (about 5 s) |
 | `make crossings` | runs the block benches at the crossings of the supply and temperature ranges, outside CI |
 | `make reconstruct CORNER=slow` | splits the fourth sample's error into reset, select steps, integration, follower, comparator kick and hold, outside CI (1089 s of one core at slow on a busy machine, commit 46bcd75) |
 
@@ -181,6 +182,48 @@ The offsets of the CI run of 6069c8a are these, in mV at the column:
 | `reference_dim_error_mv`, the transistors' dim signal against light times swing | none | 0.68 | 0.93 | 0.22 |
 
 The figures come from the CI run of 6069c8a. The model reads the dim pixels low at typical and slow, so `model_dim` stands in `signoff/pending` (design note "Dim pixels and the select charge"). One corner took 251 to 261 s of one core in that run, its decks one after another, above the 150 s aimed at and within 300 s. The planted faults `sink_extra_digit` and `sink_cascode_gate` run the bench again at every corner, and only the second is found, at slow. The first stands in `signoff/pending`.
+
+## Sequencer logic bench
+
+`tests/logic/logic_bench.tcl` is the `logic` command bench of `signoff/gelcol.toml`. It builds `gelcol_sequencer` and `gelcol_index_store` in Icarus around the column model, one model for every two rows of a column, and runs the self-checking bench `tests/logic/gelcol_logic_bench.sv` at four sizes, then the reset test `tests/logic/gelcol_reset_test.sv`. It prints `failures`, which the row `logic_bench` holds at 0, and `reset_unknowns`, which the row `logic_reset` holds at 0. No corner bears on it, so it runs once. Run it with `make logic`, or with `signoff sim signoff/gelcol.toml logic --corner typical`. By hand, set `SIGNOFF_DIR` to any empty folder and run `tclsh tests/logic/logic_bench.tcl` from the project's root.
+
+The model takes fixed parameters from `tests/cases/logic_model_parameters.svh`, a copy of the parameter file of the model bench's typical-corner run on commit 1b12489, with that run's saturation current and dark offsets by index added. Nothing in the bench runs ngspice, and the file is not refreshed when the cells change. The model ignores `rdrain`, so this bench does not check the reset drains.
+
+### Runs
+
+The lights and expected results of every run are in `tests/cases/logic_scenes.txt`, one line a pixel and frame. Lights are given in units of the saturation of the run's own schedule. The bench reads the row reset's span from the schedule that the sequencer prints with `+gelcol_schedule`, and scales the model run's saturation (0.29047 nA over 737 ticks) to it.
+
+| Run | Rows, columns (word) | Ts, spacing (ticks) | Frames | What it holds |
+|---|---|---|---|---|
+| `slice` | 2, 6 (6) | 220, 110 | 3, back to back | the frame's four photocurrents in row 0 and again mixed in row 1's word, held samples 25 mV either side of Vref, a light step that gives k = 1, then every light changed with bright pixels turned dark |
+| `sweep` | 2, 8 (3) | 220, 110 | 1 | 0.25 to 4 times saturation in steps of 0.25, over three store words |
+| `long` | 2, 2 (2) | 260, 130 | 2 | conversion windows of 30 and 26 ticks in operation 4 |
+| `deep` | 5, 2 (2) | 550, 440 | 2 | five rows in flight against four store entries |
+
+A schedule of two rows at Ts 200 and spacing 110, whose operations clash across the frame wrap, is built as well, and must fail to elaborate with the sequencer's own overlap message.
+
+### Checks
+
+Every scene line gives one check, printed as it is judged with its name, the recorded index and upper-half bit, what the model did, and PASS or FAIL. A pixel passes when all of these hold:
+
+| Condition | Applies to |
+|---|---|
+| The recorded index is the operation of the pixel's last reset before the fourth sample, and the upper-half bit is the comparator's fourth decision inverted | every line |
+| The index and upper-half bit are the expected ones | lines that give them |
+| The held sample of the named compare lies 20 to 30 mV from Vref | `threshold` and one `light_step` pixel |
+| The drop less the dark offset of the recorded index lies within the tolerance (2%) of the drop that the model's photocurrent predicts over the measured window | lines with a tolerance |
+
+The predicted drop is the light in units of saturation times 0.4 V, scaled by the pixel's window against the row reset's span. The window runs from the end of the pixel's last reset to the fourth hold, less the time from operation 4's row reset to the reset sample, all taken from the sequencer's own edges. Each run also checks that no two rows are selected at once. A pixel without a result when the run stops, at a count of clocks, fails.
+
+A frame's light is set at the previous frame's fourth capture, so the row reset that starts the frame already sees it. The reset sample, 22 ticks into the next frame, then holds part of the next frame's light, so a frame whose light changes after it is checked for its index and bit only. In the `deep` run each two rows have their own model and their own hold, which leaves out the coupling of rows that share a column.
+
+The reset test starts with `rst_n` high, pulls it low and releases it, then starts a frame and resets again in its middle. At each reset and ten clocks after it, every output bit of the sequencer is checked on its own, and the count of unknown bits is printed.
+
+The bench exits non-zero when Icarus is missing, a build or run fails (the clashing schedule excepted), the sequencer prints no schedule, a scene line is garbled, or a run reports fewer checks than its scene holds. `tests/logic_log.test` tests the scene reader, the check count, the reset count and the span.
+
+### Planted fault
+
+`tests/faults/first_compare_mask.patch` makes operation 1 write the index store through the mask of the columns that reset, as operations 2 and 3 do. Applied to a copy of commit 321c431 and run by hand, the bench printed `failures = 19`: every never-reset pixel read an unknown index in the first frames and a stale 2 or 3 after a bright frame. The sign-off's own fault check was not run on it.
 
 ## Layout
 
