@@ -145,7 +145,8 @@ module gelcol_logic_bench #(
                             entry_tolerance[entries]);
             if (count == -1)
                 break;
-            if (count != 11 || entry_row[entries] >= ROWS || entry_column[entries] >= COLUMNS) begin
+            if (count != 11 || entry_row[entries] >= ROWS || entry_column[entries] >= COLUMNS
+                || entry_frame[entries] >= 8) begin
                 $display("logic bench: scene entry %0d of %s is garbled or outside the array", entries + 1, path);
                 $fatal(1);
             end

@@ -13,8 +13,9 @@ namespace eval bench {
     # Sequencer sizes and schedules of the runs
     # The deep run has five rows and four store entries, at a spacing of four
     # operation slots of 110 ticks and Ts of five slots, as the product's 480
-    # rows have 4 and 481. The long run's windows are those that hung the
-    # first sequencer, at a spacing and Ts that leave room for them.
+    # rows run at a spacing of 4 slots and Ts of 481. The long run's windows
+    # are those that hung the first sequencer, at a spacing and Ts that leave
+    # room for them.
     variable runs {
         slice {ROWS 2 COLUMNS 6 SAMPLE_TICKS 220 ROW_SPACING 110}
         sweep {ROWS 2 COLUMNS 8 WORD_COLUMNS 3 SAMPLE_TICKS 220 ROW_SPACING 110}
