@@ -308,6 +308,7 @@ module gelcol_logic_bench #(
     endtask
 
     // Take each word of indices and upper-half bits as operation 4 reads it back
+    int repeats = 0;
     always @(posedge clk)
         if (result_valid) begin
             for (int bit_index = 0; bit_index < WORD_COLUMNS; bit_index++) begin
@@ -319,6 +320,8 @@ module gelcol_logic_bench #(
                 frame = pixel_frame[r][c];
                 if (frame >= 8)
                     continue;
+                if (reported[r][c][frame])
+                    repeats++;
                 reported_index[r][c][frame] = result_index[2*bit_index +: 2];
                 reported_upper[r][c][frame] = result_upper[bit_index];
                 reported[r][c][frame] = 1;
@@ -412,6 +415,11 @@ module gelcol_logic_bench #(
             end
         $display("check one_row_selected: %0d overlaps %s", overlaps, overlaps == 0 ? "PASS" : "FAIL");
         if (overlaps != 0)
+            failures++;
+        else
+            passes++;
+        $display("check one_result_each: %0d repeated results %s", repeats, repeats == 0 ? "PASS" : "FAIL");
+        if (repeats != 0)
             failures++;
         else
             passes++;

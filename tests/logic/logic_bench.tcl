@@ -94,7 +94,7 @@ proc bench::run_scene {name sizes entries} {
             puts "  $line"
         }
     }
-    return [logic::count_checks $text [expr {[llength $entries] + 1}]]
+    return [logic::count_checks $text [expr {[llength $entries] + 2}]]
 }
 
 # Check that a clashing schedule fails to elaborate, for the right reason

@@ -272,7 +272,7 @@ Every scene line gives one check, printed as it is judged with its name, the rec
 | The held sample of the named compare lies 20 to 30 mV from Vref | `threshold` and one `light_step` pixel |
 | The drop less the dark offset of the recorded index lies within the tolerance (2%) of the drop that the model's photocurrent predicts over the measured window | lines with a tolerance |
 
-The predicted drop is the light in units of saturation times 0.4 V, scaled by the pixel's window against the row reset's span. The window runs from the end of the pixel's last reset to the fourth hold, less the time from operation 4's row reset to the reset sample, all taken from the sequencer's own edges. Each run also checks that no two rows are selected at once. A pixel without a result when the run stops, at a count of clocks, fails.
+The predicted drop is the light in units of saturation times 0.4 V, scaled by the pixel's window against the row reset's span. The window runs from the end of the pixel's last reset to the fourth hold, less the time from operation 4's row reset to the reset sample, all taken from the sequencer's own edges. Each run also checks that no two rows are selected at once and that no pixel's result comes twice in a frame. A pixel without a result when the run stops, at a count of clocks, fails.
 
 A frame's light is set at the previous frame's fourth capture, so the row reset that starts the frame already sees it. The reset sample, 22 ticks into the next frame, then holds part of the next frame's light, so a frame whose light changes after it is checked for its index and bit only. In the `deep` run each two rows have their own model and their own hold, which leaves out the coupling of rows that share a column.
 
