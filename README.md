@@ -282,7 +282,7 @@ The bench exits non-zero when Icarus is missing, a build or run fails (the clash
 
 ### Planted fault
 
-`tests/faults/first_compare_mask.patch` makes operation 1 write the index store through the mask of the columns that reset, as operations 2 and 3 do. Applied to a copy of commit 8bfa044 and run by hand, the bench printed `failures = 19`: every never-reset pixel read an unknown index in the first frames and a stale 2 or 3 after a bright frame. The sign-off's own fault check was not run on it.
+`tests/faults/first_compare_mask.patch` makes operation 1 write the index store through the mask of the columns that reset, as operations 2 and 3 do. Applied to a copy of commit fd77208 and run by hand, the bench printed `failures = 19`: every never-reset pixel read an unknown index in the first frames and a stale 2 or 3 after a bright frame. The sign-off's own fault check was not run on it.
 
 ## Layout
 
