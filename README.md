@@ -246,7 +246,7 @@ The figures come from the CI run of 6069c8a. The model reads the dim pixels low 
 
 `tests/logic/logic_bench.tcl` is the `logic` command bench of `signoff/gelcol.toml`. It builds `gelcol_sequencer` and `gelcol_index_store` in Icarus around the column model, one model for every two rows of a column, and runs the self-checking bench `tests/logic/gelcol_logic_bench.sv` at four sizes, then the reset test `tests/logic/gelcol_reset_test.sv`. It prints `failures`, which the row `logic_bench` holds at 0, and `reset_unknowns`, which the row `logic_reset` holds at 0. No corner bears on it, so it runs once. Run it with `make logic`, or with `signoff sim signoff/gelcol.toml logic --corner typical`. By hand, set `SIGNOFF_DIR` to any empty folder and run `tclsh tests/logic/logic_bench.tcl` from the project's root.
 
-The model takes fixed parameters from `tests/cases/logic_model_parameters.svh`, a copy of the parameter file of the model bench's typical-corner run on commit 1b12489, with that run's saturation current and dark offsets by index added. Nothing in the bench runs ngspice, and the file is not refreshed when the cells change. The model ignores `rdrain`, so this bench does not check the reset drains.
+The model takes fixed parameters from `tests/cases/logic_model_parameters.svh`, a copy of the parameter file of the model bench's typical-corner run started at 22:02 UTC on 21 December, when the last commit was 1b12489, with that run's saturation current and dark offsets by index added. Nothing in the bench runs ngspice, and the file is not refreshed when the cells change. The model ignores `rdrain`, so this bench does not check the reset drains.
 
 ### Runs
 
