@@ -5,12 +5,17 @@ FLOW_SOURCE := $(abspath $(dir $(DESIGN_CONFIG)))
 PROJECT_ROOT := $(abspath $(FLOW_SOURCE)/..)
 ROWS ?= 2
 COLS ?= 2
+SAMPLE_TICKS ?= 220
+ROW_SPACING ?= 110
 
 export PLATFORM = ihp-sg13g2
-export DESIGN_NAME = gelcol_sequencer
+export DESIGN_NAME = gelcol_logic
 export DESIGN_NICKNAME = gelcol_$(ROWS)x$(COLS)
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/gelcol_sequencer.sv
-export VERILOG_TOP_PARAMS = ROWS $(ROWS) COLS $(COLS)
+export VERILOG_FILES = $(FLOW_SOURCE)/gelcol_logic.sv \
+	$(PROJECT_ROOT)/rtl/gelcol_sequencer.sv \
+	$(PROJECT_ROOT)/rtl/gelcol_index_store.sv
+export VERILOG_TOP_PARAMS = ROWS $(ROWS) COLS $(COLS) \
+	SAMPLE_TICKS $(SAMPLE_TICKS) ROW_SPACING $(ROW_SPACING)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_SOURCE)/constraint.sdc
 

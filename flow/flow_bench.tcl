@@ -8,21 +8,22 @@ namespace eval bench {
     variable source $::source
     variable platform ihp-sg13g2
     variable corners {slow fast}
-    variable options [dict create -rows 2 -cols 2 -cores 1]
+    variable options [dict create -rows 2 -cols 2 -sample-ticks 220 -row-spacing 110 -cores 1]
 }
 
 # Read the size and the core count from the command line
 proc bench::arguments {argv} {
     variable options
     if {[llength $argv] % 2 != 0} {
-        error "usage: flow_bench.tcl ?-rows N? ?-cols N? ?-cores 1|2?"
+        error "usage: flow_bench.tcl ?-rows N? ?-cols N? ?-sample-ticks N? ?-row-spacing N? ?-cores 1|2?"
     }
     foreach {name value} $argv {
         if {![dict exists $options $name]} {
             error "flow: unknown option $name"
         }
-        if {![string is integer -strict $value] || $value < 1} {
-            error "flow: $name must be a positive count, not '$value'"
+        set least [expr {$name eq "-row-spacing" ? 0 : 1}]
+        if {![string is integer -strict $value] || $value < $least} {
+            error "flow: $name must be a whole number of at least $least, not '$value'"
         }
         dict set options $name $value
     }
@@ -73,6 +74,8 @@ proc bench::main {argv} {
     }
     set rows [dict get $options -rows]
     set cols [dict get $options -cols]
+    set sample_ticks [dict get $options -sample-ticks]
+    set row_spacing [dict get $options -row-spacing]
     set cores [dict get $options -cores]
     set started [clock seconds]
 
@@ -89,13 +92,14 @@ proc bench::main {argv} {
     # Run the stock flow up to its final report
     # The GDS stream and the flow's own DRC and LVS are left out, because no
     # figure reads them.
-    puts "flow: $rows rows by $cols columns on $cores core(s)"
+    puts "flow: $rows rows by $cols columns, Ts of $sample_ticks ticks, rows $row_spacing ticks apart, $cores core(s)"
     flush stdout
     cd $work
     run [file join $work make.log] {^Running |^Error|ERROR} [list \
         make -f [file join $::env(FLOW_HOME) Makefile] \
         DESIGN_CONFIG=[file join $source config.mk] \
         WORK_HOME=$work NUM_CORES=$cores ROWS=$rows COLS=$cols \
+        SAMPLE_TICKS=$sample_ticks ROW_SPACING=$row_spacing \
         [file join $logs 6_report.log] [file join $results 6_final.sdc]]
     foreach name {6_final.odb 6_final.sdc 6_final.spef} {
         slurp [file join $results $name]
