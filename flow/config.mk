@@ -19,17 +19,20 @@ export VERILOG_TOP_PARAMS = ROWS $(ROWS) COLS $(COLS) \
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_SOURCE)/constraint.sdc
 
-# Corners, repaired at both ends
+# Repair at both library corners
 export CORNERS = slow fast
 
 # Floorplan and placement
-export CORE_UTILIZATION ?= 40
-export PLACE_DENSITY ?= 0.65
+# At two by two, 70% also routed cleanly but took half as long again in
+# detailed routing, and 75% failed detailed placement after the clock tree.
+export CORE_UTILIZATION ?= 60
+export PLACE_DENSITY ?= 0.72
 
 # Clock tree within the Liberty fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# Repair margins, taken up by the 5% derate of the timing script
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
