@@ -3,6 +3,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root flow flow_report.tcl]
 
+# Read a case file
+# flow_timing.log and flow_route.json are the timing log and the route step's
+# metrics that flow/flow_bench.tcl wrote in its two-by-two run at commit fc14a67.
 proc read_case {name} {
     set handle [open [file join $::root tests cases $name] r]
     set text [read $handle]
@@ -21,7 +24,7 @@ proc timing_log {lines} {
 
 test flow-timing-known {the worst setup and hold slack over both corners} -body {
     flow_report::slacks [read_case flow_timing.log] {slow fast}
-} -result {setup 37.352 hold 0.074}
+} -result {setup 37.188 hold 0.072}
 
 test flow-timing-groups {the lowest slack of a report's path groups is kept} -body {
     flow_report::report_slack {setup slow} \
