@@ -7,7 +7,9 @@ module gelcol_logic #(
     parameter int ROW_SPACING = 110,
     parameter int WORD_COLUMNS = COLS < 32 ? COLS : 32,
     parameter int FRAME_BITS = 16,
-    // Size the store as the sequencer sizes its entry count
+    // Size the store as the sequencer sizes its entries
+    // These repeat gelcol_sequencer's own localparams, which cannot be read
+    // from here, so they must follow any change to its depth rule.
     localparam int WORDS = (COLS + WORD_COLUMNS - 1) / WORD_COLUMNS,
     localparam int DEPTH_BY_SPACING = ROW_SPACING > 0 ? 3 * SAMPLE_TICKS / ROW_SPACING + 1 : ROWS,
     localparam int DEPTH = ROWS < DEPTH_BY_SPACING ? ROWS : DEPTH_BY_SPACING,
