@@ -11,7 +11,7 @@ namespace eval bench {
     variable options [dict create -rows 2 -cols 2 -sample-ticks 220 -row-spacing 110 -cores 1]
 }
 
-# Read the size and the core count from the command line
+# Read the options from the command line
 proc bench::arguments {argv} {
     variable options
     if {[llength $argv] % 2 != 0} {
@@ -32,11 +32,16 @@ proc bench::arguments {argv} {
     }
 }
 
-# Read a file that a step must have written
-proc bench::slurp {path} {
+# Stop on a file that a step should have written and did not
+proc bench::require {path} {
     if {![file isfile $path] || [file size $path] == 0} {
         error "flow: $path is missing or empty"
     }
+}
+
+# Read a file that a step must have written
+proc bench::slurp {path} {
+    require $path
     set handle [open $path r]
     set text [read $handle]
     close $handle
@@ -102,7 +107,7 @@ proc bench::main {argv} {
         SAMPLE_TICKS=$sample_ticks ROW_SPACING=$row_spacing \
         [file join $logs 6_report.log] [file join $results 6_final.sdc]]
     foreach name {6_final.odb 6_final.sdc 6_final.spef} {
-        slurp [file join $results $name]
+        require [file join $results $name]
     }
 
     # Time the routed block at both corners
