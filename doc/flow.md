@@ -28,13 +28,12 @@ Every file of the run is written under `$SIGNOFF_DIR/flow`, which the bench empt
 
 | Setting | Value | Reason |
 |---|---|---|
-| `CORNERS` | `slow fast` | the flow repairs timing at both library corners, where it would repair the typical one alone |
+| `CORNERS` | `slow fast` | the flow repairs timing at both library corners, and otherwise only at the typical one |
 | `CORE_UTILIZATION`, `PLACE_DENSITY` | 60%, 0.72 | see below |
 | `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 um | the Liberty fanout limit of 8 binds the clock tree too |
 | `SETUP_SLACK_MARGIN`, `HOLD_SLACK_MARGIN` | 0.1 ns | margin for the 5% derate, which the flow does not apply |
 | `FILL_CELLS` | `sg13g2_fill_1 sg13g2_fill_2` | no decap cells |
-| `MAKE_TRACKS` | Metal1 to Metal5 at 0.48 um in x and 0.42 um in y | the platform's tracks miss the cells' grid on half the layers |
-| `FASTROUTE_TCL` | layer adjustment 0.3 | |
+| `MAKE_TRACKS`, `FASTROUTE_TCL` | Metal1 to Metal5 at 0.48 um in x and 0.42 um in y, global routing capacity cut by 30% | the platform's tracks miss the cells' grid on half the layers |
 | `PWR_NETS_VOLTAGES`, `GND_NETS_VOLTAGES` | empty | skips the IR drop analysis of the final report, which no figure reads |
 
 `flow/constraint.sdc` sets a 50 ns clock on `clk` with 0.2 ns of uncertainty, input and output delays of 10 ns, `sg13g2_buf_2` driving every input and 10 fF on every output. `rst_n` is timed as a data input, so its recovery and removal checks count in the slack.
