@@ -284,6 +284,21 @@ The bench exits non-zero when Icarus is missing, a build or run fails (the clash
 
 `tests/faults/first_compare_mask.patch` makes operation 1 write the index store through the mask of the columns that reset, as operations 2 and 3 do. Applied to a copy of commit fd77208 and run by hand, the bench printed `failures = 19`: every never-reset pixel read an unknown index in the first frames and a stale 2 or 3 after a bright frame. The sign-off's own fault check was not run on it.
 
+## Sequencer through the stock flow
+
+The `flow` bench takes the sequencer and a flip-flop index store (`flow/gelcol_logic.sv`) through the kit's stock OpenROAD flow at two rows by two columns and times the routed block at the slow and fast corners with a 5% derate. Its settings, the die-size trials and the timing script are in `doc/flow.md`. Run it as the sign-off does with `signoff sim signoff/gelcol.toml flow`, or at another size by hand:
+
+```
+SIGNOFF_DIR=build/flow16 tclsh flow/flow_bench.tcl -rows 16 -cols 16 -sample-ticks 1870 -row-spacing 440
+```
+
+| Size | Ts, spacing (ticks) | Cells after synthesis | Die | Setup slack | Hold slack | Violations | Run time |
+|---|---|---|---|---|---|---|---|
+| 2 x 2 | 220, 110 | 1,475 | 53,329 um2 | 37.188 ns | 0.072 ns | 0 | 660 s |
+| 16 x 16 | 1870, 440 | 4,311 | 154,701 um2 | 37.260 ns | 0.067 ns | 0 | 2,133 s |
+
+The two-by-two row is `signoff sim signoff/gelcol.toml flow` at commit fc14a67 and the 16-by-16 row the command above at 60% utilization, started at b173981 with `CORE_UTILIZATION=60 PLACE_DENSITY=0.72` set, both on one core with other work on the machine. The 16-by-16 run is outside CI.
+
 ## Layout
 
 ![The drawn column, comparator at the left and the two pixels at the right](doc/gelcol_column.png)
