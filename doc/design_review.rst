@@ -353,11 +353,13 @@ are listed in ``signoff/pending`` under the key named.
      - CI outgrows its aim on a slower machine.
      - moderate
      - CI is budgeted in core-seconds, and the README records each bench's
-       core-seconds from the last whole run beside its wall time. The run
-       of 6069c8a took 50.4 minutes and 20,867 core-seconds for
-       ``signoff/gelcol.toml``, about a quarter more than the landed drawn
-       column would take on the same machine, so the budget is still open
-       (``ci_budget``).
+       core-seconds from the last whole run beside its wall time. The line
+       drivers are drawn in few fingers, which took 10 to 15% off the
+       comparator benches and the frame. The run of 0ca5e1c, with the
+       logic and flow benches and three frames, took 73.5 minutes and
+       31,822 core-seconds, most of it the comparator samples at gear's
+       default truncation tolerance (design note "CI time over its aim").
+       The budget is still open (``ci_budget``).
      - The README's record of the last whole run (section CI time).
    * - R32
      - At each select 640 columns rise from the floor together and kick

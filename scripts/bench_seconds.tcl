@@ -5,12 +5,26 @@ namespace eval bench_seconds {}
 
 # Time one run folder, each deck from its file to the last line of its log
 # Every deck is one single-threaded ngspice, so its wall time is its core
-# time. A command bench leaves several decks in its folder.
+# time. A command bench leaves several decks in its folder. A command bench
+# that runs no deck (the logic and flow benches, one thread each) counts
+# from its command file to the last line of its log.
 proc bench_seconds::run_seconds {folder} {
     set seconds 0
     set decks [glob -nocomplain -type f -directory $folder *.sp]
     if {[llength $decks] == 0} {
-        error "bench_seconds: $folder has no deck"
+        set command [file join $folder command.log.cmd]
+        set log [file join $folder command.log]
+        if {![file exists $command]} {
+            error "bench_seconds: $folder has no deck"
+        }
+        if {![file exists $log]} {
+            error "bench_seconds: $folder has no command.log"
+        }
+        set span [expr {[file mtime $log] - [file mtime $command]}]
+        if {$span < 0} {
+            error "bench_seconds: the command in $folder ends before it starts"
+        }
+        return $span
     }
     foreach deck $decks {
         set log [file rootname $deck].log

@@ -74,6 +74,46 @@ test seconds-command {every deck of a command bench counts} -setup {
     file delete -force $spec
 } -result {model {1 65}}
 
+# Make a run folder of a command bench that runs no deck
+proc make_command_run {spec bench run start end} {
+    set folder [file join $spec $bench $run]
+    file mkdir $folder
+    foreach {name stamp} [list command.log.cmd $start command.log $end] {
+        close [open [file join $folder $name] w]
+        file mtime [file join $folder $name] $stamp
+    }
+    return $folder
+}
+
+test seconds-command-no-deck {a command bench without decks counts from its command to its log} -setup {
+    set spec [file join $scratch seconds_command_no_deck]
+    make_command_run $spec flow typical $base [expr {$base + 660}]
+    make_command_run $spec logic typical $base [expr {$base + 6}]
+} -body {
+    bench_seconds::tally $spec
+} -cleanup {
+    file delete -force $spec
+} -result {flow {1 660} logic {1 6}}
+
+test seconds-command-no-log {a command bench without its log fails} -setup {
+    set spec [file join $scratch seconds_command_no_log]
+    set folder [make_command_run $spec flow typical $base [expr {$base + 660}]]
+    file delete [file join $folder command.log]
+} -body {
+    bench_seconds::tally $spec
+} -cleanup {
+    file delete -force $spec
+} -returnCodes error -match glob -result {*has no command.log}
+
+test seconds-command-backwards {a command log older than its command fails} -setup {
+    set spec [file join $scratch seconds_command_backwards]
+    make_command_run $spec logic typical $base [expr {$base - 1}]
+} -body {
+    bench_seconds::tally $spec
+} -cleanup {
+    file delete -force $spec
+} -returnCodes error -match glob -result {*ends before it starts}
+
 test seconds-backwards {a log older than its deck fails} -setup {
     set spec [file join $scratch seconds_backwards]
     make_run $spec noise fast $base [expr {$base - 5}]

@@ -19,10 +19,12 @@ Both benches integrate with gear, as the decision bench already did. On the same
 | trap, trtol 50 | 41.9 s, -1.45 mV | 76.1 s, 123.11 ns, vref 1.534 mV |
 | trap, trtol 30 | 50.2 s, -1.35 mV | 83.8 s, 123.21 ns, vref 1.532 mV |
 | trap, trtol 20 | 55.8 s, -1.35 mV | 89.0 s, 123.44 ns, vref 1.512 mV |
-| gear, trtol 7 | 54.6 s, -1.35 mV | 93.1 s, 123.46 ns, vref 1.543 mV |
+| gear, trtol left at 50 | 54.6 s, -1.35 mV | 93.1 s, 123.46 ns, vref 1.543 mV |
 
-A truncation tolerance of 30 ran the failing samples above through and was tried first, but in a whole sign-off run at that tolerance typical offset sample 30 stopped at 125.5 ns with "Timestep too small ... trouble with xphotodiode:photodiode_area", the idle pixel's junction this time. Gear and a tolerance of 20 both ran that sample to the same -5.65 mV. Gear costs about as much as a tolerance of 20 and does not ring at all, so both benches take it. Against the tolerance of 50 it costs about 30% on an offset sample and 20% on a threshold sample.
+A truncation tolerance of 30 ran the failing samples above through and was tried first, but in a whole sign-off run at that tolerance typical offset sample 30 stopped at 125.5 ns with "Timestep too small ... trouble with xphotodiode:photodiode_area", the idle pixel's junction this time. Gear at the default tolerance of 7 and the trapezoidal method at 20 both ran that sample to the same -5.65 mV. Gear does not ring at all, so both benches take it, at the default tolerance.
+
+The gear rows of the table kept the tolerance of 50 of the decks they were copied from, which was seen only after the whole run of 0ca5e1c. That run, at the default tolerance of 7, took 179 s a threshold sample and 92 s an offset sample, against 96 s and 52 s with the trapezoidal method at 50 in the run of 6069c8a. Gear at 50 ran every failing sample above. Its offsets on typical samples 1 to 4 equal those of gear at 7 in the whole run, and its threshold figures on samples 1 and 2 lie within 0.03 ns and 0.02 mV of them, so it is the next setting to try, in a whole run before it lands.
 
 ## Check
 
-With gear, the offset samples 1 to 4 and threshold samples 1 and 2 at typical that stopped or ran above gave the figures of the table, and typical offset sample 30 of the whole run read -5.65 mV. The whole 30-sample runs at every corner are the sign-off's.
+With gear at a tolerance of 50, offset samples 1 to 4 and threshold samples 1 and 2 at typical ran through with the figures of the table. With gear at 7, typical offset sample 30 read -5.65 mV, and the whole run of 0ca5e1c ran all 90 samples of each bench at every corner (offset at most -11.46 mV at fast, no wrong decision).
