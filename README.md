@@ -374,7 +374,7 @@ Each bench's core-seconds below come from `tclsh scripts/bench_seconds.tcl build
 | fault `sink_swapped_digits` | 3 | 3 |
 | all of `signoff/gelcol.toml` | | 31822 |
 
-That is 73.5 minutes against the 30 minutes that CI aims at, and 31,822 core-seconds against a budget of 12,000. The run of 6069c8a took 20,867. The frame runs three frames now and still costs what two did, because the line drivers are drawn in few fingers (design note "Line drivers in few fingers"), and the crosstalk, decision and model benches fell by 23 to 54%. The threshold and offset samples took 179 s and 92 s against 96 s and 52 s. They now integrate with gear at its default truncation tolerance of 7 (design note "Comparator benches stopped at the strobe"). The copies of the decks that chose it kept the tolerance of 50 with gear, at 93 s and 55 s a sample eight at a time, so the default tolerance, not gear, is the likely cause of most of the rise. That setting was found after this run and is not in it. The item stands in `signoff/pending` (`ci_budget`), with the attempts in the design note "CI time over its aim".
+That is 73.5 minutes against the 30 minutes that CI aims at, and 31,822 core-seconds against a budget of 12,000. The run of 6069c8a took 20,867. The frame runs three frames now and still costs what two did, because the line drivers are drawn in few fingers (design note "Line drivers in few fingers"), and the crosstalk, decision and model benches fell by 23 to 54%. The threshold and offset samples took 179 s and 92 s against 96 s and 52 s. They now integrate with gear at its default truncation tolerance of 7 (design note "Comparator benches stopped at the strobe"). The copies of the decks that chose it kept the tolerance of 50 with gear, at 93 s and 55 s a sample eight at a time, so the default tolerance, not gear, is most of the rise. A sign-off of the offset bench at gear and 50, run after this one, stopped a sample at the strobe, so the benches keep the default tolerance. The item stands in `signoff/pending` (`ci_budget`), with the attempts in the design note "CI time over its aim".
 
 ## Blocks
 

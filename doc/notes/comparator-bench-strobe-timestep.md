@@ -23,7 +23,7 @@ Both benches integrate with gear, as the decision bench already did. On the same
 
 A truncation tolerance of 30 ran the failing samples above through and was tried first, but in a whole sign-off run at that tolerance typical offset sample 30 stopped at 125.5 ns with "Timestep too small ... trouble with xphotodiode:photodiode_area", the idle pixel's junction this time. Gear at the default tolerance of 7 and the trapezoidal method at 20 both ran that sample to the same -5.65 mV. Gear does not ring at all, so both benches take it, at the default tolerance.
 
-The gear rows of the table kept the tolerance of 50 of the decks they were copied from, which was seen only after the whole run of 0ca5e1c. That run, at the default tolerance of 7, took 179 s a threshold sample and 92 s an offset sample, against 96 s and 52 s with the trapezoidal method at 50 in the run of 6069c8a. Gear at 50 ran every failing sample above. Its offsets on typical samples 1 to 4 equal those of gear at 7 in the whole run, and its threshold figures on samples 1 and 2 lie within 0.03 ns and 0.02 mV of them, so it is the next setting to try, in a whole run before it lands.
+The gear rows of the table kept the tolerance of 50 of the decks they were copied from, which was seen only after the whole run of 0ca5e1c. That run, at the default tolerance of 7, took 179 s a threshold sample and 92 s an offset sample, against 96 s and 52 s with the trapezoidal method at 50 in the run of 6069c8a. Gear at 50 ran every failing sample above, with the offsets of gear at 7 on typical samples 1 to 4. A sign-off of the offset bench at gear and 50 (`signoff sim signoff/gelcol.toml offset --samples 30` on a scratch copy of 2c28620) then stopped typical sample 5 at 125.4 ns with "Timestep too small ... node iref", and read sample 9 0.1 mV from gear at 7 among the 15 that finished before it was stopped. The loose tolerance is what the strobe cannot take, whatever the method, so both benches stay at gear's default tolerance.
 
 ## Check
 
