@@ -12,7 +12,7 @@ Every bench spends most of its time evaluating PSP transistors, once a Newton it
 
 1. Comparator benches (design note "Run time of the comparator mismatch benches"): no compare in the reset-level run and no pixel reset in the trials, latches held through the operating point, the default Newton limit, 8 trials in the offset search, steps held within 2 ns only through the compares, KLU. The offset sample went from 73 s to 55 s and the threshold sample from 144 s to 94 s on a lightly loaded machine.
 2. Fewer transistors (design note "Line drivers in few fingers"): the global line drivers drawn in few long fingers (20 transistors each to 10), and the column's `creset` line driven by a cell of its own (9). Single runs at typical took 13% less (threshold), 10% less (offset) and 15% less (frame).
-3. Simulator settings, on copies of the typical decks with mismatch: a relative tolerance of 1e-3 took the threshold sample from 87 s to 62 s, but moved offsets by 0.3 to 0.5 mV and stopped one of three offset samples, so it was dropped. Without the 2 ns steps through the compares the threshold sample took 8 to 10% less and moved `vref` at the strobe by 0.03 to 0.06 mV, so the steps stay. Skipping Newton before gmin stepping (`noopiter`) and node sets on the bias did not stop the failures below and were not timed further. The truncation tolerance of 50 that the comparator benches ran at turned out to stop samples at the strobe (design note "Comparator benches stopped at the strobe"), and the gear method that they now need costs about 30% (offset) and 20% (threshold), more than the second attempt gained.
+3. Simulator settings, on copies of the typical decks with mismatch: a relative tolerance of 1e-3 took the threshold sample from 87 s to 62 s, but moved offsets by 0.3 to 0.5 mV and stopped one of three offset samples, so it was dropped. Without the 2 ns steps through the compares the threshold sample took 8 to 10% less and moved `vref` at the strobe by 0.03 to 0.06 mV, so the steps stay. Skipping Newton before gmin stepping (`noopiter`) and node sets on the bias did not stop the failures below and were not timed further. The truncation tolerance of 50 that the comparator benches ran at turned out to stop samples at the strobe (design note "Comparator benches stopped at the strobe"), and the gear method at its default tolerance that they now need took 179 s a threshold sample and 92 s an offset sample in the whole run of 0ca5e1c, against 96 s and 52 s in the run of 6069c8a, far more than the second attempt gained.
 
 ## Where it stands
 
