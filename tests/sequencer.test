@@ -133,4 +133,36 @@ test frames-one-row {one row of six columns at Ts = 200 runs and stops} -body {
     lindex [frames ROWS 1 COLS 6 SAMPLE_TICKS 200 ROW_SPACING 0] 0
 } -result {frames: 1 rows, 6 columns, 3 frames, 3 result words, 0 errors}
 
+# Elaborate the flow's top and return the store sizes that it and its sequencer use
+proc store_sizes {args} {
+    global root scratch
+    set overrides [lmap {name value} $args {string cat -Pstore_depth_check.$name=$value}]
+    puts "sequencer: store sizes of the flow's top at $args"
+    set binary [file join $scratch store_depth.vvp]
+    file delete $binary
+    exec iverilog -g2012 {*}$overrides -s store_depth_check -o $binary \
+        [file join $root tests cases store_depth_check.sv] [file join $root flow gelcol_logic.sv] \
+        [file join $root rtl gelcol_sequencer.sv] [file join $root rtl gelcol_index_store.sv] 2>@1
+    set values [dict create]
+    foreach line [split [exec vvp -n $binary] \n] {
+        if {[regexp {^(\w+) = (\d+)$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    foreach name {sequencer_depth store_entries sequencer_words store_words} {
+        if {![dict exists $values $name]} {
+            error "sequencer tests: the store check printed no $name"
+        }
+    }
+    return [list [dict get $values sequencer_depth] [dict get $values store_entries] \
+        [dict get $values sequencer_words] [dict get $values store_words]]
+}
+
+test sequencer-flow-store {the flow's top sizes its store as the sequencer sizes its entries} -body {
+    list [store_sizes] \
+        [store_sizes ROWS 8 COLS 40 SAMPLE_TICKS 990 ROW_SPACING 440] \
+        [store_sizes ROWS 16 COLS 16 SAMPLE_TICKS 1870 ROW_SPACING 440]
+} -result {{2 2 1 1} {7 7 2 2} {13 13 1 1}}
+
 file delete -force $scratch
+
