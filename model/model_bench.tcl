@@ -66,8 +66,11 @@ proc bench::run_decks {decks} {
 }
 
 # Control block of a deck: one transient, then its measures
-proc bench::control {step stop measures} {
-    return "\n.control\ntran $step $stop\n[join $measures \n]\n.endc\n.end\n"
+# A deck without the shunt finds its operating point by a transient from the
+# sources' values alone, which sets where the transient starts and nothing in it.
+proc bench::control {step stop measures {shunt 1}} {
+    set start [expr {$shunt ? "" : "optran 0 0 0 100n 10u 0\n"}]
+    return "\n.control\n${start}tran $step $stop\n[join $measures \n]\n.endc\n.end\n"
 }
 
 # Common lines of every deck
@@ -76,13 +79,14 @@ proc bench::control {step stop measures} {
 # them. At the default the trapezoidal method left the middle node's preset
 # anywhere from 1.4 V to 3.3 V and moved a dark photodiode by up to 6 mV a
 # select. The comparator deck keeps the default, which gave the same figures.
-proc bench::preamble {title {charge 1e-16}} {
+proc bench::preamble {title {charge 1e-16} {shunt 1}} {
     variable root
+    set aid [expr {$shunt ? " rshunt=1e12" : ""}]
     return [join [list $title \
         ".include \"$::env(SIGNOFF_HEADER)\"" \
         ".include \"$::env(SIGNOFF_NETLIST)\"" \
         ".include \"[file join $root benches photodiode.sp]\"" \
-        ".option method=trap reltol=1e-4 rshunt=1e12 gmin=1e-15 chgtol=$charge klu" \
+        ".option method=trap reltol=1e-4$aid gmin=1e-15 chgtol=$charge klu" \
         "vvdda vdda 0 {vdd}" \
         "vvddl vddl 0 {vddl}" \
         "iiref vdda iref dc 1u" \
@@ -93,11 +97,12 @@ proc bench::preamble {title {charge 1e-16}} {
 }
 
 # A photodiode with its light and the operating-point shunt's current returned
-proc bench::photodiode {node current} {
-    return [join [list \
-        "x$node $node 0 gelcol_photodiode" \
-        "i$node $node 0 dc $current" \
-        "b$node 0 $node i=v($node)*1e-12" ""] \n]
+proc bench::photodiode {node current {shunt 1}} {
+    set lines [list "x$node $node 0 gelcol_photodiode" "i$node $node 0 dc $current"]
+    if {$shunt} {
+        lappend lines "b$node 0 $node i=v($node)*1e-12"
+    }
+    return "[join $lines \n]\n"
 }
 
 # Follower gain and offset, and the dark reset level
@@ -234,9 +239,9 @@ proc bench::comparator_strobes {operations} {
 # pixel that is never selected, a sampler and a comparator. The creset lines
 # come from 1.2 V sources through the column's shifter and line driver when
 # drivers is set, and every other line from a 3.3 V source.
-proc bench::column_deck {title columns edges stop measures vref drivers} {
+proc bench::column_deck {title columns edges stop measures vref drivers {shunt 1}} {
     variable edge
-    set text [preamble $title]
+    set text [preamble $title 1e-16 $shunt]
     append text "vvref vref 0 dc $vref\n"
     set lines {grst row rdrain sample comp_en comp_clk}
     foreach column $columns {
@@ -276,10 +281,10 @@ proc bench::column_deck {title columns edges stop measures vref drivers} {
         set line creset_[dict get $column line]
         append text "\n* Column $name\n"
         append text "xpixel_$name pd_$name col_$name row $line grst rdrain vdda 0 gelcol_pixel\n"
-        append text [photodiode pd_$name [dict get $column current]]
+        append text [photodiode pd_$name [dict get $column current] $shunt]
         if {[dict get $column neighbour]} {
             append text "xneighbour_$name pd_${name}_neighbour col_$name 0 $line grst vdda vdda 0 gelcol_pixel\n"
-            append text [photodiode pd_${name}_neighbour 0]
+            append text [photodiode pd_${name}_neighbour 0 $shunt]
         }
         append text "xsink_$name col_$name vbn vbc 0 gelcol_sink\n"
         append text "ccol_$name col_$name 0 2.2p\n"
@@ -291,7 +296,7 @@ proc bench::column_deck {title columns edges stop measures vref drivers} {
             append text "cdecision_$name decision_$name 0 5f\n"
         }
     }
-    append text [control 50n $stop $measures]
+    append text [control 50n $stop $measures $shunt]
     return $text
 }
 
@@ -473,7 +478,7 @@ proc bench::main {} {
     set falls [dict get $times falls]
     set stop [expr {$reset_read + 100e-9}]
 
-    # Transistor reference on the frame's lights
+    # Transistor reference on the frame's lights, with no shunt on any node
     set columns {}
     set measures {}
     foreach column $frame_columns light [concat $frame_lights $dim_lights] position [lsearch -all $frame_columns *] {
@@ -486,7 +491,7 @@ proc bench::main {} {
         }
         lappend measures "meas tran ${name}_reset find v(hold_$name) at=$reset_read"
     }
-    set reference [column_deck "gelcol model transistor reference" $columns $edges $stop $measures $vref 1]
+    set reference [column_deck "gelcol model transistor reference" $columns $edges $stop $measures $vref 1 0]
 
     # Dark offsets, select steps, reset levels and crosstalk
     set columns {}
@@ -726,6 +731,9 @@ proc bench::main {} {
     }
     set count [llength $frame_lights]
     lassign [measure::worst_percent [lrange $model_signals 0 $count-1] [lrange $reference_signals 0 $count-1]] worst
+    # The never-reset pixel at a quarter of the swing integrates longest and
+    # passes the most selects
+    lassign [measure::worst_percent [lrange $model_signals 0 0] [lrange $reference_signals 0 0]] quarter
     lassign [measure::worst_difference [lrange $model_signals $count end] [lrange $reference_signals $count end]] dim
     set ideal_dim [lmap light $dim_lights {expr {$light * $swing}}]
     lassign [measure::worst_difference [lrange $reference_signals $count end] $ideal_dim] reference_dim
@@ -748,6 +756,7 @@ proc bench::main {} {
     puts "dim_error_mv = [format %.4f [expr {1e3 * abs($dim)}]]"
     puts "linearity_pct = [format %.4f [expr {abs($linearity)}]]"
     puts "error_pct = [format %.4f [expr {abs($worst)}]]"
+    puts "quarter_error_pct = [format %.4f [expr {abs($quarter)}]]"
 }
 
 proc bench::read_file {path} {
