@@ -44,14 +44,6 @@ ipd01 pd01 0 dc {ical}
 ipd10 pd10 0 dc {ical}
 ipd11 pd11 0 dc {ical}
 
-* Return the operating-point shunt's current to each photodiode
-* rshunt puts 1 TOhm on every node, which would take about 2 pA from a
-* photodiode, several percent of a dim pixel's photocurrent.
-bshunt00 0 pd00 i=v(pd00)*1e-12
-bshunt01 0 pd01 i=v(pd01)*1e-12
-bshunt10 0 pd10 i=v(pd10)*1e-12
-bshunt11 0 pd11 i=v(pd11)*1e-12
-
 * Sequencer clock, reset and the two starts
 * The 20 MHz clock stays digital because it only reaches the co-simulated logic,
 * and analog edges every 25 ns would set the time step of the whole frame.
@@ -129,7 +121,6 @@ vdark_creset dark_creset 0 pwl(0 0 100n 0 102n {vdd} 1u {vdd} 1.002u 0)
 vdark_rdrain dark_rdrain 0 pwl(0 {vdd} 100n {vdd} 102n 0 200n 0 202n {vdd})
 xpixel_dark pd_dark col_dark vdda dark_creset dark_flush dark_rdrain vdda 0 gelcol_pixel
 xpd_dark pd_dark 0 gelcol_photodiode
-bshunt_dark 0 pd_dark i=v(pd_dark)*1e-12
 xsink_dark col_dark vbn vbc 0 gelcol_sink
 xload_dark col_dark 0 cap_cmim w=38.3u l=38.3u $ 2.2 pF, 478 pixels and wire
 
@@ -143,7 +134,6 @@ vestimate_flush estimate_flush 0 pwl(0 {vdd} 300n {vdd} 310n 0)
 xpixel_estimate pd_estimate col_estimate vdda 0 estimate_flush vdda vdda 0 gelcol_pixel
 xpd_estimate pd_estimate 0 gelcol_photodiode
 ipd_estimate pd_estimate 0 dc {iestimate}
-bshunt_estimate 0 pd_estimate i=v(pd_estimate)*1e-12
 xsink_estimate col_estimate vbn_bench vbc_bench 0 gelcol_sink
 xload_estimate col_estimate 0 cap_cmim w=38.3u l=38.3u $ 2.2 pF, 478 pixels and wire
 
@@ -157,14 +147,14 @@ xload_estimate col_estimate 0 cap_cmim w=38.3u l=38.3u $ 2.2 pF, 478 pixels and 
 xpixel_calibration pd_calibration col_calibration row0 creset0 grst rdrain0 vdda 0 gelcol_pixel
 xpd_calibration pd_calibration 0 gelcol_photodiode
 ipd_calibration pd_calibration 0 dc {ical}
-bshunt_calibration 0 pd_calibration i=v(pd_calibration)*1e-12
 xsink_calibration col_calibration vbn_bench vbc_bench 0 gelcol_sink
 xload_calibration col_calibration 0 cap_cmim w=38.3u l=38.3u $ 2.2 pF, 478 pixels and wire
 xsample_calibration col_calibration hold_calibration sample sample_b vdda 0 gelcol_sample
 
-.option method=trap reltol=1e-4 rshunt=1e12 gmin=1e-15 klu
-* The shunt is there because the PSP devices add no gmin, so nodes between two
-* off transistors leave the operating point singular. gmin is lowered because
+.option method=trap reltol=1e-4 gmin=1e-15 klu
+* No node has a shunt. The PSP devices add no gmin, so nodes between two off
+* transistors leave Newton's operating point singular, and the control block
+* finds it by a transient from the sources' values instead. gmin is lowered because
 * every diode junction carries it, and at 1e-12 the two junctions of a bench
 * photodiode would leak about 3.6 pA. KLU solves the frame 12% faster than
 * the default solver. The trapezoidal method at the default truncation
@@ -221,6 +211,9 @@ set xtrtol=7
 let tick0 = 1.0285u
 let change_at = tick0 + (@vschedule_last0[dc] + 2 * ts_ticks + 10) * tick
 let end_at = tick0 + (@vschedule_last1[dc] + 8 * ts_ticks - @vschedule_capture[dc] + @vschedule_final[dc]) * tick + 400n
+* The operating point is a transient of 10 us from the sources' values at
+* time zero, which sets where the frame starts and nothing after it.
+optran 0 0 0 10n 10u 0
 stop when time = 1.3u
 stop when time = 3.2u
 stop when time = $&change_at

@@ -65,12 +65,18 @@ proc bench::run_decks {decks} {
     return $results
 }
 
+# Operating point of every deck
+# No deck has a shunt on any node, so a node between two off transistors
+# leaves the matrix singular and Newton's method fails. The operating point
+# is therefore a transient of 10 us from the sources' values at time zero,
+# which sets where the analysis starts and nothing after it.
+proc bench::operating_point {} {
+    return "optran 0 0 0 10n 10u 0"
+}
+
 # Control block of a deck: one transient, then its measures
-# A deck without the shunt finds its operating point by a transient from the
-# sources' values alone, which sets where the transient starts and nothing in it.
-proc bench::control {step stop measures {shunt 1}} {
-    set start [expr {$shunt ? "" : "optran 0 0 0 100n 10u 0\n"}]
-    return "\n.control\n${start}tran $step $stop\n[join $measures \n]\n.endc\n.end\n"
+proc bench::control {step stop measures} {
+    return "\n.control\n[operating_point]\ntran $step $stop\n[join $measures \n]\n.endc\n.end\n"
 }
 
 # Common lines of every deck
@@ -79,14 +85,13 @@ proc bench::control {step stop measures {shunt 1}} {
 # them. At the default the trapezoidal method left the middle node's preset
 # anywhere from 1.4 V to 3.3 V and moved a dark photodiode by up to 6 mV a
 # select. The comparator deck keeps the default, which gave the same figures.
-proc bench::preamble {title {charge 1e-16} {shunt 1}} {
+proc bench::preamble {title {charge 1e-16}} {
     variable root
-    set aid [expr {$shunt ? " rshunt=1e12" : ""}]
     return [join [list $title \
         ".include \"$::env(SIGNOFF_HEADER)\"" \
         ".include \"$::env(SIGNOFF_NETLIST)\"" \
         ".include \"[file join $root benches photodiode.sp]\"" \
-        ".option method=trap reltol=1e-4$aid gmin=1e-15 chgtol=$charge klu" \
+        ".option method=trap reltol=1e-4 gmin=1e-15 chgtol=$charge klu" \
         "vvdda vdda 0 {vdd}" \
         "vvddl vddl 0 {vddl}" \
         "iiref vdda iref dc 1u" \
@@ -96,13 +101,9 @@ proc bench::preamble {title {charge 1e-16} {shunt 1}} {
         ""] \n]
 }
 
-# A photodiode with its light and the operating-point shunt's current returned
-proc bench::photodiode {node current {shunt 1}} {
-    set lines [list "x$node $node 0 gelcol_photodiode" "i$node $node 0 dc $current"]
-    if {$shunt} {
-        lappend lines "b$node 0 $node i=v($node)*1e-12"
-    }
-    return "[join $lines \n]\n"
+# A photodiode with its light
+proc bench::photodiode {node current} {
+    return "x$node $node 0 gelcol_photodiode\ni$node $node 0 dc $current\n"
 }
 
 # Follower gain and offset, and the dark reset level
@@ -123,9 +124,8 @@ vcreset creset_reset 0 pwl(0 0 100n 0 105n {vdd} 1u {vdd} 1.005u 0)
 vrdrain rdrain_reset 0 pwl(0 {vdd} 100n {vdd} 105n 0 200n 0 205n {vdd})
 }
     append text [photodiode pd_reset 0]
-    append text {
-.control
-dc vpd 0.8 2.9 0.025
+    append text "\n.control\n[operating_point]\n"
+    append text {dc vpd 0.8 2.9 0.025
 wrdata follower.dat v(col_driven)
 tran 5n 1.2u
 meas tran reset_pd find v(pd_reset) at=1.05u
@@ -149,9 +149,8 @@ ccol col 0 2.2p
 vgrst grst 0 pwl(0 {vdd+1} 1u {vdd+1} 1.005u 0)
 }
     append text [photodiode pd 5n]
-    append text {
-.control
-tran 5n 9u
+    append text "\n.control\n[operating_point]\n"
+    append text {tran 5n 9u
 meas tran start find v(pd) at=1.1u
 let level = 0
 while level < 17
@@ -239,9 +238,9 @@ proc bench::comparator_strobes {operations} {
 # pixel that is never selected, a sampler and a comparator. The creset lines
 # come from 1.2 V sources through the column's shifter and line driver when
 # drivers is set, and every other line from a 3.3 V source.
-proc bench::column_deck {title columns edges stop measures vref drivers {shunt 1}} {
+proc bench::column_deck {title columns edges stop measures vref drivers} {
     variable edge
-    set text [preamble $title 1e-16 $shunt]
+    set text [preamble $title]
     append text "vvref vref 0 dc $vref\n"
     set lines {grst row rdrain sample comp_en comp_clk}
     foreach column $columns {
@@ -281,10 +280,10 @@ proc bench::column_deck {title columns edges stop measures vref drivers {shunt 1
         set line creset_[dict get $column line]
         append text "\n* Column $name\n"
         append text "xpixel_$name pd_$name col_$name row $line grst rdrain vdda 0 gelcol_pixel\n"
-        append text [photodiode pd_$name [dict get $column current] $shunt]
+        append text [photodiode pd_$name [dict get $column current]]
         if {[dict get $column neighbour]} {
             append text "xneighbour_$name pd_${name}_neighbour col_$name 0 $line grst vdda vdda 0 gelcol_pixel\n"
-            append text [photodiode pd_${name}_neighbour 0 $shunt]
+            append text [photodiode pd_${name}_neighbour 0]
         }
         append text "xsink_$name col_$name vbn vbc 0 gelcol_sink\n"
         append text "ccol_$name col_$name 0 2.2p\n"
@@ -296,7 +295,7 @@ proc bench::column_deck {title columns edges stop measures vref drivers {shunt 1
             append text "cdecision_$name decision_$name 0 5f\n"
         }
     }
-    append text [control 50n $stop $measures $shunt]
+    append text [control 50n $stop $measures]
     return $text
 }
 
@@ -478,7 +477,7 @@ proc bench::main {} {
     set falls [dict get $times falls]
     set stop [expr {$reset_read + 100e-9}]
 
-    # Transistor reference on the frame's lights, with no shunt on any node
+    # Transistor reference on the frame's lights
     set columns {}
     set measures {}
     foreach column $frame_columns light [concat $frame_lights $dim_lights] position [lsearch -all $frame_columns *] {
@@ -491,7 +490,7 @@ proc bench::main {} {
         }
         lappend measures "meas tran ${name}_reset find v(hold_$name) at=$reset_read"
     }
-    set reference [column_deck "gelcol model transistor reference" $columns $edges $stop $measures $vref 1 0]
+    set reference [column_deck "gelcol model transistor reference" $columns $edges $stop $measures $vref 1]
 
     # Dark offsets, select steps, reset levels and crosstalk
     set columns {}
