@@ -151,15 +151,19 @@ xsink_calibration col_calibration vbn_bench vbc_bench 0 gelcol_sink
 xload_calibration col_calibration 0 cap_cmim w=38.3u l=38.3u $ 2.2 pF, 478 pixels and wire
 xsample_calibration col_calibration hold_calibration sample sample_b vdda 0 gelcol_sample
 
-.option method=trap reltol=1e-4 gmin=1e-15 klu
+.option method=trap reltol=1e-4 gmin=1e-15 chgtol=1e-16 klu
 * No node has a shunt. The PSP devices add no gmin, so nodes between two off
 * transistors leave Newton's operating point singular, and the control block
-* finds it by a transient from the sources' values instead. gmin is lowered because
-* every diode junction carries it, and at 1e-12 the two junctions of a bench
-* photodiode would leak about 3.6 pA. KLU solves the frame 12% faster than
-* the default solver. The trapezoidal method at the default truncation
-* tolerance holds every sample within 0.19 mV of a run at a tolerance of 1,
-* where gear at the default tolerance was up to 1.5 mV off (typical).
+* finds it by a transient from the sources' values instead. gmin is lowered
+* because every diode junction carries it, and at 1e-12 the two junctions of
+* a bench photodiode would leak about 3.6 pA. The charge tolerance is cut
+* from 1e-14 C, which the 0.25 fF M4-M5 middle node never reaches, so that
+* the time step follows it through every preset. At the default the frame's
+* signals lay up to 0.7% away from a run at 1e-16 (slow, fast). KLU solves the
+* frame 12% faster than the default solver. The trapezoidal method at the
+* default truncation tolerance holds every sample within 0.19 mV of a run at
+* a tolerance of 1, where gear at the default tolerance was up to 1.5 mV off
+* (typical).
 
 * Schedule of the sequencer, from its own printer, read in the control block
 vschedule_ts schedule_ts 0 {ts_ticks}
