@@ -10,4 +10,4 @@ ngspice adds gmin in parallel with every diode junction in every analysis, not o
 
 ## Fix
 
-The frame bench sets gmin to 1e-15 and keeps rshunt at 1e12 for the operating point. A behavioural current source at each photodiode returns exactly v(pd)/1e12 to the node, so the shunt takes no net current from it. The operating point with these options converged in about 4 s (the slice alone, typical corner, `op` in a copy of the frame deck).
+The frame bench sets gmin to 1e-15. It carries no shunt, because a return at the photodiode node does not cover the shunt on the follower's inner gate node, and finds its operating point by a transient instead (design note "The simulator's shunt hid a leak from the photodiode").
