@@ -2,7 +2,7 @@
 
 ## What was seen
 
-With `bias_en` raised by the sequencer when it leaves reset, the sinks carried no current for about 40 us and `vbp` took 87 us to settle, because 638 comparator tails load `vbp` (see the note on the bias start-up with the array load). A calibration frame that started right after reset read a column with no sink.
+With `bias_en` raised by the sequencer when it leaves reset, the sinks carried no current for about 40 us and `vbp` had not settled, because 638 comparator tails load `vbp` (see the note on the bias start-up with the array load). A calibration frame that started right after reset read a column with no sink.
 
 ## Cause
 
@@ -10,4 +10,4 @@ The bias block has no start-up assist, and the array load on `vbp` is about 60 p
 
 ## Fix
 
-`bias_en` comes from the host, like `iref`, and the sequencer no longer drives it. Every bench that runs the column holds `bias_en` high from its operating point, so the bias starts settled. The datasheet must state the settling time after `bias_en` rises.
+`bias_en` comes from the host, like `iref`, and the sequencer no longer drives it. Every bench that runs the column holds `bias_en` high from its operating point, so the bias starts settled. How long the host must assert `bias_en` before the first compare is given in the README, section "Host requirements".

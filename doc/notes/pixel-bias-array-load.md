@@ -12,7 +12,7 @@ The bias was enabled at 1 us with the gates of 638 comparator tails on `vbp` (on
 | 50 us | | | 1.9 |
 | 98 us | 2.41 | 0.87 | 2.02 |
 
-vbp came within 10 mV of its final value 87 us after `bias_en` rose. When `comp_en` then rose, vbp stepped down by 90 mV (2.410 V to 2.320 V) within a few nanoseconds and was still 2.322 V at the strobe, 100 ns later.
+vbp came within 10 mV of its final value 87 us after `bias_en` rose in that run, on the bias of its time. The time it takes with today's bias is given in the README, section "Host requirements". When `comp_en` then rose, vbp stepped down by 90 mV (2.410 V to 2.320 V) within a few nanoseconds and was still 2.322 V at the strobe, 100 ns later.
 
 ## Cause
 
@@ -20,7 +20,7 @@ The vbp diode carries 1 uA, and the 638 tail gates (w=24u l=2u each) add about 6
 
 ## Fix
 
-None in the bias, which has no loop and no start-up circuit and must draw 2 uA in all. A speed-up path would be a start-up circuit in all but name. Instead, `bias_en` must be high for about 100 us before the first row operation, or already high in the operating point of a bench, so that vbp and vbc start settled. The step at `comp_en` belongs to the comparator and its array load. It cannot be absorbed by a decoupling capacitor of practical size on vbp, because it would need several hundred picofarads.
+None in the bias, which has no loop and no start-up circuit and must draw 2 uA in all. A speed-up path would be a start-up circuit in all but name. Instead, the host raises `bias_en` long before the first compare (README, section "Host requirements"), and every bench holds it high from its operating point, so that vbp starts settled. The step at `comp_en` belongs to the comparator and its array load. It cannot be absorbed by a decoupling capacitor of practical size on vbp, because it would need several hundred picofarads.
 
 ## Later change
 
