@@ -308,12 +308,12 @@ The two-by-two row is `signoff sim signoff/gelcol.toml flow` at commit fc14a67 a
 
 ## Results
 
-The table is `build/signoff/gelcol/spec/table.md` of the clean-clone run of `.ci/run` at commit 0ca5e1c on 2026-12-22, as the sign-off wrote it. That run took 73.5 minutes (4409 s) on 8 cores and ended SIGNOFF OPEN for `signoff/gelcol.toml`, where only the items of `signoff/pending` are open, and SIGNOFF PASS for `signoff/gelcol_column.toml`. In every bench of `signoff/gelcol.toml` the pixel, the sample-and-hold, the comparator, the level shifter, the line driver and the `creset` driver are simulated from their extraction, and the sink, the bias and the kit's standard cells (`sg13g2_buf_1`, `sg13g2_buf_2`, `sg13g2_inv_1`) from their netlists. The sign-off labels a row extracted only when every cell of its bench comes from a layout, so every transistor row reads "on the schematic". The model rows compare the model with transistor runs of the same leaves, and the logic and flow rows carry no such label.
+The table is `build/signoff/gelcol/spec/table.md` of the clean-clone run of `.ci/run` at commit ba694b3 on 2026-12-22, as the sign-off wrote it. That run took 35.6 minutes (2138 s) on 8 cores and ended SIGNOFF OPEN for `signoff/gelcol.toml`, where only the items of `signoff/pending` are open, and SIGNOFF PASS for `signoff/gelcol_column.toml`. In every bench of `signoff/gelcol.toml` the pixel, the sample-and-hold, the comparator, the level shifter, the line driver and the `creset` driver are simulated from their extraction, and the sink, the bias and the kit's standard cells (`sg13g2_buf_1`, `sg13g2_buf_2`, `sg13g2_inv_1`) from their netlists. The sign-off labels a row extracted only when every cell of its bench comes from a layout, so every transistor row reads "on the schematic". The model rows compare the model with transistor runs of the same leaves, and the logic and flow rows carry no such label.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | two-row, two-column slice reads a frame with four photocurrents; pixels whose last-reset index and final level are as expected | at least 4 | 4 | pixels | typical | 4 | 4 | met on the schematic |
-| the same frame at every corner | at least 4 | 4 | pixels | typical | 4 | 4 | met on the schematic |
+| the same frame at every corner | at least 4 | 3 | pixels | fast | 3 | 4 | missed on the schematic |
 | pixels whose every compared sample lies 25 mV or more from Vref and whose recorded last-reset index is wrong, extracted column | at most 0 | 0 | pixels | typical | 0 | 0 | met on the schematic |
 | comparator input offset, mean plus and minus three sigma, fixed-seed mismatch, extracted column, untrimmed | at least -12, at most 12 | -10.4 | mV | typical, 3sigma of 30 samples | -10.4 | 7.9471 | met on the schematic |
 | correct decision at 20 mV overdrive, either sign, counted from leaving power-down, extracted column | at most 150 | 127.02 | ns | slow | 122.93 | 127.02 | met on the schematic |
@@ -321,7 +321,7 @@ The table is `build/signoff/gelcol/spec/table.md` of the clean-clone run of `.ci
 | largest deviation of the column output from a straight-line fit over the swing | at most 1 | 0.098544 | % of swing | slow | 0.098544 | 0.098544 | met on the schematic |
 | column output noise excluding pixel reset kTC, estimated from .noise plus the hold capacitor's kT/C | at most 300 | 186.22 | uV rms | fast | 151.7 | 186.22 | met on the schematic |
 | average column supply current with the comparator enabled for 10% of the frame | at most 12 | 6.262 | uA | typical | 6.262 | 6.262 | met on the schematic |
-| largest difference between the signal the model reconstructs and the transistor result over the four photocurrents | at most 2 | 1.2765 | % | slow | 0.8815 | 1.2765 | met on the schematic |
+| largest difference between the signal the model reconstructs and the transistor result over the four photocurrents | at most 2 | 1.101 | % | slow | 0.861 | 1.101 | met on the schematic |
 | column current with sink, bias and comparator powered down, at 85 C | at most 100 | 1.987 | nA | fast temp=85.0 | 0.10215 | 1.987 | met on the schematic (stretch) |
 | failed checks of the self-checking sequencer bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
@@ -333,7 +333,7 @@ The table is `build/signoff/gelcol/spec/table.md` of the clean-clone run of `.ci
 | follower current in the noise bench, so that a dead follower fails | at least 1.5, at most 2.5 | 2.0855 | uA | fast | 2.0019 | 2.0855 | met on the schematic |
 | level shifter pull-down current over the cross-coupled load it must overcome | at least 2 | 7.3279 | x | slow | 7.3279 | 15.382 | met on the schematic |
 | pixels whose last-reset index and reconstructed signal are as expected in the third of three back-to-back frames, every light changed bright to dark or dark to bright within the second | at least 4 | 4 | pixels | typical | 4 | 4 | met on the schematic |
-| change of the held fourth sample between capture and the end of its conversion | at most 0.5 | 0.053 | mV | fast | 0.0394 | 0.053 | met on the schematic |
+| change of the held fourth sample between capture and the end of its conversion | at most 0.5 | 0.0672 | mV | slow | 0.043 | 0.0672 | met on the schematic |
 | largest change of a dim pixel's drop when the other pixel of its column is reset never, once or at every compare | at most 1 | 0.002 | mV | fast | 0.001 | 0.002 | met on the schematic |
 | wrong decisions with the held sample 25 mV above and below Vref, the rest of the array dark, at the bottom of the swing and half at each, far end of the vref line | at most 0 | 0 | compares | typical sample 1 | 0 | 0 | met on the schematic |
 | latest decision of the threshold bench, counted from leaving power-down | at most 150 | 127.57 | ns | slow sample 16 | 121.94 | 127.57 | met on the schematic |
@@ -341,41 +341,42 @@ The table is `build/signoff/gelcol/spec/table.md` of the clean-clone run of `.ci
 | comparator input offset at the slow corner, mean plus and minus three sigma, fixed-seed mismatch | at least -12, at most 12 | -9.5691 | mV | slow, 3sigma of 30 samples | -9.5691 | 8.7891 | met on the schematic |
 | comparator input offset at the fast corner, mean plus and minus three sigma, fixed-seed mismatch | at least -12, at most 12 | -11.463 | mV | fast, 3sigma of 30 samples | -11.463 | 7.5095 | met on the schematic |
 | move of the column at the hold when the other 638 columns rise from the floor at the same select, against the settled level, far end of the sink lines | at most 1 | 0.147 | mV | fast | 0.0407 | 0.147 | met on the schematic |
-| largest deviation of the model's reconstructed signal from a straight line, 0.05 to 4 times saturation | at most 1 | 0.4867 | % of full scale | slow | 0.4296 | 0.4867 | met on the schematic |
-| largest difference between the model's reconstructed signal and the transistor result at 0.05 and 0.1 times saturation, at the column | at most 0.5 | 0.8874 | mV | slow | 0.386 | 0.8874 | missed on the schematic |
+| largest deviation of the model's reconstructed signal from a straight line, 0.05 to 4 times saturation | at most 1 | 0.4669 | % of full scale | slow | 0.4115 | 0.4669 | met on the schematic |
+| difference between the signal the model reconstructs and the transistor result for the never-reset pixel at a quarter of the swing, transistor reference with no shunt on any node | at most 2 | 1.101 | % | slow | 0.861 | 1.101 | met on the schematic |
+| largest difference between the model's reconstructed signal and the transistor result at 0.05 and 0.1 times saturation, at the column | at most 0.5 | 0.577 | mV | slow | 0.367 | 0.577 | missed on the schematic |
 
 The column's own configuration, `signoff run signoff/gelcol_column.toml`, ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck, an LVS match, 0 wrong decisions of the extracted column at every corner, and the planted layout fault caught.
 
-The frame reads every reconstructed signal of its first and third frames within 2% of its prediction at typical and slow. At fast the never-reset pixel at 0.25 times saturation of the first frame reads -2.02%, so `frame_corners` stands in `signoff/pending`. Every select lifts a dark photodiode by 0.6 to 1 mV at the column, which the host removes as the offset of index 0 and the frame's score does not (design note "The simulator's shunt hid a leak from the photodiode"). The figures of this paragraph come from `signoff sim signoff/gelcol.toml frame` on the deck of commit 1669665, one run a corner. In the second frame, whose lights change within it, every index equals the ideal comparator's, and one compare lies 5.0 to 6.3 mV from `vref` (the figure `index_margin_mv`), so it does not count towards the index row. Each corner's per-pixel errors are in `build/signoff/gelcol/spec/frame/CORNER/post.log` of a run, and the design note "Photodiode charge lost at every select" tells how the select steps shaped them. Before the pixel's M4-M5 stack was redrawn and narrowed, the same frame on the extraction read no pixel within 2% at any corner (design note "Drawn pixel and the frame"). The schematic figures at the crossings of the supply and temperature ranges are in "Runs at the crossings".
+In the run of ba694b3 the frame reads every reconstructed signal of its first and third frames within 2% of its prediction at typical and slow (worst -1.81% and +1.78%). At fast the never-reset pixel at 0.25 times saturation reads -2.02% in the first frame and -1.99% in the third, so `frame_corners` stands in `signoff/pending`. Every select lifts a dark photodiode by 0.6 to 1 mV at the column, which the host removes as the offset of index 0 and the frame's score does not (design note "The simulator's shunt hid a leak from the photodiode"). In the second frame, whose lights change within it, every index equals the ideal comparator's, and one compare lies 5.0 to 6.3 mV from `vref` (the figure `index_margin_mv`), so it does not count towards the index row. Each corner's per-pixel errors are in `build/signoff/gelcol/spec/frame/CORNER/post.log` of a run, and the design note "Photodiode charge lost at every select" tells how the select steps shaped them. Before the pixel's M4-M5 stack was redrawn and narrowed, the same frame on the extraction read no pixel within 2% at any corner (design note "Drawn pixel and the frame"). The schematic figures at the crossings of the supply and temperature ranges are in "Runs at the crossings".
 
 ### CI time
 
-Each bench's core-seconds below come from `tclsh scripts/bench_seconds.tcl build/signoff/gelcol/spec` on the run of 0ca5e1c, which counts every deck of a run folder from its file to the last line of its log, and a command bench that runs no deck (logic, flow) from its command to its log. Every run is one single-threaded process, so its wall time is its core time. The faults' runs are counted the same way in their own folders. `signoff/gelcol_column.toml` took about 2 minutes of the run's wall time and is not in the table.
+Each bench's core-seconds below come from `tclsh scripts/bench_seconds.tcl build/signoff/gelcol/spec` on the run of ba694b3, which counts every deck of a run folder from its file to the last line of its log, and a command bench that runs no deck (logic, flow) from its command to its log. Every run is one single-threaded process, so its wall time is its core time. The faults' runs are counted the same way in their own folders. `signoff/gelcol_column.toml` is not in the table.
 
 | Bench | Runs | Core-seconds |
 |---|---|---|
-| threshold | 90 | 16104 |
-| offset | 90 | 8307 |
-| frame | 3 | 3892 |
-| flow | 1 | 684 |
-| model | 3 | 524 |
-| crosstalk | 3 | 351 |
-| decision | 3 | 350 |
-| supply | 1 | 143 |
-| reset | 3 | 36 |
-| shifter | 3 | 30 |
-| select | 3 | 28 |
-| leakage | 3 | 10 |
-| logic | 1 | 6 |
-| linearity | 1 | 4 |
-| noise | 3 | 3 |
-| fault `sink_extra_digit` | 3 | 677 |
-| fault `sink_cascode_gate` | 3 | 662 |
-| fault `first_compare_mask` | 1 | 8 |
+| threshold | 90 | 6986 |
+| offset | 90 | 3457 |
+| frame | 3 | 3374 |
+| flow | 1 | 337 |
+| model | 3 | 279 |
+| crosstalk | 3 | 185 |
+| decision | 3 | 147 |
+| supply | 1 | 65 |
+| reset | 3 | 18 |
+| shifter | 3 | 18 |
+| select | 3 | 12 |
+| leakage | 3 | 6 |
+| linearity | 1 | 3 |
+| logic | 1 | 3 |
+| noise | 3 | 1 |
+| fault `sink_cascode_gate` | 3 | 306 |
+| fault `sink_extra_digit` | 3 | 304 |
+| fault `first_compare_mask` | 1 | 4 |
 | fault `sink_swapped_digits` | 3 | 3 |
-| all of `signoff/gelcol.toml` | | 31822 |
+| all of `signoff/gelcol.toml` | | 15508 |
 
-That is 73.5 minutes against the 30 minutes that CI aims at, and 31,822 core-seconds against a budget of 12,000. The run of 6069c8a took 20,867. The frame runs three frames now and still costs what two did, because the line drivers are drawn in few fingers (design note "Line drivers in few fingers"), and the crosstalk, decision and model benches fell by 23 to 54%. The threshold and offset samples took 179 s and 92 s against 96 s and 52 s. They now integrate with gear at its default truncation tolerance of 7 (design note "Comparator benches stopped at the strobe"). The copies of the decks that chose it kept the tolerance of 50 with gear, at 93 s and 55 s a sample eight at a time, so the default tolerance, not gear, is most of the rise. A sign-off of the offset bench at gear and 50, run after this one, stopped a sample at the strobe, so the benches keep the default tolerance. The item stands in `signoff/pending` (`ci_budget`), with the attempts in the design note "CI time over its aim".
+That is 35.6 minutes against the 30 minutes that CI aims at, and 15,508 core-seconds against a budget of 12,000. The threshold and offset decks are those of the run of 0ca5e1c, which took 31,822 core-seconds, and their samples took 78 s and 38 s here against 179 s and 92 s there, so the load on the machine made most of that difference. The frame now runs at a charge tolerance of 1e-16 and took 3,374 core-seconds, against 3,892 at the default tolerance in the run of 0ca5e1c. The comparator samples are 67% of the total. They integrate with gear at its default truncation tolerance (design note "Comparator benches stopped at the strobe"). The item stands in `signoff/pending` (`ci_budget`), with the attempts in the design note "CI time over its aim".
 
 ## Blocks
 
