@@ -152,18 +152,16 @@ xload_calibration col_calibration 0 cap_cmim w=38.3u l=38.3u $ 2.2 pF, 478 pixel
 xsample_calibration col_calibration hold_calibration sample sample_b vdda 0 gelcol_sample
 
 .option method=trap reltol=1e-4 gmin=1e-15 chgtol=1e-16 klu
-* No node has a shunt. The PSP devices add no gmin, so nodes between two off
-* transistors leave Newton's operating point singular, and the control block
-* finds it by a transient from the sources' values instead. gmin is lowered
-* because every diode junction carries it, and at 1e-12 the two junctions of
-* a bench photodiode would leak about 3.6 pA. The charge tolerance is cut
-* from 1e-14 C, which the 0.25 fF M4-M5 middle node never reaches, so that
-* the time step follows it through every preset. At the default the frame's
-* signals lay up to 0.7% away from a run at 1e-16 (slow, fast). KLU solves the
-* frame 12% faster than the default solver. The trapezoidal method at the
-* default truncation tolerance holds every sample within 0.19 mV of a run at
-* a tolerance of 1, where gear at the default tolerance was up to 1.5 mV off
-* (typical).
+* No node has a shunt, and the control block finds the operating point. gmin
+* is lowered because every diode junction carries it, and at 1e-12 the two
+* junctions of a bench photodiode would leak about 3.6 pA. The charge
+* tolerance is cut from 1e-14 C, which the 0.25 fF M4-M5 middle node never
+* reaches, so that the time step follows it through every preset. At the
+* default the frame's signals lay up to 0.7% away from a run at 1e-16 (slow,
+* fast). KLU solves the frame 12% faster than the default solver. The
+* trapezoidal method at the default truncation tolerance holds every sample
+* within 0.19 mV of a run at a tolerance of 1, where gear at the default
+* tolerance was up to 1.5 mV off (typical).
 
 * Schedule of the sequencer, from its own printer, read in the control block
 vschedule_ts schedule_ts 0 {ts_ticks}
@@ -215,8 +213,11 @@ set xtrtol=7
 let tick0 = 1.0285u
 let change_at = tick0 + (@vschedule_last0[dc] + 2 * ts_ticks + 10) * tick
 let end_at = tick0 + (@vschedule_last1[dc] + 8 * ts_ticks - @vschedule_capture[dc] + @vschedule_final[dc]) * tick + 400n
-* The operating point is a transient of 10 us from the sources' values at
-* time zero, which sets where the frame starts and nothing after it.
+* Find the operating point by a transient
+* The PSP devices add no gmin, so a node between two off transistors leaves
+* Newton's operating point singular. A transient of 10 us from the sources'
+* values at time zero finds it instead, and sets where the frame starts and
+* nothing after it.
 optran 0 0 0 10n 10u 0
 stop when time = 1.3u
 stop when time = 3.2u

@@ -730,9 +730,10 @@ proc bench::main {} {
     }
     set count [llength $frame_lights]
     lassign [measure::worst_percent [lrange $model_signals 0 $count-1] [lrange $reference_signals 0 $count-1]] worst
-    # The never-reset pixel at a quarter of the swing integrates longest and
+    # Judge the never-reset pixel on its own, since it integrates longest and
     # passes the most selects
-    lassign [measure::worst_percent [lrange $model_signals 0 0] [lrange $reference_signals 0 0]] quarter
+    set never [lsearch -exact $frame_indices 0]
+    lassign [measure::worst_percent [lrange $model_signals $never $never] [lrange $reference_signals $never $never]] quarter
     lassign [measure::worst_difference [lrange $model_signals $count end] [lrange $reference_signals $count end]] dim
     set ideal_dim [lmap light $dim_lights {expr {$light * $swing}}]
     lassign [measure::worst_difference [lrange $reference_signals $count end] $ideal_dim] reference_dim

@@ -37,7 +37,7 @@ You need the tools of a chip machine: ngspice 45 with `d_cosim` and Icarus Veril
 
 The bias block at the array edge draws about 61 uA from `vdda` for the whole array (supply bench at typical, commit 6708e46), because the sink lines `vbn` and `vbc` are held by diodes stiff enough that 640 columns rising together at a select move a column by at most 0.15 mV at the hold (`select` bench at the three corners, commit 6708e46, design note "Sink lines kicked by a select of the whole array"). The supply figure charges each column a 640th of it.
 
-The host drives `vref` from a source of 1.5 kOhm or less and decouples it with 3 nF at the array end. All 640 preamplifiers switch on at one edge and lift `vref` by about 300 mV without the decoupling, and by 1 to 2 mV with it. The host sets Vref half the design swing (0.2 V) below the column reset level of a dark pixel, supplies the 1 uA reference `iref`, and asserts `bias_en` at least 180 us before the first compare. The 1 uA `vbp` diode charges the gates of every preamplifier tail and its dummy, so `vbp` comes within 1 mV of its final value 169 us after `bias_en` rises at typical, 169 us at slow and 177 us at fast. These times come from one run a corner of a copy of the supply bench at commit 40e565c, with the column and the other 638 columns' comparators on `vbp`, `bias_en` rising at 1 us, every other control at rest and the transient run to 801 us.
+The host drives `vref` from a source of 1.5 kOhm or less and decouples it with 3 nF at the array end. All 640 preamplifiers switch on at one edge and lift `vref` by about 300 mV without the decoupling, and by 1 to 2 mV with it. The host sets Vref half the design swing (0.2 V) below the column reset level of a dark pixel, supplies the 1 uA reference `iref`, and asserts `bias_en` at least 180 us before the first compare. The 1 uA `vbp` diode charges the gates of every preamplifier tail and its dummy, so `vbp` comes within 1 mV of its final value 169 us after `bias_en` rises at typical, 169 us at slow and 177 us at fast. These times come from one run a corner of a copy of the supply bench at commit db2afb3, with the column and the other 638 columns' comparators on `vbp`, `bias_en` rising at 1 us, every other control at rest and the transient run to 801 us.
 
 ## Ports
 
