@@ -197,7 +197,7 @@ Every parameter is a module parameter in SI units, except the decision delay and
 
 ### Using it in a host's simulation
 
-Run the model bench at the corner you need, for example `make sim BENCH=model CORNER=slow`. It writes `gelcol_model_parameters.svh` into its run folder, `build/signoff/gelcol.sim.model/spec/model/slow/`, which defines the parameter list `GELCOL_MODEL_PARAMETERS` and the threshold it used as `VREF`. Put that folder on the include path and instantiate one model per column:
+Run the model bench at the corner you need, for example `make sim BENCH=model CORNER=slow`. It writes `gelcol_model_parameters.svh` into its run folder, `build/signoff/gelcol.sim.model/spec/model/slow/`, which defines the parameter list `GELCOL_MODEL_PARAMETERS` and the threshold it used as `VREF`. `make` reports an error while a row of the bench is missed, as `model_dim` is at typical and slow, and the file is written all the same. Put that folder on the include path and instantiate one model per column:
 
 ```systemverilog
 `include "gelcol_model_parameters.svh"
@@ -308,7 +308,7 @@ The two-by-two row is `signoff sim signoff/gelcol.toml flow` at commit fc14a67 a
 
 ## Results
 
-The table is `build/signoff/gelcol/spec/table.md` of the clean-clone run of `.ci/run` at commit ba694b3 on 2026-12-22, as the sign-off wrote it. That run took 35.6 minutes (2138 s) on 8 cores and ended SIGNOFF OPEN for `signoff/gelcol.toml`, where only the items of `signoff/pending` are open, and SIGNOFF PASS for `signoff/gelcol_column.toml`. In every bench of `signoff/gelcol.toml` the pixel, the sample-and-hold, the comparator, the level shifter, the line driver and the `creset` driver are simulated from their extraction, and the sink, the bias and the kit's standard cells (`sg13g2_buf_1`, `sg13g2_buf_2`, `sg13g2_inv_1`) from their netlists. The sign-off labels a row extracted only when every cell of its bench comes from a layout, so every transistor row reads "on the schematic". The model rows compare the model with transistor runs of the same leaves, and the logic and flow rows carry no such label.
+The table is `build/signoff/gelcol/spec/table.md` of the clean-clone run of `.ci/run` at commit a2c6486 on 2026-12-22, as the sign-off wrote it. That run took 35.4 minutes (2124 s) on 8 cores and ended SIGNOFF OPEN for `signoff/gelcol.toml`, where only the items of `signoff/pending` are open, and SIGNOFF PASS for `signoff/gelcol_column.toml`. In every bench of `signoff/gelcol.toml` the pixel, the sample-and-hold, the comparator, the level shifter, the line driver and the `creset` driver are simulated from their extraction, and the sink, the bias and the kit's standard cells (`sg13g2_buf_1`, `sg13g2_buf_2`, `sg13g2_inv_1`) from their netlists. The sign-off labels a row extracted only when every cell of its bench comes from a layout, so every transistor row reads "on the schematic". The model rows compare the model with transistor runs of the same leaves, and the logic and flow rows carry no such label.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -347,36 +347,37 @@ The table is `build/signoff/gelcol/spec/table.md` of the clean-clone run of `.ci
 
 The column's own configuration, `signoff run signoff/gelcol_column.toml`, ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck, an LVS match, 0 wrong decisions of the extracted column at every corner, and the planted layout fault caught.
 
-In the run of ba694b3 the frame reads every reconstructed signal of its first and third frames within 2% of its prediction at typical and slow (worst -1.81% and +1.78%). At fast the never-reset pixel at 0.25 times saturation reads -2.02% in the first frame and -1.99% in the third, so `frame_corners` stands in `signoff/pending`. Every select lifts a dark photodiode by 0.6 to 1 mV at the column, which the host removes as the offset of index 0 and the frame's score does not (design note "The simulator's shunt hid a leak from the photodiode"). In the second frame, whose lights change within it, every index equals the ideal comparator's, and one compare lies 5.0 to 6.3 mV from `vref` (the figure `index_margin_mv`), so it does not count towards the index row. Each corner's per-pixel errors are in `build/signoff/gelcol/spec/frame/CORNER/post.log` of a run, and the design note "Photodiode charge lost at every select" tells how the select steps shaped them. Before the pixel's M4-M5 stack was redrawn and narrowed, the same frame on the extraction read no pixel within 2% at any corner (design note "Drawn pixel and the frame"). The schematic figures at the crossings of the supply and temperature ranges are in "Runs at the crossings".
+In the run of a2c6486 the frame reads every reconstructed signal of its first and third frames within 2% of its prediction at typical and slow (worst -1.81% and +1.78%). At fast the never-reset pixel at 0.25 times saturation reads -2.02% in the first frame and -1.99% in the third, so `frame_corners` stands in `signoff/pending`. Every select lifts a dark photodiode by 0.6 to 1 mV at the column, which the host removes as the offset of index 0 and the frame's score does not (design note "The simulator's shunt hid a leak from the photodiode"). In the second frame, whose lights change within it, every index equals the ideal comparator's, and one compare lies 5.0 to 6.3 mV from `vref` (the figure `index_margin_mv`), so it does not count towards the index row. Each corner's per-pixel errors are in `build/signoff/gelcol/spec/frame/CORNER/post.log` of a run, and the design note "Photodiode charge lost at every select" tells how the select steps shaped them. Before the pixel's M4-M5 stack was redrawn and narrowed, the same frame on the extraction read no pixel within 2% at any corner (design note "Drawn pixel and the frame"). The schematic figures at the crossings of the supply and temperature ranges are in "Runs at the crossings".
 
 ### CI time
 
-Each bench's core-seconds below come from `tclsh scripts/bench_seconds.tcl build/signoff/gelcol/spec` on the run of ba694b3, which counts every deck of a run folder from its file to the last line of its log, and a command bench that runs no deck (logic, flow) from its command to its log. Every run is one single-threaded process, so its wall time is its core time. The faults' runs are counted the same way in their own folders. `signoff/gelcol_column.toml` is not in the table.
+Each bench's core-seconds below come from `tclsh scripts/bench_seconds.tcl build/signoff/gelcol/spec` on the run of a2c6486, which counts every deck of a run folder from its file to the last line of its log, and a command bench that runs no deck (logic, flow) from its command to its log. Every run is one single-threaded process, so its wall time is its core time. The faults' runs are counted the same way in their own folders, and the column bench of `signoff/gelcol_column.toml` in `build/signoff/gelcol_column/spec`.
 
 | Bench | Runs | Core-seconds |
 |---|---|---|
-| threshold | 90 | 6986 |
-| offset | 90 | 3457 |
-| frame | 3 | 3374 |
-| flow | 1 | 337 |
-| model | 3 | 279 |
-| crosstalk | 3 | 185 |
-| decision | 3 | 147 |
-| supply | 1 | 65 |
-| reset | 3 | 18 |
-| shifter | 3 | 18 |
+| threshold | 90 | 6768 |
+| frame | 3 | 3624 |
+| offset | 90 | 3438 |
+| flow | 1 | 407 |
+| model | 3 | 354 |
+| crosstalk | 3 | 219 |
+| decision | 3 | 192 |
+| supply | 1 | 84 |
+| reset | 3 | 25 |
+| shifter | 3 | 20 |
 | select | 3 | 12 |
-| leakage | 3 | 6 |
+| leakage | 3 | 5 |
 | linearity | 1 | 3 |
 | logic | 1 | 3 |
 | noise | 3 | 1 |
-| fault `sink_cascode_gate` | 3 | 306 |
-| fault `sink_extra_digit` | 3 | 304 |
-| fault `first_compare_mask` | 1 | 4 |
-| fault `sink_swapped_digits` | 3 | 3 |
-| all of `signoff/gelcol.toml` | | 15508 |
+| fault `sink_extra_digit` | 3 | 250 |
+| fault `sink_cascode_gate` | 3 | 246 |
+| fault `first_compare_mask` | 1 | 3 |
+| fault `sink_swapped_digits` | 3 | 1 |
+| all of `signoff/gelcol.toml` | | 15655 |
+| column bench of `signoff/gelcol_column.toml` | 3 | 72 |
 
-That is 35.6 minutes against the 30 minutes that CI aims at, and 15,508 core-seconds against a budget of 12,000. The threshold and offset decks are those of the run of 0ca5e1c, which took 31,822 core-seconds, and their samples took 78 s and 38 s here against 179 s and 92 s there, so the load on the machine made most of that difference. The frame now runs at a charge tolerance of 1e-16 and took 3,374 core-seconds, against 3,892 at the default tolerance in the run of 0ca5e1c. The comparator samples are 67% of the total. They integrate with gear at its default truncation tolerance (design note "Comparator benches stopped at the strobe"). The item stands in `signoff/pending` (`ci_budget`), with the attempts in the design note "CI time over its aim".
+That is 35.4 minutes against the 30 minutes that CI aims at, and 15,727 core-seconds with the column's bench against a budget of 12,000. The threshold and offset decks are those of the run of 0ca5e1c, which took 31,822 core-seconds, and their samples took 75 s and 38 s here against 179 s and 92 s there, so the load on the machine made most of that difference. The frame now runs at a charge tolerance of 1e-16 and took 3,624 core-seconds, against 3,892 at the default tolerance in the run of 0ca5e1c. The comparator samples are 65% of the total. They integrate with gear at its default truncation tolerance (design note "Comparator benches stopped at the strobe"). The item stands in `signoff/pending` (`ci_budget`), with the attempts in the design note "CI time over its aim".
 
 ## Blocks
 
