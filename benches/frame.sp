@@ -151,8 +151,8 @@ xsink_calibration col_calibration vbn_bench vbc_bench 0 gelcol_sink
 xload_calibration col_calibration 0 cap_cmim w=38.3u l=38.3u $ 2.2 pF, 478 pixels and wire
 xsample_calibration col_calibration hold_calibration sample sample_b vdda 0 gelcol_sample
 
-.option method=trap reltol=1e-4 gmin=1e-15 chgtol=1e-16 klu
-* No node has a shunt, and the control block finds the operating point. gmin
+.option method=trap reltol=1e-4 rshunt=1e12 gmin=1e-15 chgtol=1e-16 klu
+* The shunt holds for the operating point only (see the control block). gmin
 * is lowered because every diode junction carries it, and at 1e-12 the two
 * junctions of a bench photodiode would leak about 3.6 pA. The charge
 * tolerance is cut from 1e-14 C, which the 0.25 fF M4-M5 middle node never
@@ -213,16 +213,19 @@ set xtrtol=7
 let tick0 = 1.0285u
 let change_at = tick0 + (@vschedule_last0[dc] + 2 * ts_ticks + 10) * tick
 let end_at = tick0 + (@vschedule_last1[dc] + 8 * ts_ticks - @vschedule_capture[dc] + @vschedule_final[dc]) * tick + 400n
-* Find the operating point by a transient
-* The PSP devices add no gmin, so a node between two off transistors leaves
-* Newton's operating point singular. A transient of 10 us from the sources'
-* values at time zero finds it instead, and sets where the frame starts and
-* nothing after it.
-optran 0 0 0 10n 10u 0
+stop when time = 1n
 stop when time = 1.3u
 stop when time = 3.2u
 stop when time = $&change_at
 tran 20n $&end_at
+
+* Lift the shunt after the operating point
+* The PSP devices add no gmin, so Newton's method needs the shunt on every
+* node to solve the operating point, where vbp then starts settled under the
+* array's load. At 1 TOhm the shunt draws charge from every photodiode
+* through the follower's inner gate node, so it goes to 1e30 Ohm at 1 ns.
+option rshunt=1e30
+resume
 
 * Set Vref from the dark level
 * The dark pixel's column is read 300 ns after its reset ends, as in the

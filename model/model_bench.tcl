@@ -65,18 +65,18 @@ proc bench::run_decks {decks} {
     return $results
 }
 
-# Operating point of every deck
-# No deck has a shunt on any node, so a node between two off transistors
-# leaves the matrix singular and Newton's method fails. The operating point
-# is therefore a transient of 10 us from the sources' values at time zero,
-# which sets where the analysis starts and nothing after it.
-proc bench::operating_point {} {
-    return "optran 0 0 0 10n 10u 0"
+# Transient with the shunt for its operating point only
+# The shunt on every node lets Newton's method solve the operating point,
+# where a node between two off transistors is otherwise singular. The
+# transient stops at 1 ns and raises the shunt to 1e30 Ohm, because at 1 TOhm
+# it draws charge from every photodiode through the follower's inner gate node.
+proc bench::transient {step stop} {
+    return "stop when time = 1n\ntran $step $stop\noption rshunt=1e30\nresume"
 }
 
 # Control block of a deck: one transient, then its measures
 proc bench::control {step stop measures} {
-    return "\n.control\n[operating_point]\ntran $step $stop\n[join $measures \n]\n.endc\n.end\n"
+    return "\n.control\n[transient $step $stop]\n[join $measures \n]\n.endc\n.end\n"
 }
 
 # Common lines of every deck
@@ -91,7 +91,7 @@ proc bench::preamble {title {charge 1e-16}} {
         ".include \"$::env(SIGNOFF_HEADER)\"" \
         ".include \"$::env(SIGNOFF_NETLIST)\"" \
         ".include \"[file join $root benches photodiode.sp]\"" \
-        ".option method=trap reltol=1e-4 gmin=1e-15 chgtol=$charge klu" \
+        ".option method=trap reltol=1e-4 rshunt=1e12 gmin=1e-15 chgtol=$charge klu" \
         "vvdda vdda 0 {vdd}" \
         "vvddl vddl 0 {vddl}" \
         "iiref vdda iref dc 1u" \
@@ -124,11 +124,13 @@ vcreset creset_reset 0 pwl(0 0 100n 0 105n {vdd} 1u {vdd} 1.005u 0)
 vrdrain rdrain_reset 0 pwl(0 {vdd} 100n {vdd} 105n 0 200n 0 205n {vdd})
 }
     append text [photodiode pd_reset 0]
-    append text "\n.control\n[operating_point]\n"
-    append text {dc vpd 0.8 2.9 0.025
+    append text {
+.control
+dc vpd 0.8 2.9 0.025
 wrdata follower.dat v(col_driven)
-tran 5n 1.2u
-meas tran reset_pd find v(pd_reset) at=1.05u
+}
+    append text "[transient 5n 1.2u]\n"
+    append text {meas tran reset_pd find v(pd_reset) at=1.05u
 meas tran reset_col find v(col_reset) at=1.05u
 .endc
 .end
@@ -149,9 +151,8 @@ ccol col 0 2.2p
 vgrst grst 0 pwl(0 {vdd+1} 1u {vdd+1} 1.005u 0)
 }
     append text [photodiode pd 5n]
-    append text "\n.control\n[operating_point]\n"
-    append text {tran 5n 9u
-meas tran start find v(pd) at=1.1u
+    append text "\n.control\n[transient 5n 9u]\n"
+    append text {meas tran start find v(pd) at=1.1u
 let level = 0
 while level < 17
   let target = start - 0.05 - 0.1 * level
