@@ -168,8 +168,8 @@ were mended by its rework with the index store.
        took 2% of the dim photocurrent.
      - moderate
      - The reconstructed signal is judged within 2%, or 1 mV at the column
-       where that is larger. The frame carries no shunt, and gmin is
-       lowered, because the junctions' gmin leaked as much again. The
+       where that is larger. The frame lifts its shunt after the operating
+       point, and gmin is lowered, because the junctions' gmin leaked as much again. The
        25 mV compares are on the threshold bench. The tighter judgment
        showed the charge that every select moves into the photodiode, which the drawn stack and its narrow devices reduce
        (Photodiode charge lost at every select).
@@ -388,11 +388,11 @@ are listed in ``signoff/pending`` under the key named.
      - moderate
      - Most of it was the simulator's charge tolerance, under which the
        0.25 fF M4-M5 middle node wandered between selects. The rest is a
-       dark drop by index (-3.40 to -0.86 mV over the corners), which the
+       dark drop by index (-3.52 to -1.10 mV over the corners), which the
        model carries and the host subtracts before it scales the drop
        (design note "Dim pixels and the select charge"). The frame runs at
-       a charge tolerance of 1e-16. The model still reads dim pixels 0.53
-       and 0.58 mV low at typical and slow against its own 0.5 mV row,
+       a charge tolerance of 1e-16. The model still reads dim pixels 0.73
+       and 0.88 mV low at typical and slow against its own 0.5 mV row,
        which is listed (``gelcol:spec:model_dim``).
      - The ``model`` bench's transistor points at 0.05 and 0.1 times
        saturation, row ``model_dim``, at every corner.
@@ -414,7 +414,7 @@ are listed in ``signoff/pending`` under the key named.
      - Every deck's 1 TOhm shunt, in fit and reference alike, hid the
        slice's never-reset pixel reading 2.7 to 4.1% below the model.
      - serious
-     - No shunt in the model and frame decks. Model refitted.
+     - Shunt lifted 1 ns after the operating point. Model refitted.
      - Row ``model_never_reset`` and the frame, every corner.
 
 Minor points of the newest table

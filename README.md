@@ -24,7 +24,7 @@ You need the tools of a chip machine: ngspice 45 with `d_cosim` and Icarus Veril
 | Command | What it does |
 |---|---|
 | `make layout` | draws the column and its leaves into `build/gds/` (about 5 s) |
-| `make frame` | runs the frame's three frames at the typical corner (965 s of one core on the frame deck of commit 1669665, with other runs beside it) |
+| `make frame` | runs the frame's three frames at the typical corner (1246 s of one core on the frame deck of commit 855670f, with six other runs beside it) |
 | `make sim BENCH=offset CORNER=slow` | runs one bench at one corner |
 | `make test` | runs the project's tests, draws the layout, then signs off `signoff/gelcol.toml` and `signoff/gelcol_column.toml` |
 | `make logic` | runs the sequencer's logic bench and reset test in Icarus into `build/logic/` (about 5 s) |
@@ -214,40 +214,40 @@ gelcol_column_model `GELCOL_MODEL_PARAMETERS column (
 
 ### Reconstruction with the offset by index
 
-The host converts `hold` at the fourth capture (V4) and again after the row reset of operation 4 (Vreset). A pixel with last-reset index k has integrated for Tk (T0 for k = 0), but the reset sample is held R = 22 ticks after its reset ends, so the drop covers R ticks less than the window. A dark pixel also reads a drop of its own, the offset of its index, which the select cycles make negative: a dark pixel that is never reset ends its frame about 3 mV above its reset sample. The host reconstructs
+The host converts `hold` at the fourth capture (V4) and again after the row reset of operation 4 (Vreset). A pixel with last-reset index k has integrated for Tk (T0 for k = 0), but the reset sample is held R = 22 ticks after its reset ends, so the drop covers R ticks less than the window. A dark pixel also reads a drop of its own, the offset of its index, which the select cycles make negative: a dark pixel that is never reset ends its frame 3.2 to 3.5 mV above its reset sample. The host reconstructs
 
 S = (Vreset - V4 - offset(k)) (T0 - R) / (Tk - R)
 
 where offset(k) is the dark drop of index k at the same corner, turn-on kick included. The model bench prints it as `offset_k0_mv` to `offset_k3_mv`.
 
-The offsets of the model bench's runs of commit db2afb3, one a corner, are these, in mV at the column:
+The offsets of the model bench's runs of commit 855670f, one a corner, are these, in mV at the column:
 
 | Index | Typical | Slow | Fast |
 |---|---|---|---|
-| 0 | -3.278 | -2.803 | -3.401 |
-| 1 | -2.391 | -2.084 | -2.419 |
-| 2 | -1.705 | -1.473 | -1.773 |
-| 3 | -1.019 | -0.861 | -1.125 |
+| 0 | -3.517 | -3.155 | -3.368 |
+| 1 | -2.634 | -2.437 | -2.393 |
+| 2 | -1.947 | -1.827 | -1.747 |
+| 3 | -1.260 | -1.213 | -1.098 |
 
 ### The model bench
 
-`make sim BENCH=model CORNER=CORNER` runs `model/model_bench.tcl` at one corner on the netlists that the sign-off gives it, the drawn leaves from their extraction. It first simulates the blocks that set the parameters: the follower sweep, the photodiode discharge, the sampler and comparator around Vref, and a column run of dark and lit pixels on the sequencer's schedule with every decision forced, which gives the reset levels, the select charge, the dark drops and the crosstalk. No deck has a shunt on any node, and each finds its operating point by ngspice's transient operating point alone (design note "The simulator's shunt hid a leak from the photodiode"). Saturation, the photocurrent that moves the column by the 0.4 V swing over the drop of a never-reset pixel, comes from the measured capacitance and follower gain, and Vref lies half the swing below the dark reset level. The transistor reference is a short column run with 0.25, 0.8, 1.5 and 3 times saturation and 0.05 and 0.1 times saturation, one pixel a column with its sink, sampler, comparator and `creset` shifter and driver, the bias block, and every other line from a source. Its schedule is the one that `gelcol_sequencer` drives in Icarus with the expected decisions forced, and the bench fails if the transistor comparator decides another index. The model then runs under the sequencer on the same lights, deciding for itself, and on 80 lights from 0.05 to 4 times saturation. Every signal is reconstructed as above.
+`make sim BENCH=model CORNER=CORNER` runs `model/model_bench.tcl` at one corner on the netlists that the sign-off gives it, the drawn leaves from their extraction. It first simulates the blocks that set the parameters: the follower sweep, the photodiode discharge, the sampler and comparator around Vref, and a column run of dark and lit pixels on the sequencer's schedule with every decision forced, which gives the reset levels, the select charge, the dark drops and the crosstalk. Every deck solves its operating point with a 1 TOhm shunt on every node and lifts the shunt 1 ns into its transient (design note "The simulator's shunt hid a leak from the photodiode"). Saturation, the photocurrent that moves the column by the 0.4 V swing over the drop of a never-reset pixel, comes from the measured capacitance and follower gain, and Vref lies half the swing below the dark reset level. The transistor reference is a short column run with 0.25, 0.8, 1.5 and 3 times saturation and 0.05 and 0.1 times saturation, one pixel a column with its sink, sampler, comparator and `creset` shifter and driver, the bias block, and every other line from a source. Its schedule is the one that `gelcol_sequencer` drives in Icarus with the expected decisions forced, and the bench fails if the transistor comparator decides another index. The model then runs under the sequencer on the same lights, deciding for itself, and on 80 lights from 0.05 to 4 times saturation. Every signal is reconstructed as above.
 
 | Figure | Row | Typical | Slow | Fast |
 |---|---|---|---|---|
-| `error_pct`, largest difference from the transistors over the frame's four lights | `model_agreement`, at most 2% | 1.076 | 1.101 | 0.861 |
-| `quarter_error_pct`, difference from the transistors for the never-reset pixel at 0.25 times saturation | `model_never_reset`, at most 2% | 1.076 | 1.101 | 0.861 |
-| `linearity_pct`, largest deviation of the model's sweep from a straight line, of full scale | `model_linearity`, at most 1% | 0.435 | 0.467 | 0.412 |
-| `dim_error_mv`, largest difference from the transistors at 0.05 and 0.1 times saturation | `model_dim`, at most 0.5 mV | 0.530 | 0.577 | 0.367 |
-| `reference_dim_error_mv`, the transistors' dim signal against light times swing | none | 0.541 | 0.671 | 0.340 |
+| `error_pct`, largest difference from the transistors over the frame's four lights | `model_agreement`, at most 2% | 1.221 | 1.331 | 0.837 |
+| `quarter_error_pct`, difference from the transistors for the never-reset pixel at 0.25 times saturation | `model_never_reset`, at most 2% | 1.221 | 1.331 | 0.837 |
+| `linearity_pct`, largest deviation of the model's sweep from a straight line, of full scale | `model_linearity`, at most 1% | 0.438 | 0.472 | 0.411 |
+| `dim_error_mv`, largest difference from the transistors at 0.05 and 0.1 times saturation | `model_dim`, at most 0.5 mV | 0.728 | 0.879 | 0.338 |
+| `reference_dim_error_mv`, the transistors' dim signal against light times swing | none | 0.772 | 1.018 | 0.308 |
 
-The figures come from `signoff sim signoff/gelcol.toml model --corner CORNER` on commit db2afb3, one run a corner, and `error_pct` is at its largest for the never-reset pixel at every corner. The model reads the dim pixels low at typical and slow, so `model_dim` stands in `signoff/pending` (design note "Dim pixels and the select charge"). One corner took 104 to 109 s in those runs, its decks one after another on one core, with other runs beside them. The planted faults `sink_extra_digit` and `sink_cascode_gate` run the bench again at every corner, and only the second is found, at slow. The first stands in `signoff/pending`.
+The figures come from `signoff sim signoff/gelcol.toml model --corner CORNER` on commit 855670f, one run a corner, and `error_pct` is at its largest for the never-reset pixel at every corner. The model reads the dim pixels low at typical and slow, so `model_dim` stands in `signoff/pending` (design note "Dim pixels and the select charge"). One corner took 105 to 109 s in those runs, its decks one after another on one core, with other runs beside them. The planted faults `sink_extra_digit` and `sink_cascode_gate` run the bench again at every corner, and only the second is found, at slow. The first stands in `signoff/pending`.
 
 ## Sequencer logic bench
 
 `tests/logic/logic_bench.tcl` is the `logic` command bench of `signoff/gelcol.toml`. It builds `gelcol_sequencer` and `gelcol_index_store` in Icarus around the column model, one model for every two rows of a column, and runs the self-checking bench `tests/logic/gelcol_logic_bench.sv` at four sizes, then the reset test `tests/logic/gelcol_reset_test.sv`. It prints `failures`, which the row `logic_bench` holds at 0, and `reset_unknowns`, which the row `logic_reset` holds at 0. No corner bears on it, so it runs once. Run it with `make logic`, or with `signoff sim signoff/gelcol.toml logic --corner typical`. By hand, set `SIGNOFF_DIR` to any empty folder and run `tclsh tests/logic/logic_bench.tcl` from the project's root.
 
-The model takes fixed parameters from `tests/cases/logic_model_parameters.svh`, a copy of the parameter file of the model bench's typical-corner run of commit db2afb3, with that run's saturation current and dark offsets by index added. Nothing in the bench runs ngspice, and the file is not refreshed when the cells change. The model ignores `rdrain`, so this bench does not check the reset drains.
+The model takes fixed parameters from `tests/cases/logic_model_parameters.svh`, a copy of the parameter file of the model bench's typical-corner run of commit 855670f, with that run's saturation current and dark offsets by index added. Nothing in the bench runs ngspice, and the file is not refreshed when the cells change. The model ignores `rdrain`, so this bench does not check the reset drains.
 
 ### Runs
 

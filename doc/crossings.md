@@ -28,12 +28,12 @@ Every figure except the reset rows comes from one run, `signoff run crossings/ge
 | sink lines | move of the column at the hold when the other 638 columns rise at the same select | at most 1 mV | 0.136 mV | fast_low | 0.042 mV | 0.136 mV | met (commit 6708e46) |
 | level shifter | pull-down current over the load, nominal | at least 2 | 4.92 | slow_high | 4.92 | 12.32 | met |
 | level shifter | the same with mismatch, 30 samples | at least 2 | 4.47 | slow_high, sample 19 | 4.47 | 5.44 | met |
-| whole slice | frame, pixels within 2% with the right index | 4 | 4 | slow_high | 4 | 4 | met (commit a555489) |
-| whole slice | the same in the frame with every light changed | 4 | 4 | slow_high | 4 | 4 | met (commit a555489) |
-| whole slice | wrong indices 25 mV or more from Vref | 0 | 0 | slow_high | 0 | 0 | met (commit a555489) |
+| whole slice | frame, pixels within 2% with the right index | 4 | | slow_high | | | not measured (commit 855670f) |
+| whole slice | the same in the frame with every light changed | 4 | | slow_high | | | not measured (commit 855670f) |
+| whole slice | wrong indices 25 mV or more from Vref | 0 | | slow_high | | | not measured (commit 855670f) |
 
 The sink-line row comes from `signoff sim crossings/gelcol_crossings.toml select --corner CORNER` at each crossing, one run each, with the bias and the bench of commit 6708e46 (Sink lines kicked by a select of the whole array). The shifter's mismatch row no longer sets a `mismatch` parameter, which no kit model read; its 30 samples take their mismatch from the sign-off's seeds as before.
 
-The frame runs at slow_high only, where the level shifters are weakest (1.08 V in, 3.63 V out, ss and -20 C), because one frame takes 12 to 20 minutes of one core. Its rows come from `signoff sim crossings/gelcol_crossings.toml frame --corner slow_high`, one run in a clean clone of commit a555489, where the frame calibrates beside its first frame (Frame calibration from two samples, Calibration beside the first frame): the worst pixel read -1.83% and the closest compare lay 34.1 mV from Vref.
+The frame runs at slow_high only, where the level shifters are weakest (1.08 V in, 3.63 V out, ss and -20 C), because one frame takes 12 to 20 minutes of one core. In a clean clone of commit a555489 it met all three rows: the worst pixel read -1.83% and the closest compare lay 34.1 mV from Vref. Since the frame runs three frames back to back it stops at its own check that each strobe lies 50 to 100 ns before its capture. In `signoff sim crossings/gelcol_crossings.toml frame --corner slow_high` on commit 855670f row 1's first strobe lay 100.12 ns before its capture, and on the frame deck of 609598e 100.49 ns. The capture, read where `comp_clk_in` falls, moved by several nanoseconds from compare to compare in that run of 609598e (93.6 to 100.9 ns leads, with the check made to print instead of stop). The frame rows stand in `signoff/pending` as `crossings_frame`.
 
 At commit 88d4297 the column missed its swing and linearity at slow_high (0 V and 1.13%). The linearity bench then had no photodiode on the pixel, so the column was measured while it ramped near the sink's slew limit (Linearity bench without its photodiode). With the photodiode the column meets both rows at every crossing.

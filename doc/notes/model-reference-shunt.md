@@ -20,40 +20,44 @@ rshunt puts 1 TOhm on every node of the circuit, the nodes that a device model a
 
 In the reference at typical, the photodiode of a pixel at 0.05 times saturation fell 0.11 mV/us faster with the shunt, from its reset on, and 4.9 mV lower by the fourth select. A second 0.7 mV came through the 0.25 fF M4-M5 middle node, which the shunt discharged between selects (1.3 V at 1 TOhm) and which then shared its charge with the photodiode at the next select. Returning the middle node's current as well moved the fourth sample of every never-reset pixel by 0.69 to 0.72 mV, and returning M2's source node moved none.
 
-Without the shunt a dark pixel that is never reset ends its frame 2.8 to 3.4 mV above its reset sample, where the shunt's leak had made its drop small and positive. That is the offset by index that the host subtracts, and it is now larger.
+Without the shunt's leak a dark pixel that is never reset ends its frame 3.2 to 3.5 mV above its reset sample, where the leak had made its drop small and positive. That is the offset by index that the host subtracts, and it is now larger.
 
 ## Fix
 
-No model bench deck and not the frame bench carries a shunt or a return. Without the shunt, Newton's operating point is singular at the nodes between two off transistors, and gmin and source stepping fail, so each deck finds its operating point by ngspice's transient operating point alone (`optran 0 0 0 10n 10u 0`): 10 us of transient from the sources' values at time zero, which sets where the analysis starts and nothing after it. A step of 100 ns stopped the frame's operating point at fast on an internal node of a resistor in the other columns' sink lines, and 10 ns ran at every corner. On the reference at typical the two steps gave held samples within 5 uV of each other and of ngspice's own fallback to the transient operating point.
+Every model bench deck and the frame solve their operating point with `rshunt=1e12`, as before, and then lift it. Their transient stops at 1 ns, the control block sets `option rshunt=1e30` and resumes, so no node carries a shunt after the first nanosecond, and the photodiodes need no returns. On the reference at typical the photodiode of the 0.05x pixel fell 16.902 mV from 12 to 42 us, against 16.894 mV in a run with no shunt at all and 20.816 mV with the shunt throughout.
 
-The model was refitted on the decks without the shunt and needs no new term.
-
-Model bench on commit db2afb3, one run a corner:
+The model was refitted on the decks with the lifted shunt and needs no new term. Model bench on commit 855670f, one run a corner:
 
 | Corner | `error_pct` | `dim_error_mv` | Offset of index 0 (mV) |
 |---|---|---|---|
-| typical | 1.076 | 0.530 | -3.278 |
-| slow | 1.101 | 0.577 | -2.803 |
-| fast | 0.861 | 0.367 | -3.401 |
+| typical | 1.221 | 0.728 | -3.517 |
+| slow | 1.331 | 0.879 | -3.155 |
+| fast | 0.837 | 0.338 | -3.368 |
 
-## The frame without the shunt
+## A first fix that left vbp unsettled
+
+The first fix (commit db2afb3) dropped the shunt altogether and found the operating point by ngspice's transient operating point (`optran 0 0 0 10n 10u 0`), 10 us of transient from the sources' values. That is not a DC point for `vbp`. When the sources switch on, the gate capacitance of the 638 comparator tails on `vbp` couples it to `vdda`, and the 1 uA diode then takes about 170 us to pull it down. In the frame `vbp` started 0.68 V above its settled level at typical and drifted through all three frames. At the crossing slow_high it started at 3.41 V against 2.64 V settled, so both comparators decided every compare "below" with their tails nearly off, and the frame read no pixel right. Keeping the shunt for the operating point and lifting it in the transient starts `vbp` settled, as the benches intend. The model bench, whose `vbp` carries only a few comparators, moved by up to 0.35 mV in its offsets between the two.
+
+## The frame without the shunt's leak
 
 The frame's first and third frames, judged against the calibration column's prediction without the host's offset by index, moved as follows (worst pixel of the frame rows, `signoff sim signoff/gelcol.toml frame --corner CORNER`, one run each):
 
 | Frame deck | Typical | Slow | Fast |
 |---|---|---|---|
 | shunt and returns, default charge tolerance (609598e) | 4 of 4, -1.38% | 4 of 4, +1.47% | 4 of 4, -1.54% |
-| no shunt, default charge tolerance (db2afb3) | 4 of 4, -1.84% | 3 of 4, +2.13% (0.8x) | 3 of 4, -2.41% (0.25x), third frame 3 of 4 |
-| no shunt, charge tolerance 1e-16 (1669665) | 4 of 4, -1.81% | 4 of 4, +1.78% | 3 of 4, -2.02% (0.25x), third frame 4 of 4 (-1.99%) |
+| no shunt, transient operating point, default charge tolerance (db2afb3) | 4 of 4, -1.84% | 3 of 4, +2.13% (0.8x) | 3 of 4, -2.41% (0.25x), third frame 3 of 4 |
+| no shunt, transient operating point, charge tolerance 1e-16 (1669665) | 4 of 4, -1.81% | 4 of 4, +1.78% | 3 of 4, -2.02% (0.25x), third frame 4 of 4 (-1.99%) |
+| shunt lifted after the operating point, charge tolerance 1e-16 (855670f) | 4 of 4, -1.89% | 4 of 4, +1.70% | 3 of 4, -2.13% (0.25x), third frame 4 of 4 (-2.00%) |
 
-The frame now runs at a charge tolerance of 1e-16, as the model bench does, because at the default the frame's signals lay up to 0.7% away. That doubles its time (17 to 18 minutes a corner on one core with other runs beside it, against 9 to 11).
+The frame runs at a charge tolerance of 1e-16, as the model bench does, because at the default the frame's signals lay up to 0.7% away. That nearly doubles its time.
 
-At fast the never-reset pixel at 0.25 times saturation in the first frame stays 0.02% outside its 2%. It passes four selects, and every select lifts a dark photodiode by 0.6 to 1 mV at the column (the model's `DARK_DROP1` to `DARK_DROP4`), which the host removes as the offset of index 0 and the frame's score does not. The calibration column's rate spans one select, with its dark lift and its signal-dependent step, so the calibrated saturation reads high and every prediction low. That lifts the pixels with k = 3 (+1.78% at slow) and makes up for only part of the never-reset pixel's lift. With the shunt, its leak of about 2.4 pA had cancelled most of that lift.
+At fast the never-reset pixel at 0.25 times saturation in the first frame stays 0.13% outside its 2%. It passes four selects, and every select lifts a dark photodiode by 0.6 to 1 mV at the column (the model's `DARK_DROP1` to `DARK_DROP4`), which the host removes as the offset of index 0 and the frame's score does not. The calibration column's rate spans one select, with its dark lift and its signal-dependent step, so the calibrated saturation reads high and every prediction low. That lifts the pixels with k = 3 (+1.70% at slow) and makes up for only part of the never-reset pixel's lift. With the shunt, its leak of about 2.4 pA had cancelled most of that lift.
 
-Three attempts are recorded for that row:
+Four attempts are recorded for that row:
 
 1. No shunt at the default charge tolerance: 3 of 4 at slow and fast (second row of the table).
-2. No shunt at 1e-16: 3 of 4 at fast, by 0.02% (third row).
+2. No shunt at 1e-16: 3 of 4 at fast, by 0.02% (third row), with `vbp` unsettled.
 3. The host's offset by index applied to the drops of the runs at 1e-16, with the model bench's offsets of db2afb3 at the same corner, worked out from the runs' logs: every fast pixel then lies within 1.97%, but the slow 0.8x pixel (k = 3) reads +3.03%, and +2.24% when the calibration's rate is also freed of one select's dark lift. The calibration's signal-dependent step is still in it.
+4. The shunt lifted after the operating point, with `vbp` settled: 3 of 4 at fast, -2.13% (fourth row).
 
-The frame's score is left as it is, and `frame_corners` at fast stands in `signoff/pending` with its best figure. Judging the frame as the host reconstructs it needs the offsets by index measured in the frame itself and a calibration with no select in its window, which is more than this fault's fix.
+The frame's score is left as it is, and `frame_corners` at fast stands in `signoff/pending` with its figure. Judging the frame as the host reconstructs it needs the offsets by index measured in the frame itself and a calibration with no select in its window, which is more than this fault's fix.

@@ -38,6 +38,6 @@ Beyond the dark drop, each select cycle moves the photodiode back towards the re
 
 The model bench runs its transistor decks at `chgtol=1e-16`, and its comparator deck, which gave the same figures at the default, at the default. The model carries the dark drop after one to four selects (`DARK_DROP1` to `DARK_DROP4`) and the select charge beyond it (`DESELECT_SLOPE`), and the host subtracts the offset of the index before it scales the drop (the overview's section "Reconstruction with the offset by index").
 
-The host removes the dark offsets. Since the decks lost their shunt, they lie between -3.4 and -0.9 mV (design note "The simulator's shunt hid a leak from the photodiode").
+The host removes the dark offsets. Since the decks lift their shunt after the operating point, they lie between -3.5 and -1.1 mV (design note "The simulator's shunt hid a leak from the photodiode").
 
 Two things stay open. The model's select charge is linear in the signal at the row fall, and the transistor steps are not: with the offset taken off, the transistor pixels at 0.05 and 0.1 times saturation read 1.8 to 3.5% more than light times swing at typical and slow, against 0.8 to 1.1% at 0.25 times saturation, and the model reads them 0.6 to 0.9 mV low there (`model_dim`, pending, runs of 7fff968). The reset, crosstalk and reconstruction benches still run at the default charge tolerance, so their select-step figures carry the same numerical error until they are rerun with it. The frame runs at 1e-16.
