@@ -53,11 +53,22 @@ The frame runs at a charge tolerance of 1e-16, as the model bench does, because 
 
 At fast the never-reset pixel at 0.25 times saturation in the first frame stays 0.13% outside its 2%. It passes four selects, and every select lifts a dark photodiode by 0.6 to 1 mV at the column (the model's `DARK_DROP1` to `DARK_DROP4`), which the host removes as the offset of index 0 and the frame's score does not. The calibration column's rate spans one select, with its dark lift and its signal-dependent step, so the calibrated saturation reads high and every prediction low. That lifts the pixels with k = 3 (+1.70% at slow) and makes up for only part of the never-reset pixel's lift. With the shunt, its leak of about 2.4 pA had cancelled most of that lift.
 
-Four attempts are recorded for that row:
+Six attempts are recorded for that row:
 
 1. No shunt at the default charge tolerance: 3 of 4 at slow and fast (second row of the table).
 2. No shunt at 1e-16: 3 of 4 at fast, by 0.02% (third row), with `vbp` unsettled.
 3. The host's offset by index applied to the drops of the runs at 1e-16, with the model bench's offsets of db2afb3 at the same corner, worked out from the runs' logs: every fast pixel then lies within 1.97%, but the slow 0.8x pixel (k = 3) reads +3.03%, and +2.24% when the calibration's rate is also freed of one select's dark lift. The calibration's signal-dependent step is still in it.
 4. The shunt lifted after the operating point, with `vbp` settled: 3 of 4 at fast, -2.13% (fourth row).
+5. The offsets measured in the frame itself. A copy of the deck of 855670f carried two black columns, each a pixel on either row without light, on the slice's row, drain, flush and sample lines and on `creset0` or `creset1`, with a sink, a 2.2 pF load and a sample-and-hold. A black pixel is reset whenever the slice's pixel on its row and `creset` line is, so its drop is that pixel's offset by index in the same frame: -2.5 to -2.9 mV for index 0, -1.2 to -1.4 mV for index 2 and -0.6 to -0.9 mV for index 3. The copy also read the calibration column's whole first frame, a never-reset pixel, for a second calibration (its drop less the black pixel's of index 0). The runs' logs were then scored four ways (one run a corner, worst pixel of the first and third frames):
 
-The frame's score is left as it is, and `frame_corners` at fast stands in `signoff/pending` with its figure. Judging the frame as the host reconstructs it needs the offsets by index measured in the frame itself and a calibration with no select in its window, which is more than this fault's fix.
+   | Scoring | Typical | Slow | Fast |
+   |---|---|---|---|
+   | as the frame scores, no offset, calibration across one select | 1.78% | 1.77% | 2.12% |
+   | offset taken off, same calibration | 2.11% | 2.56% | 1.56% |
+   | no offset, calibration on the whole first frame | 1.55% | 2.12% | 1.81% |
+   | offset taken off, calibration on the whole first frame | 2.42% | 2.91% | 1.88% |
+
+   With the offset taken off, the 0.8x pixel with k = 3 reads 1.7% above the 3x pixel with the same index and window at typical, where without it the two lie 0.7% apart: its drop is 69 mV, and a select moves a lit photodiode by other than the dark offset. Taking the calibration over the whole frame lifts every figure by about 0.3% and leaves the never-reset 0.75x calibration pixel 1.6% below the 0.25x one at typical once both have the offset taken off. No scoring holds every corner, so the deck was not kept.
+6. The frame at fast with tighter numerics (copies of the deck of 855670f, one run each): at a truncation tolerance of 1 the never-reset 0.25x pixel read -2.15% in the first frame and -2.07% in the third, and at reltol 1e-5 -1.97% and -2.19%. Between the runs of this note the same pixel moved by about 0.1% with no change to its circuit, and at tighter numerics it still reads 2.0 to 2.2% low in one frame or the other, so the miss is not the simulator's.
+
+The frame's score is left as it is, and `frame_corners` at fast stands in `signoff/pending` with its figure. The pixel reads a small never-reset signal about 2% low at fast because of the dark lift of four selects, and a small k = 3 signal high because of the photodiode's and follower's compression, and one calibration cannot put both within 2%. Holding the row needs a smaller dark lift a select in the pixel or its reset sequence, which is a change to the drawn pixel and the sequencer and more than this fault's fix.
