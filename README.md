@@ -308,7 +308,7 @@ The two-by-two row is `signoff sim signoff/gelcol.toml flow` at commit fc14a67 a
 
 ## Results
 
-The table is `build/signoff/gelcol/spec/table.md` of the clean-clone run of `.ci/run` at commit a2c6486 on 2026-12-22, as the sign-off wrote it. That run took 35.4 minutes (2124 s) on 8 cores and ended SIGNOFF OPEN for `signoff/gelcol.toml`, where only the items of `signoff/pending` are open, and SIGNOFF PASS for `signoff/gelcol_column.toml`. In every bench of `signoff/gelcol.toml` the pixel, the sample-and-hold, the comparator, the level shifter, the line driver and the `creset` driver are simulated from their extraction, and the sink, the bias and the kit's standard cells (`sg13g2_buf_1`, `sg13g2_buf_2`, `sg13g2_inv_1`) from their netlists. The sign-off labels a row extracted only when every cell of its bench comes from a layout, so every transistor row reads "on the schematic". The model rows compare the model with transistor runs of the same leaves, and the logic and flow rows carry no such label.
+The table is `build/signoff/gelcol/spec/table.md` of the clean-clone run of `.ci/run` at commit d08c587 on 2026-12-23, as the sign-off wrote it. That run took 30.4 minutes (1822 s) on 8 cores and ended SIGNOFF OPEN for `signoff/gelcol.toml`, where only the items of `signoff/pending` are open, and SIGNOFF PASS for `signoff/gelcol_column.toml`. In every bench of `signoff/gelcol.toml` the pixel, the sample-and-hold, the comparator, the level shifter, the line driver and the `creset` driver are simulated from their extraction, and the sink, the bias and the kit's standard cells (`sg13g2_buf_1`, `sg13g2_buf_2`, `sg13g2_inv_1`) from their netlists. The sign-off labels a row extracted only when every cell of its bench comes from a layout, so every transistor row reads "on the schematic". The model rows compare the model with transistor runs of the same leaves, and the logic and flow rows carry no such label.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -321,7 +321,7 @@ The table is `build/signoff/gelcol/spec/table.md` of the clean-clone run of `.ci
 | largest deviation of the column output from a straight-line fit over the swing | at most 1 | 0.098544 | % of swing | slow | 0.098544 | 0.098544 | met on the schematic |
 | column output noise excluding pixel reset kTC, estimated from .noise plus the hold capacitor's kT/C | at most 300 | 186.22 | uV rms | fast | 151.7 | 186.22 | met on the schematic |
 | average column supply current with the comparator enabled for 10% of the frame | at most 12 | 6.262 | uA | typical | 6.262 | 6.262 | met on the schematic |
-| largest difference between the signal the model reconstructs and the transistor result over the four photocurrents | at most 2 | 1.101 | % | slow | 0.861 | 1.101 | met on the schematic |
+| largest difference between the signal the model reconstructs and the transistor result over the four photocurrents | at most 2 | 1.3312 | % | slow | 0.8374 | 1.3312 | met on the schematic |
 | column current with sink, bias and comparator powered down, at 85 C | at most 100 | 1.987 | nA | fast temp=85.0 | 0.10215 | 1.987 | met on the schematic (stretch) |
 | failed checks of the self-checking sequencer bench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
@@ -333,7 +333,7 @@ The table is `build/signoff/gelcol/spec/table.md` of the clean-clone run of `.ci
 | follower current in the noise bench, so that a dead follower fails | at least 1.5, at most 2.5 | 2.0855 | uA | fast | 2.0019 | 2.0855 | met on the schematic |
 | level shifter pull-down current over the cross-coupled load it must overcome | at least 2 | 7.3279 | x | slow | 7.3279 | 15.382 | met on the schematic |
 | pixels whose last-reset index and reconstructed signal are as expected in the third of three back-to-back frames, every light changed bright to dark or dark to bright within the second | at least 4 | 4 | pixels | typical | 4 | 4 | met on the schematic |
-| change of the held fourth sample between capture and the end of its conversion | at most 0.5 | 0.0672 | mV | slow | 0.043 | 0.0672 | met on the schematic |
+| change of the held fourth sample between capture and the end of its conversion | at most 0.5 | 0.04 | mV | fast | 0.0345 | 0.04 | met on the schematic |
 | largest change of a dim pixel's drop when the other pixel of its column is reset never, once or at every compare | at most 1 | 0.002 | mV | fast | 0.001 | 0.002 | met on the schematic |
 | wrong decisions with the held sample 25 mV above and below Vref, the rest of the array dark, at the bottom of the swing and half at each, far end of the vref line | at most 0 | 0 | compares | typical sample 1 | 0 | 0 | met on the schematic |
 | latest decision of the threshold bench, counted from leaving power-down | at most 150 | 127.57 | ns | slow sample 16 | 121.94 | 127.57 | met on the schematic |
@@ -341,43 +341,43 @@ The table is `build/signoff/gelcol/spec/table.md` of the clean-clone run of `.ci
 | comparator input offset at the slow corner, mean plus and minus three sigma, fixed-seed mismatch | at least -12, at most 12 | -9.5691 | mV | slow, 3sigma of 30 samples | -9.5691 | 8.7891 | met on the schematic |
 | comparator input offset at the fast corner, mean plus and minus three sigma, fixed-seed mismatch | at least -12, at most 12 | -11.463 | mV | fast, 3sigma of 30 samples | -11.463 | 7.5095 | met on the schematic |
 | move of the column at the hold when the other 638 columns rise from the floor at the same select, against the settled level, far end of the sink lines | at most 1 | 0.147 | mV | fast | 0.0407 | 0.147 | met on the schematic |
-| largest deviation of the model's reconstructed signal from a straight line, 0.05 to 4 times saturation | at most 1 | 0.4669 | % of full scale | slow | 0.4115 | 0.4669 | met on the schematic |
-| difference between the signal the model reconstructs and the transistor result for the never-reset pixel at a quarter of the swing, transistor reference with no shunt on any node | at most 2 | 1.101 | % | slow | 0.861 | 1.101 | met on the schematic |
-| largest difference between the model's reconstructed signal and the transistor result at 0.05 and 0.1 times saturation, at the column | at most 0.5 | 0.577 | mV | slow | 0.367 | 0.577 | missed on the schematic |
+| largest deviation of the model's reconstructed signal from a straight line, 0.05 to 4 times saturation | at most 1 | 0.4716 | % of full scale | slow | 0.411 | 0.4716 | met on the schematic |
+| difference between the signal the model reconstructs and the transistor result for the never-reset pixel at a quarter of the swing, transistor reference with no shunt on any node | at most 2 | 1.3312 | % | slow | 0.8374 | 1.3312 | met on the schematic |
+| largest difference between the model's reconstructed signal and the transistor result at 0.05 and 0.1 times saturation, at the column | at most 0.5 | 0.879 | mV | slow | 0.338 | 0.879 | missed on the schematic |
 
 The column's own configuration, `signoff run signoff/gelcol_column.toml`, ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck, an LVS match, 0 wrong decisions of the extracted column at every corner, and the planted layout fault caught.
 
-In the run of a2c6486 the frame reads every reconstructed signal of its first and third frames within 2% of its prediction at typical and slow (worst -1.81% and +1.78%). At fast the never-reset pixel at 0.25 times saturation reads -2.02% in the first frame and -1.99% in the third, so `frame_corners` stands in `signoff/pending`. Every select lifts a dark photodiode by 0.6 to 1 mV at the column, which the host removes as the offset of index 0 and the frame's score does not (design note "The simulator's shunt hid a leak from the photodiode"). In the second frame, whose lights change within it, every index equals the ideal comparator's, and one compare lies 5.0 to 6.3 mV from `vref` (the figure `index_margin_mv`), so it does not count towards the index row. Each corner's per-pixel errors are in `build/signoff/gelcol/spec/frame/CORNER/post.log` of a run, and the design note "Photodiode charge lost at every select" tells how the select steps shaped them. Before the pixel's M4-M5 stack was redrawn and narrowed, the same frame on the extraction read no pixel within 2% at any corner (design note "Drawn pixel and the frame"). The schematic figures at the crossings of the supply and temperature ranges are in "Runs at the crossings".
+In the run of d08c587 the frame reads every reconstructed signal of its first and third frames within 2% of its prediction at typical and slow (worst -1.89% and +1.70%). At fast the never-reset pixel at 0.25 times saturation reads -2.13% in the first frame and -2.00% in the third, so `frame_corners` stands in `signoff/pending`. Every select lifts a dark photodiode by 0.6 to 1 mV at the column, which the host removes as the offset of index 0 and the frame's score does not; in copies of the frame with two black columns that measured those offsets, one run a corner, the 0.8x pixel with k = 3 read more than 2% high at typical and slow once they were taken off (design note "The simulator's shunt hid a leak from the photodiode"). In the second frame, whose lights change within it, every index equals the ideal comparator's, and one compare lies 5.0 to 6.4 mV from `vref` (the figure `index_margin_mv`), so it does not count towards the index row. Each corner's per-pixel errors are in `build/signoff/gelcol/spec/frame/CORNER/post.log` of a run, and the design note "Photodiode charge lost at every select" tells how the select steps shaped them. Before the pixel's M4-M5 stack was redrawn and narrowed, the same frame on the extraction read no pixel within 2% at any corner (design note "Drawn pixel and the frame"). The schematic figures at the crossings of the supply and temperature ranges are in "Runs at the crossings".
 
 ### CI time
 
-Each bench's core-seconds below come from `tclsh scripts/bench_seconds.tcl build/signoff/gelcol/spec` on the run of a2c6486, which counts every deck of a run folder from its file to the last line of its log, and a command bench that runs no deck (logic, flow) from its command to its log. Every run is one single-threaded process, so its wall time is its core time. The faults' runs are counted the same way in their own folders, and the column bench of `signoff/gelcol_column.toml` in `build/signoff/gelcol_column/spec`.
+Each bench's core-seconds below come from `tclsh scripts/bench_seconds.tcl build/signoff/gelcol/spec` on the run of d08c587, which counts every deck of a run folder from its file to the last line of its log, and a command bench that runs no deck (logic, flow) from its command to its log. Every run is one single-threaded process, so its wall time is its core time. The faults' runs are counted the same way in their own folders, and the column bench of `signoff/gelcol_column.toml` in `build/signoff/gelcol_column/spec`.
 
 | Bench | Runs | Core-seconds |
 |---|---|---|
-| threshold | 90 | 6768 |
-| frame | 3 | 3624 |
-| offset | 90 | 3438 |
-| flow | 1 | 407 |
-| model | 3 | 354 |
-| crosstalk | 3 | 219 |
-| decision | 3 | 192 |
-| supply | 1 | 84 |
-| reset | 3 | 25 |
-| shifter | 3 | 20 |
-| select | 3 | 12 |
+| threshold | 90 | 6000 |
+| offset | 90 | 2980 |
+| frame | 3 | 2916 |
+| flow | 1 | 310 |
+| model | 3 | 222 |
+| crosstalk | 3 | 176 |
+| decision | 3 | 135 |
+| supply | 1 | 56 |
+| reset | 3 | 18 |
+| shifter | 3 | 17 |
+| select | 3 | 11 |
 | leakage | 3 | 5 |
-| linearity | 1 | 3 |
 | logic | 1 | 3 |
-| noise | 3 | 1 |
-| fault `sink_extra_digit` | 3 | 250 |
-| fault `sink_cascode_gate` | 3 | 246 |
+| linearity | 1 | 2 |
+| noise | 3 | 2 |
+| fault `sink_extra_digit` | 3 | 231 |
+| fault `sink_cascode_gate` | 3 | 229 |
 | fault `first_compare_mask` | 1 | 3 |
-| fault `sink_swapped_digits` | 3 | 1 |
-| all of `signoff/gelcol.toml` | | 15655 |
-| column bench of `signoff/gelcol_column.toml` | 3 | 72 |
+| fault `sink_swapped_digits` | 3 | 2 |
+| all of `signoff/gelcol.toml` | | 13318 |
+| column bench of `signoff/gelcol_column.toml` | 3 | 63 |
 
-That is 35.4 minutes against the 30 minutes that CI aims at, and 15,727 core-seconds with the column's bench against a budget of 12,000. The threshold and offset decks are those of the run of 0ca5e1c, which took 31,822 core-seconds, and their samples took 75 s and 38 s here against 179 s and 92 s there, so the load on the machine made most of that difference. The frame now runs at a charge tolerance of 1e-16 and took 3,624 core-seconds, against 3,892 at the default tolerance in the run of 0ca5e1c. The comparator samples are 65% of the total. They integrate with gear at its default truncation tolerance (design note "Comparator benches stopped at the strobe"). The item stands in `signoff/pending` (`ci_budget`), with the attempts in the design note "CI time over its aim".
+That is 30.4 minutes against the 30 minutes that CI aims at, and 13,381 core-seconds with the column's bench against a budget of 12,000. The benches' decks are those of the run of a2c6486 (35.4 minutes, 15,727 core-seconds) apart from the frame's and the model bench's, which now lift their shunt after the operating point, and the threshold and offset samples took 67 s and 33 s here against 75 s and 38 s there, so the load on the machine made most of that difference. The comparator samples are 67% of the total. They integrate with gear at its default truncation tolerance (design note "Comparator benches stopped at the strobe"). The item stands in `signoff/pending` (`ci_budget`), with the attempts in the design note "CI time over its aim".
 
 ## Blocks
 
