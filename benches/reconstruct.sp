@@ -9,6 +9,10 @@ gelcol fourth-sample error against an ideal linear pixel
 .include $ROOT/cells/gelcol_creset_driver.spice
 .include $ROOT/benches/photodiode.sp
 .option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-15
+* The shunt holds for the operating point only, and the control block lifts
+* it at 1 ns: at 1 TOhm it draws charge from every photodiode through the
+* follower's inner gate node (design note "The simulator's shunt hid a leak
+* from the photodiode").
 
 * Frame timing, in 50 ns ticks from the frame start
 .param tick=50n edge=5n start=1u
@@ -80,23 +84,18 @@ xcomparator_bright hold_bright vref vbp comp_en comp_en_b comp_clk decision_brig
 xpd_calibration pd_calibration 0 gelcol_photodiode
 xpd_dark_calibration pd_dark_calibration 0 gelcol_photodiode
 ipd_calibration pd_calibration 0 dc {calibration_light * isat}
-bshunt_calibration 0 pd_calibration i=v(pd_calibration)*1e-12
 xpd_dim pd_dim 0 gelcol_photodiode
 xpd_dark_dim pd_dark_dim 0 gelcol_photodiode
 ipd_dim pd_dim 0 dc {dim_light * isat}
-bshunt_dim 0 pd_dim i=v(pd_dim)*1e-12
 xpd_mid pd_mid 0 gelcol_photodiode
 xpd_dark_mid pd_dark_mid 0 gelcol_photodiode
 ipd_mid pd_mid 0 dc {mid_light * isat}
-bshunt_mid 0 pd_mid i=v(pd_mid)*1e-12
 xpd_half pd_half 0 gelcol_photodiode
 xpd_dark_half pd_dark_half 0 gelcol_photodiode
 ipd_half pd_half 0 dc {half_light * isat}
-bshunt_half 0 pd_half i=v(pd_half)*1e-12
 xpd_bright pd_bright 0 gelcol_photodiode
 xpd_dark_bright pd_dark_bright 0 gelcol_photodiode
 ipd_bright pd_bright 0 dc {bright_light * isat}
-bshunt_bright 0 pd_bright i=v(pd_bright)*1e-12
 
 * Array loads
 xload_col_calibration col_calibration 0 cap_cmim w=38.3u l=38.3u $ 2.2 pF, 478 pixels and wire
@@ -239,7 +238,10 @@ vcreset_bright creset_bright_in 0 pwl(0 {vddl} {at(0)} {vddl} {at(0)+edge} 0
 
 .control
 save all
+stop when time = 1n
 tran 2n 47u
+option rshunt=1e30
+resume
 
 let tick = 50n
 let start = 1u

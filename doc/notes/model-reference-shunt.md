@@ -26,6 +26,8 @@ Without the shunt's leak a dark pixel that is never reset ends its frame 3.2 to 
 
 Every model bench deck and the frame solve their operating point with `rshunt=1e12`, as before, and then lift it. Their transient stops at 1 ns, the control block sets `option rshunt=1e30` and resumes, so no node carries a shunt after the first nanosecond, and the photodiodes need no returns. On the reference at typical the photodiode of the 0.05x pixel fell 16.902 mV from 12 to 42 us, against 16.894 mV in a run with no shunt at all and 20.816 mV with the shunt throughout.
 
+The reconstruct diagnostic (`make reconstruct`), outside CI, lifts its shunt in the same way and has no photodiode returns either; one run at typical (`signoff sim diagnostics/gelcol_diagnostics.toml reconstruct --corner typical`) completed in 4.4 minutes.
+
 The model was refitted on the decks with the lifted shunt and needs no new term. Model bench on commit 855670f, one run a corner:
 
 | Corner | `error_pct` | `dim_error_mv` | Offset of index 0 (mV) |
