@@ -308,7 +308,7 @@ The two-by-two row is `signoff sim signoff/gelcol.toml flow` at commit fc14a67 a
 
 ## Results
 
-The table is `build/signoff/gelcol/spec/table.md` of the clean-clone run of `.ci/run` at commit d08c587 on 2026-12-23, as the sign-off wrote it. That run took 30.4 minutes (1822 s) on 8 cores and ended SIGNOFF OPEN for `signoff/gelcol.toml`, where only the items of `signoff/pending` are open, and SIGNOFF PASS for `signoff/gelcol_column.toml`. In every bench of `signoff/gelcol.toml` the pixel, the sample-and-hold, the comparator, the level shifter, the line driver and the `creset` driver are simulated from their extraction, and the sink, the bias and the kit's standard cells (`sg13g2_buf_1`, `sg13g2_buf_2`, `sg13g2_inv_1`) from their netlists. The sign-off labels a row extracted only when every cell of its bench comes from a layout, so every transistor row reads "on the schematic". The model rows compare the model with transistor runs of the same leaves, and the logic and flow rows carry no such label.
+The table is `build/signoff/gelcol/spec/table.md` of the clean-clone run of `.ci/run` at commit f878005 on 2026-12-23, as the sign-off wrote it. That run took 34.2 minutes (2051 s) on 8 cores and ended SIGNOFF OPEN for `signoff/gelcol.toml`, where only the items of `signoff/pending` are open, and SIGNOFF PASS for `signoff/gelcol_column.toml`. In every bench of `signoff/gelcol.toml` the pixel, the sample-and-hold, the comparator, the level shifter, the line driver and the `creset` driver are simulated from their extraction, and the sink, the bias and the kit's standard cells (`sg13g2_buf_1`, `sg13g2_buf_2`, `sg13g2_inv_1`) from their netlists. The sign-off labels a row extracted only when every cell of its bench comes from a layout, so every transistor row reads "on the schematic". The model rows compare the model with transistor runs of the same leaves, and the logic and flow rows carry no such label.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -347,37 +347,37 @@ The table is `build/signoff/gelcol/spec/table.md` of the clean-clone run of `.ci
 
 The column's own configuration, `signoff run signoff/gelcol_column.toml`, ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck, an LVS match, 0 wrong decisions of the extracted column at every corner, and the planted layout fault caught.
 
-In the run of d08c587 the frame reads every reconstructed signal of its first and third frames within 2% of its prediction at typical and slow (worst -1.89% and +1.70%). At fast the never-reset pixel at 0.25 times saturation reads -2.13% in the first frame and -2.00% in the third, so `frame_corners` stands in `signoff/pending`. Every select lifts a dark photodiode by 0.6 to 1 mV at the column, which the host removes as the offset of index 0 and the frame's score does not; in copies of the frame with two black columns that measured those offsets, one run a corner, the 0.8x pixel with k = 3 read more than 2% high at typical and slow once they were taken off (design note "The simulator's shunt hid a leak from the photodiode"). In the second frame, whose lights change within it, every index equals the ideal comparator's, and one compare lies 5.0 to 6.4 mV from `vref` (the figure `index_margin_mv`), so it does not count towards the index row. Each corner's per-pixel errors are in `build/signoff/gelcol/spec/frame/CORNER/post.log` of a run, and the design note "Photodiode charge lost at every select" tells how the select steps shaped them. Before the pixel's M4-M5 stack was redrawn and narrowed, the same frame on the extraction read no pixel within 2% at any corner (design note "Drawn pixel and the frame"). The schematic figures at the crossings of the supply and temperature ranges are in "Runs at the crossings".
+In the run of f878005 the frame reads every reconstructed signal of its first and third frames within 2% of its prediction at typical and slow (worst -1.89% and +1.70%). At fast the never-reset pixel at 0.25 times saturation reads -2.13% in the first frame and -2.00% in the third, so `frame_corners` stands in `signoff/pending`. Every select lifts a dark photodiode by 0.6 to 1 mV at the column, which the host removes as the offset of index 0 and the frame's score does not; in copies of the frame with two black columns that measured those offsets, one run a corner, the 0.8x pixel with k = 3 read more than 2% high at typical and slow once they were taken off (design note "The simulator's shunt hid a leak from the photodiode"). In the second frame, whose lights change within it, every index equals the ideal comparator's, and one compare lies 5.0 to 6.4 mV from `vref` (the figure `index_margin_mv`), so it does not count towards the index row. Each corner's per-pixel errors are in `build/signoff/gelcol/spec/frame/CORNER/post.log` of a run, and the design note "Photodiode charge lost at every select" tells how the select steps shaped them. Before the pixel's M4-M5 stack was redrawn and narrowed, the same frame on the extraction read no pixel within 2% at any corner (design note "Drawn pixel and the frame"). The schematic figures at the crossings of the supply and temperature ranges are in "Runs at the crossings".
 
 ### CI time
 
-Each bench's core-seconds below come from `tclsh scripts/bench_seconds.tcl build/signoff/gelcol/spec` on the run of d08c587, which counts every deck of a run folder from its file to the last line of its log, and a command bench that runs no deck (logic, flow) from its command to its log. Every run is one single-threaded process, so its wall time is its core time. The faults' runs are counted the same way in their own folders, and the column bench of `signoff/gelcol_column.toml` in `build/signoff/gelcol_column/spec`.
+Each bench's core-seconds below come from `tclsh scripts/bench_seconds.tcl build/signoff/gelcol/spec` on the run of f878005, which counts every deck of a run folder from its file to the last line of its log, and a command bench that runs no deck (logic, flow) from its command to its log. Every run is one single-threaded process, so its wall time is its core time. The faults' runs are counted the same way in their own folders, and the column bench of `signoff/gelcol_column.toml` in `build/signoff/gelcol_column/spec`.
 
 | Bench | Runs | Core-seconds |
 |---|---|---|
-| threshold | 90 | 6000 |
-| offset | 90 | 2980 |
-| frame | 3 | 2916 |
-| flow | 1 | 310 |
-| model | 3 | 222 |
-| crosstalk | 3 | 176 |
-| decision | 3 | 135 |
-| supply | 1 | 56 |
-| reset | 3 | 18 |
-| shifter | 3 | 17 |
-| select | 3 | 11 |
-| leakage | 3 | 5 |
+| threshold | 90 | 6927 |
+| frame | 3 | 3365 |
+| offset | 90 | 3071 |
+| flow | 1 | 350 |
+| model | 3 | 280 |
+| decision | 3 | 206 |
+| crosstalk | 3 | 199 |
+| supply | 1 | 83 |
+| reset | 3 | 20 |
+| shifter | 3 | 19 |
+| select | 3 | 12 |
+| leakage | 3 | 6 |
 | logic | 1 | 3 |
 | linearity | 1 | 2 |
-| noise | 3 | 2 |
-| fault `sink_extra_digit` | 3 | 231 |
-| fault `sink_cascode_gate` | 3 | 229 |
-| fault `first_compare_mask` | 1 | 3 |
+| noise | 3 | 1 |
+| fault `sink_extra_digit` | 3 | 248 |
+| fault `sink_cascode_gate` | 3 | 242 |
+| fault `first_compare_mask` | 1 | 2 |
 | fault `sink_swapped_digits` | 3 | 2 |
-| all of `signoff/gelcol.toml` | | 13318 |
-| column bench of `signoff/gelcol_column.toml` | 3 | 63 |
+| all of `signoff/gelcol.toml` | | 15038 |
+| column bench of `signoff/gelcol_column.toml` | 3 | 69 |
 
-That is 30.4 minutes against the 30 minutes that CI aims at, and 13,381 core-seconds with the column's bench against a budget of 12,000. The benches' decks are those of the run of a2c6486 (35.4 minutes, 15,727 core-seconds) apart from the frame's and the model bench's, which now lift their shunt after the operating point, and the threshold and offset samples took 67 s and 33 s here against 75 s and 38 s there, so the load on the machine made most of that difference. The comparator samples are 67% of the total. They integrate with gear at its default truncation tolerance (design note "Comparator benches stopped at the strobe"). The item stands in `signoff/pending` (`ci_budget`), with the attempts in the design note "CI time over its aim".
+That is 34.2 minutes against the 30 minutes that CI aims at, and 15,107 core-seconds with the column's bench against a budget of 12,000. The run of d08c587, whose benches' decks are the same (the reconstruct diagnostic that f878005 changed is outside CI), took 30.4 minutes and 13,381 core-seconds, with threshold and offset samples of 67 s and 33 s against 77 s and 34 s here, so the load on the machine made that difference. The comparator samples are 66% of the total. They integrate with gear at its default truncation tolerance (design note "Comparator benches stopped at the strobe"). The item stands in `signoff/pending` (`ci_budget`), with the attempts in the design note "CI time over its aim".
 
 ## Blocks
 
