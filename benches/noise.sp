@@ -15,7 +15,7 @@ xbias iref bias_en bias_en_b vbn vbc vbp vdda 0 gelcol_bias
 * Hold pd through a kit resistor into 10 pF, so that the pixel reset noise,
 * which the noise figure excludes, stays out of the measurement.
 vpd pd_src 0 dc 2 ac 1
-xrpd pd_src pd 0 rppd w=0.5u l=10u
+xrpd pd_src pd 0 rppd w=0.5u l=10u $ about 5 kOhm, 20 squares: its noise on the 10 pF is that capacitor's kT/C, 20 uV rms
 cpd pd 0 10p
 xpixel pd col vdda 0 0 0 vdda 0 gelcol_pixel
 * The follower's current is read in the sink's branch, because the drawn

@@ -10,9 +10,8 @@ gelcol fourth-sample error against an ideal linear pixel
 .include $ROOT/benches/photodiode.sp
 .option method=gear reltol=1e-4 rshunt=1e12 gmin=1e-15
 * The shunt holds for the operating point only, and the control block lifts
-* it at 1 ns: at 1 TOhm it draws charge from every photodiode through the
-* follower's inner gate node (design note "The simulator's shunt hid a leak
-* from the photodiode").
+* it at 1 ns (design note "The simulator's shunt hid a leak from the
+* photodiode").
 
 * Frame timing, in 50 ns ticks from the frame start
 .param tick=50n edge=5n start=1u

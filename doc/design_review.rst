@@ -169,9 +169,10 @@ were mended by its rework with the index store.
      - moderate
      - The reconstructed signal is judged within 2%, or 1 mV at the column
        where that is larger. The frame lifts its shunt after the operating
-       point, and gmin is lowered, because the junctions' gmin leaked as much again. The
-       25 mV compares are on the threshold bench. The tighter judgment
-       showed the charge that every select moves into the photodiode, which the drawn stack and its narrow devices reduce
+       point, and gmin is lowered, because the junctions' gmin leaked as
+       much again. The 25 mV compares are on the threshold bench. The
+       tighter judgment showed the charge that every select moves into the
+       photodiode, which the drawn stack and its narrow devices reduce
        (Photodiode charge lost at every select).
      - Frame score tests ``frame-tolerance`` (1% passes, 3% fails) and
        ``frame-tolerance-floor``, the ``frame`` bench.

@@ -12,4 +12,4 @@ The PSP devices add no gmin, so a node between two off transistors (the comparat
 
 ## Fix
 
-The frame bench sets `rshunt=1e12`, which gives every node 1 TOhm to ground, for the operating point, and lifts it to 1e30 Ohm 1 ns into the transient, because at 1 TOhm it drew about 2.4 pA from each photodiode through the follower's inner gate node (design note "The simulator's shunt hid a leak from the photodiode"). The bridges into the sequencer's output buffers have 5 ns edges, which the `sg13g2_buf_2` after them sharpens again. The bridge outputs start at 0 V while the logic is unknown. The leakage bench keeps no shunt, because the shunt would draw as much as the leakage it measures.
+The frame bench sets `rshunt=1e12`, which gives every node 1 TOhm to ground, for the operating point, and lifts it to 1e30 Ohm 1 ns into the transient (design note "The simulator's shunt hid a leak from the photodiode"). The bridges into the sequencer's output buffers have 5 ns edges, which the `sg13g2_buf_2` after them sharpens again. The bridge outputs start at 0 V while the logic is unknown. The leakage bench keeps no shunt, because the shunt would draw as much as the leakage it measures.

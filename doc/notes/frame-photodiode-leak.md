@@ -10,4 +10,4 @@ ngspice adds gmin in parallel with every diode junction in every analysis, not o
 
 ## Fix
 
-The frame bench sets gmin to 1e-15. It keeps rshunt at 1e12 for the operating point and lifts it 1 ns into the transient, because a return at the photodiode node does not cover the shunt on the follower's inner gate node (design note "The simulator's shunt hid a leak from the photodiode").
+The frame bench sets gmin to 1e-15. Its shunt holds for the operating point only (design note "The simulator's shunt hid a leak from the photodiode").
