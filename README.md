@@ -28,7 +28,7 @@ You need the tools of a chip machine: ngspice 45 with `d_cosim` and Icarus Veril
 | `make sim BENCH=offset CORNER=slow` | runs one bench at one corner |
 | `make test` | runs the project's tests, draws the layout, then signs off `signoff/gelcol.toml` and `signoff/gelcol_column.toml` |
 | `make logic` | runs the sequencer's logic bench and reset test in Icarus into `build/logic/` (about 5 s) |
-| `make crossings` | runs the block benches at the crossings of the supply and temperature ranges, outside CI |
+| `make crossings` | runs the block benches at the crossings of the supply and temperature ranges, outside CI; it ends SIGNOFF FAIL, because the frame at slow_high stops at its own strobe check (`crossings_frame` in `signoff/pending`), and its other 13 rows passed in a fresh clone of 3c51498 (1523 s) |
 | `make reconstruct CORNER=slow` | splits the fourth sample's error into reset, select steps, integration, follower, comparator kick and hold, outside CI (1089 s of one core at slow on a busy machine, commit 46bcd75) |
 
 `make frame` prints one line a pixel for each of the three frames in `build/signoff/gelcol.sim.frame/spec/frame/typical/post.log`: the recorded and expected index, the drop, the reconstructed signal against its prediction (none for the second frame, whose lights change within it), and the distance of the closest compare from `vref` at its strobe. A line a row gives how far `vref` was from its set value at each strobe. The tests print `N passed, N failed` before the sign-off starts.
