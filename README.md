@@ -28,7 +28,7 @@ You need the tools of a chip machine: ngspice 45 with `d_cosim` and Icarus Veril
 | `make sim BENCH=offset CORNER=slow` | runs one bench at one corner |
 | `make test` | runs the project's tests, draws the layout, then signs off `signoff/gelcol.toml` and `signoff/gelcol_column.toml` |
 | `make logic` | runs the sequencer's logic bench and reset test in Icarus into `build/logic/` (about 5 s) |
-| `make crossings` | runs the block benches at the crossings of the supply and temperature ranges, outside CI; it ends SIGNOFF FAIL, because the frame at slow_high stops at its own strobe check (`crossings_frame` in `signoff/pending`), and its other 13 rows passed in a fresh clone of 3c51498 (1523 s) |
+| `make crossings` | runs the block benches at the crossings of the supply and temperature ranges, outside CI; it ends SIGNOFF FAIL, because the frame at slow_high stops at its own strobe check (`crossings_frame` in `signoff/pending`), and its other 13 rows passed in a fresh clone of 6d28f9f (1523 s) |
 | `make reconstruct CORNER=slow` | splits the fourth sample's error into reset, select steps, integration, follower, comparator kick and hold, outside CI (1089 s of one core at slow on a busy machine, commit 46bcd75) |
 
 `make frame` prints one line a pixel for each of the three frames in `build/signoff/gelcol.sim.frame/spec/frame/typical/post.log`: the recorded and expected index, the drop, the reconstructed signal against its prediction (none for the second frame, whose lights change within it), and the distance of the closest compare from `vref` at its strobe. A line a row gives how far `vref` was from its set value at each strobe. The tests print `N passed, N failed` before the sign-off starts.
@@ -308,7 +308,7 @@ The two-by-two row is `signoff sim signoff/gelcol.toml flow` at commit fc14a67 a
 
 ## Results
 
-The table is `build/signoff/gelcol/spec/table.md` of the clean-clone run of `.ci/run` at commit f878005 on 2026-12-23, as the sign-off wrote it. That run took 34.2 minutes (2051 s) on 8 cores and ended SIGNOFF OPEN for `signoff/gelcol.toml`, where only the items of `signoff/pending` are open, and SIGNOFF PASS for `signoff/gelcol_column.toml`. In every bench of `signoff/gelcol.toml` the pixel, the sample-and-hold, the comparator, the level shifter, the line driver and the `creset` driver are simulated from their extraction, and the sink, the bias and the kit's standard cells (`sg13g2_buf_1`, `sg13g2_buf_2`, `sg13g2_inv_1`) from their netlists. The sign-off labels a row extracted only when every cell of its bench comes from a layout, so every transistor row reads "on the schematic". The model rows compare the model with transistor runs of the same leaves, and the logic and flow rows carry no such label.
+The table is `build/signoff/gelcol/spec/table.md` of the clean-clone run of `.ci/run` at commit e0937e2 on 2026-12-23, as the sign-off wrote it. That run took 37.0 minutes (2220 s) on 8 cores and ended SIGNOFF OPEN for `signoff/gelcol.toml`, where only the items of `signoff/pending` are open, and SIGNOFF PASS for `signoff/gelcol_column.toml`. In every bench of `signoff/gelcol.toml` the pixel, the sample-and-hold, the comparator, the level shifter, the line driver and the `creset` driver are simulated from their extraction, and the sink, the bias and the kit's standard cells (`sg13g2_buf_1`, `sg13g2_buf_2`, `sg13g2_inv_1`) from their netlists. The sign-off labels a row extracted only when every cell of its bench comes from a layout, so every transistor row reads "on the schematic". The model rows compare the model with transistor runs of the same leaves, and the logic and flow rows carry no such label.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -347,37 +347,37 @@ The table is `build/signoff/gelcol/spec/table.md` of the clean-clone run of `.ci
 
 The column's own configuration, `signoff run signoff/gelcol_column.toml`, ended SIGNOFF PASS in the same run: zero DRC errors in the kit's KLayout deck, an LVS match, 0 wrong decisions of the extracted column at every corner, and the planted layout fault caught.
 
-In the run of f878005 the frame reads every reconstructed signal of its first and third frames within 2% of its prediction at typical and slow (worst -1.89% and +1.70%). At fast the never-reset pixel at 0.25 times saturation reads -2.13% in the first frame and -2.00% in the third, so `frame_corners` stands in `signoff/pending`. Every select lifts a dark photodiode by 0.6 to 1 mV at the column, which the host removes as the offset of index 0 and the frame's score does not; in copies of the frame with two black columns that measured those offsets, one run a corner, the 0.8x pixel with k = 3 read more than 2% high at typical and slow once they were taken off (design note "The simulator's shunt hid a leak from the photodiode"). In the second frame, whose lights change within it, every index equals the ideal comparator's, and one compare lies 5.0 to 6.4 mV from `vref` (the figure `index_margin_mv`), so it does not count towards the index row. Each corner's per-pixel errors are in `build/signoff/gelcol/spec/frame/CORNER/post.log` of a run, and the design note "Photodiode charge lost at every select" tells how the select steps shaped them. Before the pixel's M4-M5 stack was redrawn and narrowed, the same frame on the extraction read no pixel within 2% at any corner (design note "Drawn pixel and the frame"). The schematic figures at the crossings of the supply and temperature ranges are in "Runs at the crossings".
+In the run of e0937e2 the frame reads every reconstructed signal of its first and third frames within 2% of its prediction at typical and slow (worst -1.89% and +1.70%). At fast the never-reset pixel at 0.25 times saturation reads -2.13% in the first frame and -2.00% in the third, so `frame_corners` stands in `signoff/pending`. Every select lifts a dark photodiode by 0.6 to 1 mV at the column, which the host removes as the offset of index 0 and the frame's score does not; in copies of the frame with two black columns that measured those offsets, one run a corner, the 0.8x pixel with k = 3 read more than 2% high at typical and slow once they were taken off (design note "The simulator's shunt hid a leak from the photodiode"). In the second frame, whose lights change within it, every index equals the ideal comparator's, and one compare lies 5.0 to 6.4 mV from `vref` (the figure `index_margin_mv`), so it does not count towards the index row. Each corner's per-pixel errors are in `build/signoff/gelcol/spec/frame/CORNER/post.log` of a run, and the design note "Photodiode charge lost at every select" tells how the select steps shaped them. Before the pixel's M4-M5 stack was redrawn and narrowed, the same frame on the extraction read no pixel within 2% at any corner (design note "Drawn pixel and the frame"). The schematic figures at the crossings of the supply and temperature ranges are in "Runs at the crossings".
 
 ### CI time
 
-Each bench's core-seconds below come from `tclsh scripts/bench_seconds.tcl build/signoff/gelcol/spec` on the run of f878005, which counts every deck of a run folder from its file to the last line of its log, and a command bench that runs no deck (logic, flow) from its command to its log. Every run is one single-threaded process, so its wall time is its core time. The faults' runs are counted the same way in their own folders, and the column bench of `signoff/gelcol_column.toml` in `build/signoff/gelcol_column/spec`.
+Each bench's core-seconds below come from `tclsh scripts/bench_seconds.tcl build/signoff/gelcol/spec` on the run of e0937e2, which counts every deck of a run folder from its file to the last line of its log, and a command bench that runs no deck (logic, flow) from its command to its log. Every run is one single-threaded process, so its wall time is its core time. The faults' runs are counted the same way in their own folders, and the column bench of `signoff/gelcol_column.toml` in `build/signoff/gelcol_column/spec`.
 
 | Bench | Runs | Core-seconds |
 |---|---|---|
-| threshold | 90 | 6927 |
-| frame | 3 | 3365 |
-| offset | 90 | 3071 |
-| flow | 1 | 350 |
-| model | 3 | 280 |
-| decision | 3 | 206 |
-| crosstalk | 3 | 199 |
-| supply | 1 | 83 |
-| reset | 3 | 20 |
-| shifter | 3 | 19 |
-| select | 3 | 12 |
+| threshold | 90 | 7325 |
+| frame | 3 | 3721 |
+| offset | 90 | 3607 |
+| flow | 1 | 370 |
+| model | 3 | 296 |
+| crosstalk | 3 | 200 |
+| decision | 3 | 171 |
+| supply | 1 | 70 |
+| shifter | 3 | 21 |
+| reset | 3 | 19 |
+| select | 3 | 10 |
 | leakage | 3 | 6 |
 | logic | 1 | 3 |
 | linearity | 1 | 2 |
-| noise | 3 | 1 |
-| fault `sink_extra_digit` | 3 | 248 |
-| fault `sink_cascode_gate` | 3 | 242 |
-| fault `first_compare_mask` | 1 | 2 |
+| noise | 3 | 2 |
+| fault `sink_extra_digit` | 3 | 252 |
+| fault `sink_cascode_gate` | 3 | 251 |
+| fault `first_compare_mask` | 1 | 4 |
 | fault `sink_swapped_digits` | 3 | 2 |
-| all of `signoff/gelcol.toml` | | 15038 |
-| column bench of `signoff/gelcol_column.toml` | 3 | 69 |
+| all of `signoff/gelcol.toml` | | 16332 |
+| column bench of `signoff/gelcol_column.toml` | 3 | 68 |
 
-That is 34.2 minutes against the 30 minutes that CI aims at, and 15,107 core-seconds with the column's bench against a budget of 12,000. The run of d08c587, whose benches' decks are the same (the reconstruct diagnostic that f878005 changed is outside CI), took 30.4 minutes and 13,381 core-seconds, with threshold and offset samples of 67 s and 33 s against 77 s and 34 s here, so the load on the machine made that difference. The comparator samples are 66% of the total. They integrate with gear at its default truncation tolerance (design note "Comparator benches stopped at the strobe"). The item stands in `signoff/pending` (`ci_budget`), with the attempts in the design note "CI time over its aim".
+That is 37.0 minutes against the 30 minutes that CI aims at, and 16,400 core-seconds with the column's bench against a budget of 12,000. The run of d08c587 took 30.4 minutes and 13,381 core-seconds on the same comparator and frame decks (the later commits changed the noise bench's comment, the reconstruct diagnostic outside CI and text), with threshold and offset samples of 67 s and 33 s against 81 s and 40 s here, so the machine's speed from run to run made that difference. The comparator samples are 67% of the total. They integrate with gear at its default truncation tolerance (design note "Comparator benches stopped at the strobe"). The item stands in `signoff/pending` (`ci_budget`), with the attempts in the design note "CI time over its aim".
 
 ## Blocks
 

@@ -16,4 +16,4 @@ Every bench spends most of its time evaluating PSP transistors, once a Newton it
 
 ## Where it stands
 
-The clean-clone run of d08c587 took 30.4 minutes and 13,381 core-seconds, the column's own bench included, and the run of f878005, with the same benches, 34.2 minutes and 15,107 (README, section CI time). Its comparator decks are those of the run of 0ca5e1c, which took 73.5 minutes and 31,822 core-seconds, and their samples took 67 s (threshold) and 33 s (offset) in the run of d08c587 against 179 s and 92 s there, so the machine's load moves the total by a factor of two. The frame runs at a charge tolerance of 1e-16 since commit 1669665, which took single frame runs from 9 to 11 minutes a corner to 16 to 18 (design note "The simulator's shunt hid a leak from the photodiode"). What remains is the number of transistor runs that the rows ask for: 30 mismatch samples of two comparator benches at three corners, and a frame at three corners. Fewer samples, fewer corners or a coarser `vref` line would be a weaker check, so the item stays open in `signoff/pending` (`ci_budget`) with its best figure, 13,381 core-seconds in the run of d08c587.
+The clean-clone run of d08c587 took 30.4 minutes and 13,381 core-seconds, the column's own bench included, and the run of e0937e2, with the same comparator and frame decks, 37.0 minutes and 16,400 (README, section CI time). Its comparator decks are those of the run of 0ca5e1c, which took 73.5 minutes and 31,822 core-seconds, and their samples took 67 s (threshold) and 33 s (offset) in the run of d08c587 against 179 s and 92 s there, so the machine's load moves the total by a factor of two. The frame runs at a charge tolerance of 1e-16 since commit 1669665, which took single frame runs from 9 to 11 minutes a corner to 16 to 18 (design note "The simulator's shunt hid a leak from the photodiode"). What remains is the number of transistor runs that the rows ask for: 30 mismatch samples of two comparator benches at three corners, and a frame at three corners. Fewer samples, fewer corners or a coarser `vref` line would be a weaker check, so the item stays open in `signoff/pending` (`ci_budget`) with its best figure, 13,381 core-seconds in the run of d08c587.
